@@ -1,0 +1,66 @@
+# =============================================================================
+# Makefile              HODEC build, netlists and checks
+# =============================================================================
+SHELL    := /bin/bash
+PYTHON   ?= python3
+XSCHEMRC  = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS  = $(CELLS:%=build/xschem/%.spice)
+RTL       = rtl/hodec_ctrl.sv
+COSIM     = build/rtl/hodec_cosim.vvp
+TESTBENCH = build/rtl/hodec_ctrl_tb.vvp
+
+.PHONY: all netlist rtl test convert signoff pending check clean
+
+all: netlist rtl
+
+# -----------------------------------------------------------------------------
+# Leaf-cell netlists
+# -----------------------------------------------------------------------------
+# xschem comments out the top .subckt line, so it is restored for hand runs.
+netlist: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	    -o $(CURDIR)/build/xschem -N $*.raw.spice $<
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' build/xschem/$*.raw.spice > $@
+	rm -f build/xschem/$*.raw.spice
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
+
+# -----------------------------------------------------------------------------
+# Control logic
+# -----------------------------------------------------------------------------
+rtl: $(COSIM) $(TESTBENCH)
+
+$(COSIM): $(RTL) benches/cosim/hodec_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+$(TESTBENCH): $(RTL) tb/hodec_ctrl_tb.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+# -----------------------------------------------------------------------------
+# Checks
+# -----------------------------------------------------------------------------
+test: all
+	$(PYTHON) -m pytest -q tests
+
+# one transistor-level conversion at tt, three imbalances
+convert: all
+	$(PYTHON) -m hodec.conversion --corner tt
+
+signoff: all
+	signoff run signoff/hodec.toml
+
+pending:
+	@echo "signoff/pending, rows still open:"
+	@cat signoff/pending
+
+check: test
+	@$(MAKE) --no-print-directory pending
+	signoff run signoff/hodec.toml
+
+clean:
+	rm -rf build

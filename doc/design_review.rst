@@ -1,0 +1,102 @@
+.. ============================================================================
+.. design_review.rst    HODEC design review results
+.. ============================================================================
+
+=====================
+HODEC design review
+=====================
+
+1. Plan review
+==============
+
+The plan was reviewed before design work by reviewers who had no part in it.
+They worked concrete cases by hand against the kit's models. Every fault they
+could show is listed below with its fix and the test or run that covers it.
+A bench still on the pending list is named as pending.
+
+.. list-table:: Faults of the first review
+   :header-rows: 1
+   :widths: 28 10 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A plain 9 fF offset plate is 7.3 fF at cap low, so the full code leaves
+       40 fF (4% of span) of a 500 fF imbalance, and at cap high half a step
+       is already 0.55%.
+     - Blocks the offset rows
+     - Each step is a MIM plate of about 53 fF whose bottom plate swings
+       0.175 VREF from a poly divider, which spreads only with the area term
+       (7.94 to 10.7 fF).
+     - trim bench at every corner (offset row), crossing runs with passives
+       against transistors (pending)
+   * - A search that keeps each bit while the sign holds can end a whole step
+       off (0.71% at ss_cold where the neighbour gives 0.39%).
+     - Blocks offset and gain rows at ss_cold
+     - Each search compares its code with the neighbour across the zero and
+       keeps the smaller error. A search that reaches a full code with its
+       first sign fails.
+     - unit tests of the search (tests/test_search.py), trim bench
+   * - Switch events shared clock edges, so buffer skew set their order
+       (0.37% of gain for 0.1 ns).
+     - Can block the gain row
+     - Every switch around a capacitor closes on a falling edge and opens on a
+       rising edge.
+     - logic testbench (phase order and spacing), gain row at every corner
+   * - The preamplifier reset of half a clock with a 400 ns time constant left
+       4 to 18% of the previous sample.
+     - Blocks the gain row
+     - The reset lasts 0.94 us with a time constant under 120 ns (gm near
+       150 uS, reset switches under 5 kOhm).
+     - gain row at every corner, ota_ac (worse phase of track and reset),
+       model reset residue (pending)
+   * - Offsets after the demodulator (slope-current mismatch, integrator
+       offset and 1/f noise) are neither chopped nor seen by the trim.
+     - Costs the stretch row and resolution margin
+     - Conversions alternate the demodulator polarity and the count sign. S
+       is half the difference of both polarities and the DAC step the mean of
+       an up and a down step.
+     - conversion bench, trim bench, model resolution row (pending)
+   * - A 24-bit data port wraps beyond 437 fF, a 16-bit count at conv_len of
+       3414, and the first outputs after reset are flagged valid.
+     - Blocks the model rows
+     - count is 17 bits and data 30 bits. conv_len is taken at a boundary and
+       drdy stays low for two conversions after reset or a change.
+     - logic testbench at full scale and conv_len 4095, across reset and a
+       change of conv_len
+   * - An SC resistor carries no current while its clocks stand, so the slope
+       reference starts from zero and a 4 to 5 us loop costs 3 to 5 counts.
+     - Can block the conversion row at tt
+     - The SC clocks run from CLK during reset as well, and the integrator is
+       held in reset for 8 chop periods.
+     - startup and iref_step benches, conversion bench
+   * - Eleven trim runs of up to 22 evaluations would take CI to 32 to
+       50 minutes.
+     - Costs the CI aim
+     - An evaluation is one chop period in each polarity of the front end
+       alone, and all evaluations share one ngspice session.
+     - CI time of each landing
+
+2. Second review
+================
+
+A second reading of the plan found the case below, which held for the plan.
+
+.. list-table:: Cases of the second review
+   :header-rows: 1
+   :widths: 28 10 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The last sample of a conversion is tracked with that conversion's
+       polarity but dumped and counted in the next conversion, with the other
+       sign. At conv_len = 4 and x = 3.84 the second conversion counts 23
+       instead of 31.
+     - Blocks the conversion count after the first conversion
+     - The tracking polarity changes one half period before the conversion
+       boundary, so it matches the counting sign at the dump.
+     - logic testbench (conversions 2 and 3), conversion bench (second
+       conversion printed)

@@ -1,0 +1,93 @@
+# =============================================================================
+# conversion.py        HODEC transistor-level conversion bench
+# =============================================================================
+"""Whole circuit with the control logic in d_cosim, at three imbalances.
+
+Each imbalance is one ngspice run: reset, the settle of 8 chop periods, then
+the first conversion of conv_len chop periods. The three runs go in parallel.
+"""
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from . import measure, transfer
+from .ngspice import LONG_RUN_OPTIONS, ROOT, Setup, SimulationError, finish, start
+
+IMBALANCES = (-400e-15, 0.0, 400e-15)
+CONV_LEN   = 4
+RESET_END  = 2e-6
+COSIM      = ROOT / "build/rtl/hodec_cosim.vvp"
+
+
+def stop_time(conv_len, conversions):
+    chops = transfer.SETTLE_CHOPS + conversions * conv_len
+    return RESET_END + chops * transfer.CHOP_PERIOD * transfer.CLOCK_PERIOD + 2e-6
+
+
+def harness(setup):
+    """The bench circuit with the logic's image linked into the run folder."""
+    if not COSIM.exists():
+        raise SimulationError(f"{COSIM} is missing: run make rtl")
+    link = setup.folder / "hodec_cosim.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(COSIM)
+    text = (ROOT / "benches/harness.spice").read_text()
+    return text.replace("$ROOT/build/rtl/hodec_cosim.vvp", "./hodec_cosim.vvp")
+
+
+def deck(setup, imbalance, conv_len, conversions):
+    return "\n".join([
+        f"conversion at dC = {imbalance * 1e15:g} fF",
+        *setup.includes(),
+        f'.include "{ROOT / "spice/hodec_core.spice"}"',
+        f'.include "{ROOT / "benches/environment.spice"}"',
+        harness(setup),
+        f".param dc={imbalance:g} conv_len={conv_len} reset_end={RESET_END:g}",
+        LONG_RUN_OPTIONS,
+        f".tran 20n {stop_time(conv_len, conversions):g} 0 50n",
+        ".save v(xcore.vint) v(xcore.vx) v(CMP)",
+        ".control", "run", ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def run(setup, conv_len=CONV_LEN, conversions=1, minutes=40):
+    jobs = {}
+    for imbalance in IMBALANCES:
+        name = f"dc{imbalance * 1e15:+.0f}fF"
+        jobs[imbalance] = start(deck(setup, imbalance, conv_len, conversions), setup, name)
+    try:
+        logs = {imbalance: finish(process, log, minutes) for imbalance, (process, log) in jobs.items()}
+    finally:
+        for process, _ in jobs.values():
+            if process.poll() is None:
+                process.kill()
+    return {imbalance: measure.conversion_counts(text) for imbalance, text in logs.items()}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build/conversion")))
+    parser.add_argument("--conv-len", type=int, default=CONV_LEN)
+    args = parser.parse_args(argv)
+
+    setup = Setup(Path(args.folder), args.corner)
+    try:
+        results = run(setup, args.conv_len)
+        first = {imbalance: measure.count_of(entries, 1) for imbalance, entries in results.items()}
+    except (SimulationError, measure.MeasureError) as error:
+        print(f"conversion failed: {error}", file=sys.stderr)
+        return 1
+
+    for imbalance in IMBALANCES:
+        ideal = transfer.ideal_count(imbalance, args.conv_len)
+        print(f"* dC {imbalance * 1e15:+5.0f} fF  ideal {ideal:+7.2f}  count {first[imbalance]:+4d}")
+    print(f"count_error = {measure.count_error(first, args.conv_len):.3f}")
+    print(f"order_margin = {measure.order_margin(first)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

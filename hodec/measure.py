@@ -1,0 +1,112 @@
+# =============================================================================
+# measure.py           HODEC figures from simulation results
+# =============================================================================
+import math
+import re
+
+import numpy as np
+
+from . import transfer
+
+
+class MeasureError(ValueError):
+    """A result that can't be measured: missing, garbled or out of range."""
+
+
+# -----------------------------------------------------------------------------
+# Conversion counts
+# -----------------------------------------------------------------------------
+CONVERSION_LINE = re.compile(r"^hodec conversion (\d+) polarity ([+-]1) count (-?\d+)(?: drdy [01])? at (\d+) ns\s*$")
+
+
+def conversion_counts(text):
+    """The conversion lines of a co-simulation log, as [(index, polarity, count, time_ns)]."""
+    found = []
+    for line in text.splitlines():
+        if not line.startswith("hodec conversion"):
+            continue
+        match = CONVERSION_LINE.match(line.strip())
+        if not match:
+            raise MeasureError(f"garbled conversion line: {line.strip()!r}")
+        found.append((int(match[1]), int(match[2]), int(match[3]), int(match[4])))
+    indices = [entry[0] for entry in found]
+    if indices != list(range(1, len(found) + 1)):
+        raise MeasureError(f"conversions out of sequence: {indices}")
+    return found
+
+
+def count_of(counts, conversion):
+    """The count of one conversion (1 is the first after the settle) from conversion_counts."""
+    if len(counts) < conversion:
+        raise MeasureError(f"the run ended after {len(counts)} conversions, {conversion} were needed")
+    return counts[conversion - 1][2]
+
+
+def count_error(counts, chop_periods):
+    """Worst |count - ideal| over {dc: count}, with dc in farads."""
+    if not counts:
+        raise MeasureError("no counts")
+    return max(abs(count - transfer.ideal_count(dc, chop_periods)) for dc, count in counts.items())
+
+
+def order_margin(counts):
+    """Least count step between adjacent imbalances, negative when two are out of order."""
+    if len(counts) < 2:
+        raise MeasureError("order needs two imbalances or more")
+    ordered = [counts[dc] for dc in sorted(counts)]
+    return min(high - low for low, high in zip(ordered, ordered[1:]))
+
+
+# -----------------------------------------------------------------------------
+# Integrator steps
+# -----------------------------------------------------------------------------
+def value_at(times, values, when):
+    """Linear interpolation of a waveform, refusing a time outside it."""
+    times, values = np.asarray(times, float), np.asarray(values, float)
+    if times.size < 2 or times.size != values.size:
+        raise MeasureError("waveform is empty or its vectors differ in length")
+    if not times[0] <= when <= times[-1]:
+        raise MeasureError(f"time {when:.4g} s lies outside the waveform ({times[0]:.4g} to {times[-1]:.4g} s)")
+    return float(np.interp(when, times, values))
+
+
+def step(times, values, before, after):
+    """Change of a waveform from one time to a later one."""
+    if after <= before:
+        raise MeasureError("a step needs its end after its start")
+    return value_at(times, values, after) - value_at(times, values, before)
+
+
+def dac_step(up_step, down_step):
+    """Mean DAC step from an up decision (integrator falls) and a down decision (it rises)."""
+    if not (up_step < 0 < down_step):
+        raise MeasureError(f"DAC steps have the wrong signs: up {up_step:.4g} V, down {down_step:.4g} V")
+    return (down_step - up_step) / 2
+
+
+def chop_step(dump_steps, dac):
+    """Integrator step per chop period in DAC steps, positive for charge into VX.
+
+    dump_steps holds the integrator output change of each dump of one chop
+    period. The integrator inverts, so a fall of one DAC step counts +1.
+    """
+    if len(dump_steps) != 2:
+        raise MeasureError(f"a chop period has two dumps, not {len(dump_steps)}")
+    if not dac > 0 or not math.isfinite(dac):
+        raise MeasureError(f"DAC step {dac!r} is not a positive number")
+    return -sum(dump_steps) / dac
+
+
+def demodulated_step(positive, negative):
+    """S from the chop steps in the two demodulator polarities, so offsets after the demodulator cancel."""
+    return (positive - negative) / 2
+
+
+def offset_pct(zero_step):
+    """Residual offset as a share of the span step."""
+    return 100 * zero_step / transfer.SPAN_STEPS
+
+
+def gain_error_pct(low_step, high_step):
+    """Span step between -span/2 and +span/2 over its ideal value, less one."""
+    return 100 * ((high_step - low_step) / transfer.SPAN_STEPS - 1)

@@ -1,0 +1,31 @@
+# =============================================================================
+# transfer.py          HODEC nominal transfer constants
+# =============================================================================
+"""Nominal values of the transfer x = 2 dC Cs N / (Cg Cr), in SI units."""
+
+VREF          = 0.9        # V, excitation step and reference
+CLOCK_HZ      = 1.6e6
+CLOCK_PERIOD  = 1 / CLOCK_HZ
+HALF_PERIOD   = 8          # clocks per sample
+CHOP_PERIOD   = 16         # clocks per chop period
+DECISIONS     = 6          # comparator decisions per sample
+SETTLE_CHOPS  = 8          # chop periods in reset after rst_n
+
+CS            = 1.0e-12    # demodulator flying capacitor
+CG_MID        = 2.0e-12    # gain capacitor at code 32
+CR            = 1.04e-12   # reference capacitor
+MIRROR        = 10         # Iref / Is
+CINT          = 1.5e-12
+
+SPAN          = 1.0e-12    # differential span of dC
+
+# x per farad of dC, so 9.6 per pF
+GAIN = 2 * CS * MIRROR / (CG_MID * CR)
+
+# integrator step per chop period over the span, in DAC steps (19.2)
+SPAN_STEPS = 2 * GAIN * SPAN
+
+
+def ideal_count(dc, chop_periods):
+    """Ideal count of a conversion of chop_periods at a bridge imbalance dc (F)."""
+    return 2 * chop_periods * GAIN * dc
