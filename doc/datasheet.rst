@@ -1,0 +1,290 @@
+.. ============================================================================
+.. datasheet.rst        HODEC capacitance-to-digital macro datasheet
+.. ============================================================================
+
+===========================================
+HODEC capacitance-to-digital converter
+===========================================
+
+1. Design
+=========
+
+HODEC converts the imbalance of a four-arm capacitive MEMS bridge (arms of
+2 pF, up to 500 fF of built-in imbalance) into a count. It runs on SKY130 from
+1.7 to 1.9 V over -20 to 85 C, from a 1.6 MHz bench clock and a 0.9 V bench
+reference (VREF, which is also the common mode VCM).
+
+Each half chop period the preamplifier feedback capacitors are reset and the
+bridge excitation swaps, so the fully differential preamplifier settles to
+Vod = 2 VREF (dC - dCoff) / Cg. The passive demodulator tracks Vod on a
+flying capacitor Cs with the half period's polarity and dumps the charge into
+the integrator. During the remaining six clocks the comparator is strobed
+every clock and the logic steers one slope current (+Is or -Is) into the
+integrator for one clock, so the integrator self-oscillates around VCM and the
+sum of the decisions follows the dumped charge with first-order noise
+shaping. The slope currents are set by VREF across a switched-capacitor
+resistor, so the transfer rests on capacitor ratios only.
+
+Consecutive conversions alternate the demodulator polarity and the sign of
+their count, which cancels every offset that enters after the demodulator
+(integrator offset, dump injection, mismatch of the up and down currents).
+
+2. Transfer
+===========
+
+One sample carries x = Q / q = 2 dC Cs N / (Cg Cr) decisions, where
+q = Is Tclk is the charge of one decision. The nominal values below give
+x = 9.6 per pF of dC at mid gain code.
+
+.. list-table:: Nominal transfer values
+   :header-rows: 1
+
+   * - Quantity
+     - Symbol
+     - Value
+   * - Excitation step, reference, common mode
+     - VREF, VCM
+     - 0.9 V
+   * - Gain capacitor per side
+     - Cg
+     - 1.49 pF + g x 16 fF (g = 0 to 63), 2.0 pF at g = 32
+   * - Offset step
+     - dCoff
+     - sign + n x 9.3 fF (n = 0 to 63), 53 fF plates swung by 0.175 VREF
+   * - Demodulator capacitor
+     - Cs
+     - 1.0 pF
+   * - Reference capacitor, mirror ratio
+     - Cr, N
+     - 1.04 pF, 10 (Iref = 1.50 uA, Is = 150 nA)
+   * - DAC charge, integrator capacitor
+     - q, Cint
+     - 93.6 fC, 1.5 pF (62 mV a decision)
+
+The span of 1 pF is 19.2 DAC steps of integrator step per chop period. A
+conversion of conv_len chop periods counts 2 conv_len x decisions.
+
+3. Pins
+=======
+
+The analog core (hodec_core) has the pins listed below. The control logic
+drives the phase pins, and the kit's standard-cell buffers inside the core
+make each switch phase and its complement.
+
+.. list-table:: hodec_core pins
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.7 to 1.9 V
+   * - VREF, VCM
+     - in
+     - 0.9 V reference and common mode from the bench
+   * - CLK
+     - in
+     - 1.6 MHz clock for the SC clocks of the CMFB and the reference loop
+   * - EXP, EXN
+     - out
+     - bridge excitation, VSS or VREF
+   * - INP, INN
+     - in
+     - bridge sense nodes, preamplifier inputs
+   * - PRST, EX, TRP, TRN, DMP, UP, DN, STB, IRST
+     - in
+     - logic phases (preamplifier reset, excitation, track with polarity,
+       dump, DAC steering, comparator strobe, integrator reset)
+   * - CMP
+     - out
+     - comparator decision, 1 when the integrator output is above VCM
+   * - G5 to G0, S, N5 to N0
+     - in
+     - gain code, offset sign and offset code
+
+4. Timing
+=========
+
+The clock period is 625 ns and a half chop period is one sample of 8 clocks
+(k = 0 to 7). Every switch around a capacitor closes on a falling edge and
+opens on a rising edge, so no two of them change on one edge. The events of
+one half period are listed below.
+
+.. list-table:: Events of one half chop period
+   :header-rows: 1
+
+   * - Event
+     - Closes or happens
+     - Opens
+   * - Demodulator dump, preamplifier reset
+     - falling edge of k = 0
+     - rising edge of k = 2
+   * - Excitation edge
+     - falling edge of k = 2
+     -
+   * - Demodulator track with the sample's polarity
+     - falling edge of k = 2
+     - rising edge of the next k = 0
+   * - Comparator strobe
+     - rising edges of k = 2 to 7
+     -
+   * - DAC steering, +Is or -Is into the integrator
+     - falling edges of k = 2 to 7
+     - one clock later
+
+The SC clocks (CKA while CLK is high, CKB while it is low) are made from CLK
+by a non-overlap generator of kit cells inside the core. They run also during
+reset, because an SC resistor carries no current while its clocks stand.
+
+5. Blocks
+=========
+
+Every leaf cell is an xschem schematic in xschem/ with the reason for each
+size beside its device. The supply currents below are from the block benches
+at tt (schematic).
+
+.. list-table:: Leaf cells
+   :header-rows: 1
+
+   * - Cell
+     - Circuit
+     - Supply
+   * - bias
+     - beta multiplier at 0.5 uA a branch with a start-up, res_high_po of
+       105 kOhm, three 2 uA outputs
+     - 7.0 uA
+   * - preamp_ota
+     - fully differential folded cascode, lvt NMOS pair (gm 162 uS), SC CMFB
+       with 200 fF sense and 12 fF refresh capacitors
+     - 43 uA + 2 uA bias
+   * - gain_array
+     - 93 + 63 MIM units of 16 fF, lvt transmission gates, reset gate of
+       634 Ohm (2.1 kOhm at ss_cold)
+     - 0
+   * - offset_array
+     - 63 plates of 5 x 5 um per side, bottom plates swung between taps at
+       0.6 and 0.425 VREF of a res_high_po divider
+     - 5 uA from VREF
+   * - excite
+     - two inverters supplied from VREF, lvt PMOS
+     - from VREF
+   * - demod
+     - 1.0 pF MIM with six lvt transmission gates
+     - 0
+   * - integrator
+     - two-stage Miller OTA, lvt NMOS pair of 120 um2 a device, Cint 1.5 pF
+     - 19 uA + 2 uA bias
+   * - slope_dac
+     - SC-resistor reference loop with a degenerated OTA, cascoded up and down
+       sources of about 300 um2, steered to the integrator or VCM
+     - 4.2 uA + 2 uA bias
+   * - comparator
+     - StrongARM latch with a NOR SR latch
+     - 0.3 uA average
+
+6. Control logic
+================
+
+The control logic (rtl/hodec_ctrl.sv) makes the phases of section 4, steers
+the DAC from the comparator and counts the decisions. Its ports are listed
+below.
+
+.. list-table:: hodec_ctrl ports
+   :header-rows: 1
+
+   * - Port
+     - Width
+     - Direction
+     - Meaning
+   * - clk, rst_n
+     - 1, 1
+     - in
+     - 1.6 MHz clock, asynchronous reset
+   * - cmp
+     - 1
+     - in
+     - comparator decision
+   * - conv_len
+     - 12
+     - in
+     - conversion length in chop periods (1000 gives 100 Hz)
+   * - prst, ex, trp, trn, dmp, up, dn, stb, irst
+     - 1 each
+     - out
+     - phases of section 4 and the integrator reset
+   * - count
+     - 17
+     - out
+     - signed sum of the decisions of the last conversion, corrected for its
+       polarity
+   * - drdy
+     - 1
+     - out
+     - one-clock pulse when count is new
+
+After reset the integrator is held in reset and nothing is counted for 8 chop
+periods, while the front end and the SC clocks run. Conversions then follow
+one another with alternating polarity. The dump of a half period carries the
+sample tracked in the half period before, so the tracking polarity turns one
+half period ahead of the counting sign. count is updated at the end of every
+conversion, and drdy stays low for the first two conversions after reset or
+after a change of conv_len, which is taken at a conversion boundary. With
+conv_len = 0 the running conversion ends normally, then the integrator is
+held in reset and nothing is counted, while the front end keeps running.
+
+7. Verification
+===============
+
+Every bench runs under the `signoff` command at tt (1.8 V, 25 C), ss_cold
+(1.7 V, -20 C, high R and C) and ff_hot (1.9 V, 85 C, low R and C), on the
+schematic. The benches are listed below.
+
+.. list-table:: Benches
+   :header-rows: 1
+
+   * - Bench
+     - Kind
+     - Prints
+   * - ota_ac
+     - deck, AC of preamp_ota with its feedback, input load, demodulator and
+       CMFB refresh load, in tracking and in reset
+     - gain_db, pm_deg, cm_pm_deg
+   * - integ_ac
+     - deck, AC of the integrator at feedback factor one
+     - pm_deg
+   * - iref_step
+     - deck, 5% step of VREF into the running reference loop
+     - overshoot_pct, iref_settle_us
+   * - startup
+     - deck, VDD ramp from 0 in 10 us
+     - ibias_ratio, t_start_us
+   * - supply
+     - deck, whole circuit with the logic in d_cosim, one chop period late in
+       the settle
+     - idd_ua
+   * - conversion
+     - command (hodec.conversion), whole circuit with the logic in d_cosim,
+       settle and one conversion of four chop periods at dC = -400, 0 and
+       +400 fF
+     - count_error, order_margin
+   * - trim
+     - command (hodec.trim), front end alone, offset then gain search at
+       25 C and 1.8 V, then S at the corner
+     - offset_pct, gain_error_pct
+
+The trim search takes each evaluation from two samples tracked through the
+same demodulator switch in opposite excitation phases, whose difference holds
+the signal without the preamplifier offset or any offset after the
+demodulator. This gives the same S as the converter's two polarities for a
+linear front end in half the simulated time. The offset and gain figures are
+measured as specified, from one chop period in each polarity.
+
+The long clocked runs (conversion, supply, trim) use current tolerances of
+100 pA and the KLU solver. The conversion and trim figures are counts and
+settled steps, which these tolerances do not move visibly.
+
+8. Results
+==========
+
+RESULTS
