@@ -111,3 +111,27 @@ so one conversion took 25 minutes. Current tolerances of 100 pA (abstol
 1e-10, vntol 1e-5, chgtol 1e-13) and the KLU solver halve the time, and the
 trim sessions run continuously with stop and resume instead of restarting for
 each evaluation.
+
+14. Trim sessions stopped on a kit cell's model check
+=====================================================
+
+At ss and ff with the search at 25 C, the trim session stopped with a fatal
+BSIM4 parameter check (Dsub and Pclm) in a high-threshold device of the kit's
+delay cell in the SC clock generator. The batch runs skip this check through
+the start-up file that signoff writes, but the library session read no
+start-up file. The session now runs the same start-up commands before it
+loads its circuit.
+
+15. Reference loop offset from its degenerated OTA
+==================================================
+
+The four mismatch samples of the first whole trim run gave DAC steps from
+53 to 77 mV against 63 mV, and one sample needed gain code 8 and still drifted
+by 3% of span to 85 C. In the degenerated split-tail OTA of the reference
+loop, a mismatch of the two 1 uA tails flows through the degeneration of
+about 4 MOhm, so tails of 8 um2 and loads of 4 um2 gave an input offset of
+tens of millivolts and moved Iref by the same share of VREF. The tails are now
+10/20 (200 um2), the input pair and the loads 8/8 (64 um2). Over four
+mismatch samples of iref_step at tt the up current spread fell from a sigma of
+12 nA (8%) to 5 nA (3.5%). The rest comes from the same mechanism and needs a
+topology change of the loop amplifier, which is an open design question.

@@ -63,6 +63,14 @@ class Setup:
         (self.folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
         self.environment = dict(os.environ) | {"SPICE_USERINIT_DIR": str(self.folder)}
 
+    def init_lines(self):
+        """The start-up commands that batch runs read from .spiceinit, for a library session."""
+        folder = self.environment.get("SPICE_USERINIT_DIR")
+        path = Path(folder) / ".spiceinit" if folder else None
+        if not path or not path.exists():
+            raise SimulationError("no .spiceinit for this run: SPICE_USERINIT_DIR is unset or empty")
+        return [line.strip() for line in path.read_text().splitlines() if line.strip() and not line.startswith("*")]
+
     def includes(self):
         return [f'.include "{self.header}"', f'.include "{self.netlist}"', f'.include "{STDCELLS}"']
 

@@ -28,7 +28,7 @@ class Session:
     The library keeps global state, so a process holds one session at a time.
     """
 
-    def __init__(self, log):
+    def __init__(self, log, init=()):
         self.log = open(log, "w")
         self.lines = []
         self.exited = False
@@ -41,7 +41,9 @@ class Session:
         self._running = RUNNING(lambda running, ident, user: 0)
         self.library.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
         self.library.ngSpice_Init(self._send, self._stat, self._exit, None, None, self._running, None)
-        self.command("set num_threads=1")
+        # The library reads no start-up file, so the batch runs' settings are given here.
+        for line in (*init, "set num_threads=1"):
+            self.command(line)
 
     def _on_text(self, text, ident, user):
         line = text.decode(errors="replace")

@@ -312,7 +312,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     setup = Setup(Path(args.folder), args.corner)
-    session = Session(setup.folder / "trim.log")
+    session = Session(setup.folder / "trim.log", setup.init_lines())
     try:
         sign, offset_code, gain_code = trim(SearchFront(session, setup, search_header(setup)))
         print(f"* trimmed at {SEARCH_TEMP} C and {SEARCH_VDD} V: sign {sign}, offset code {offset_code}, gain code {gain_code}")

@@ -43,6 +43,9 @@ def test_count_error_against_ideal_transfer():
     assert ideal == pytest.approx(30.77, abs=0.01)
     counts = {-400e-15: -31, 0.0: 1, 400e-15: 27}
     assert measure.count_error(counts, 4) == pytest.approx(ideal - 27)
+    # the same errors the other way round
+    counts = {-400e-15: -27, 0.0: 1, 400e-15: 31}
+    assert measure.count_error(counts, 4) == pytest.approx(ideal - 27)
     # a count of the wrong sign is an error of twice the ideal
     assert measure.count_error({400e-15: -31}, 4) == pytest.approx(ideal + 31)
 

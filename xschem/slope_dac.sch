@@ -27,18 +27,18 @@ C {lab_pin.sym} -20 0 0 1 {name=l2 lab=IB}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
 T {bias diode, 2 uA} -60 50 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M1 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M1 L=20 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=SA}
 C {lab_pin.sym} 280 0 0 1 {name=l6 lab=IB}
 C {lab_pin.sym} 320 30 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=VSS}
-T {tail 1 uA, slew of G} 240 50 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M8 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {tail 1 uA, 200 um2, its mismatch sets the offset} 240 50 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M8 L=20 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=SB}
 C {lab_pin.sym} 580 0 0 1 {name=l10 lab=IB}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=VSS}
-T {tail 1 uA, slew of G} 540 50 0 0 0.25 0.25 {}
+T {tail 1 uA, 200 um2, its mismatch sets the offset} 540 50 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MZ1 L=20 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=SA}
 C {lab_pin.sym} 880 0 0 1 {name=l14 lab=VDD}
@@ -152,25 +152,25 @@ C {lab_pin.sym} -20 780 0 1 {name=l98 lab=VCP}
 C {lab_pin.sym} 20 750 0 0 {name=l99 lab=VDD}
 C {lab_pin.sym} 20 780 0 0 {name=l100 lab=VDD}
 T {narrow, VCP = VDD - 1 V} -60 830 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 780 0 0 {name=M4 L=4 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 780 0 0 {name=M4 L=8 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 750 0 0 {name=l101 lab=D1}
 C {lab_pin.sym} 280 780 0 1 {name=l102 lab=NR}
 C {lab_pin.sym} 320 810 0 0 {name=l103 lab=SA}
 C {lab_pin.sym} 320 780 0 0 {name=l104 lab=VSS}
 T {LVT for headroom at VREF} 240 830 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 780 0 0 {name=M5 L=4 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 780 0 0 {name=M5 L=8 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 750 0 0 {name=l105 lab=G}
 C {lab_pin.sym} 580 780 0 1 {name=l106 lab=VREF}
 C {lab_pin.sym} 620 810 0 0 {name=l107 lab=SB}
 C {lab_pin.sym} 620 780 0 0 {name=l108 lab=VSS}
 T {LVT for headroom at VREF} 540 830 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 780 0 0 {name=M6 L=2 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 780 0 0 {name=M6 L=8 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 810 0 0 {name=l109 lab=E1}
 C {lab_pin.sym} 880 780 0 1 {name=l110 lab=D1}
 C {lab_pin.sym} 920 750 0 0 {name=l111 lab=VDD}
 C {lab_pin.sym} 920 780 0 0 {name=l112 lab=VDD}
 T {load} 840 830 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 780 0 0 {name=M7 L=2 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 780 0 0 {name=M7 L=8 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 810 0 0 {name=l113 lab=E2}
 C {lab_pin.sym} 1180 780 0 1 {name=l114 lab=D1}
 C {lab_pin.sym} 1220 750 0 0 {name=l115 lab=VDD}

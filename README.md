@@ -18,10 +18,10 @@ the reference across a switched-capacitor resistor.
   [bias] --> IB to preamp_ota, integrator, slope_dac                                                                         | count, drdy
 ```
 
-The design, its ports and its timing are described in the datasheet
-(doc/datasheet.rst). The faults found in the plan before design work are in
-doc/design_review.rst, and the design failures met since are in
-doc/failures.rst.
+The design, its ports and its timing are described in the HODEC datasheet.
+The faults found in the plan before design work are kept in HODEC design
+review, and the design failures met since in HODEC design failures. All three
+are in doc/.
 
 ## Results
 
