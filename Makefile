@@ -58,9 +58,11 @@ pending:
 	@echo "signoff/pending, rows still open:"
 	@cat signoff/pending
 
+# More workers than cores, because the trim sessions would otherwise hold
+# every worker while the conversion runs wait.
 check: test
 	@$(MAKE) --no-print-directory pending
-	signoff run signoff/hodec.toml
+	signoff run -j 12 signoff/hodec.toml
 
 clean:
 	rm -rf build

@@ -141,8 +141,9 @@ reset, because an SC resistor carries no current while its clocks stand.
 =========
 
 Every leaf cell is an xschem schematic in xschem/ with the reason for each
-size beside its device. The supply currents below are from the block benches
-at tt (schematic).
+size beside its device. The supply currents below were read from operating
+points of each cell at tt on the schematic, in runs that are not kept as
+benches.
 
 .. list-table:: Leaf cells
    :header-rows: 1
@@ -287,4 +288,133 @@ settled steps, which these tolerances do not move visibly.
 8. Results
 ==========
 
-RESULTS
+The figures below come from the whole sign-off run of commit 5389d88
+(`signoff run signoff/hodec.toml`, which ended SIGNOFF OPEN), on the
+schematic at every corner. None comes from an extracted layout or from the
+model, which are not built yet.
+
+.. list-table:: Converter figures (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Count at dC = -400, 0, +400 fF (ideal -30.8, 0, +30.8)
+     -
+     - -32, +2, +32
+     - -26, 0, +26
+     - -36, 0, +38
+   * - Count error
+     - at most 4 at tt
+     - 2.0
+     - 4.8
+     - 7.2
+   * - Order margin
+     - at least 1
+     - 30
+     - 26
+     - 36
+   * - Residual offset after trim
+     - at most 0.6%
+     - 0.16%
+     - 0.52%
+     - 0.14%
+   * - Gain error after trim
+     - at most 1%
+     - 0.29%
+     - 0.64%
+     - 0.56%
+   * - Offset code, gain code found at 25 C and 1.8 V
+     -
+     - 54, 33
+     - 47, 14
+     - 63, 58
+   * - Supply current
+     - at most 300 uA at tt
+     - 71.7 uA
+     -
+     -
+
+The conversion bench applies no trim, so its counts at ss_cold and ff_hot
+carry the gain of the capacitor corner (high MIM at ss_cold, low at ff_hot).
+The count of one conversion also holds the offsets after the demodulator,
+which the mean of two conversions of opposite polarity removes. The supply
+current covers the analog core and its phase buffers. The control logic runs
+in d_cosim and is not counted.
+
+Four mismatch samples at tt, trimmed at 25 C and measured at 85 C, left an
+offset of 0.09 to 0.20% of span. Their gain error, which no row holds, was
+0.12 to 0.92%, because the offset of the reference loop amplifier drifts
+with temperature (section 9).
+
+.. list-table:: Block figures (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Preamplifier DC gain with its SC load
+     - at least 66 dB
+     - 73.8 dB
+     - 74.3 dB
+     - 73.1 dB
+   * - Preamplifier phase margin, worse of track and reset
+     - at least 55 deg
+     - 88.9 deg
+     - 88.8 deg
+     - 88.8 deg
+   * - Preamplifier CMFB phase margin
+     - at least 55 deg
+     - 81.9 deg
+     - 82.2 deg
+     - 81.6 deg
+   * - Integrator phase margin
+     - at least 55 deg
+     - 75.8 deg
+     - 80.2 deg
+     - 67.0 deg
+   * - Reference loop overshoot after a 5% step
+     - at most 10%
+     - 2.3%
+     - 3.6%
+     - 0.2%
+   * - Reference settling from rest to 1%
+     -
+     - 22 us
+     - 29 us
+     - 25 us
+   * - Up slope current
+     - 150 nA nominal
+     - 148 nA
+     - 164 nA
+     - 131 nA
+   * - Bias current after a supply ramp, share of design
+     - 0.5 to 2
+     - 0.99
+     - 0.78
+     - 1.32
+
+9. Known limitations
+====================
+
+The reference loop amplifier is a degenerated split-tail pair, so any current
+mismatch between its halves flows through about 4 MOhm of degeneration and
+appears as an input offset. Over four mismatch samples of iref_step at tt
+(`signoff sim signoff/hodec.toml iref_step --samples 4`, schematic) the up
+current has a sigma of 5 nA (3.5%). The gain trim absorbs it at 25 C, but
+its temperature drift reaches 0.9% of span at 85 C in one of four samples.
+
+The preamplifier CMFB settles with a time constant of about 9 us from rest.
+The settle of 8 chop periods after reset covers it, and the trim sessions
+settle for four chop periods before their first evaluation.
+
+At ff_hot the offset search ends at the full code (63), with 0.14% left, so
+the offset array has almost no range to spare at the low MIM corner.
+
+The runs are long. A whole-circuit conversion takes about 9 minutes of CPU
+at each imbalance, and a trim about 15 minutes, so the whole sign-off takes
+about 28 minutes on 8 cores.

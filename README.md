@@ -25,25 +25,30 @@ are in doc/.
 
 ## Results
 
-The table below holds the figures of the last whole sign-off run. Every
-figure comes from a transistor-level simulation of the schematic (xschem leaf
-cells with junction areas and estimated wire loads). Nothing is extracted yet,
-and the real-number model is not built yet.
+The table below holds the figures of the whole sign-off run of commit 5389d88
+(`signoff run signoff/hodec.toml`, SIGNOFF OPEN). Every figure comes from a
+transistor-level simulation of the schematic, that is xschem leaf cells with
+junction areas and estimated wire loads. Nothing is extracted yet, and the
+real-number model is not built yet.
 
-| Figure | Limit | tt | ss_cold | ff_hot | Source |
+| Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Conversion count error, four chop periods | at most 4 (tt) | RESULT | RESULT | RESULT | conversion bench, schematic |
-| Conversion order margin | at least 1 | RESULT | RESULT | RESULT | conversion bench, schematic |
-| Preamplifier OTA DC gain | at least 66 dB | RESULT | RESULT | RESULT | ota_ac bench, schematic |
-| Preamplifier phase margin | at least 55 deg | RESULT | RESULT | RESULT | ota_ac bench, schematic |
-| Preamplifier CMFB phase margin | at least 55 deg | RESULT | RESULT | RESULT | ota_ac bench, schematic |
-| Residual offset after trim | at most 0.6% | RESULT | RESULT | RESULT | trim bench, schematic |
-| Gain error after trim | at most 1% | RESULT | RESULT | RESULT | trim bench, schematic |
-| Supply current | at most 300 uA (tt) | RESULT | | | supply bench, schematic |
-| Integrator phase margin | at least 55 deg | RESULT | RESULT | RESULT | integ_ac bench, schematic |
-| Reference loop overshoot | at most 10% | RESULT | RESULT | RESULT | iref_step bench, schematic |
-| Bias current after a supply ramp | 0.5 to 2 of design | RESULT | RESULT | RESULT | startup bench, schematic |
+| Conversion count error, four chop periods | at most 4 at tt | 2.0 | 4.8 (untrimmed) | 7.2 (untrimmed) | conversion |
+| Conversion order margin | at least 1 | 30 | 26 | 36 | conversion |
+| Preamplifier OTA DC gain | at least 66 dB | 73.8 dB | 74.3 dB | 73.1 dB | ota_ac |
+| Preamplifier phase margin | at least 55 deg | 88.9 deg | 88.8 deg | 88.8 deg | ota_ac |
+| Preamplifier CMFB phase margin | at least 55 deg | 81.9 deg | 82.2 deg | 81.6 deg | ota_ac |
+| Residual offset after trim | at most 0.6% | 0.16% | 0.52% | 0.14% | trim |
+| Offset after trim, four mismatch samples at 85 C | at most 0.6% | 0.20% worst | | | trim |
+| Gain error after trim | at most 1% | 0.29% | 0.64% | 0.56% | trim |
+| Supply current | at most 300 uA at tt | 71.7 uA | | | supply |
+| Integrator phase margin | at least 55 deg | 75.8 deg | 80.2 deg | 67.0 deg | integ_ac |
+| Reference loop overshoot | at most 10% | 2.3% | 3.6% | 0.2% | iref_step |
+| Bias current after a supply ramp | 0.5 to 2 of design | 0.99 | 0.78 | 1.32 | startup |
 
+The conversion bench applies no trim, so its count at ss_cold and ff_hot
+carries the gain of the capacitor corner. The supply current holds the analog
+core and its phase buffers, not the control logic, which runs in d_cosim.
 Rows that are not met or not built yet are listed, each with its reason, in
 signoff/pending, which CI prints.
 
