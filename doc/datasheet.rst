@@ -282,8 +282,11 @@ linear front end in half the simulated time. The offset and gain figures are
 measured as specified, from one chop period in each polarity.
 
 The long clocked runs (conversion, supply, trim) use current tolerances of
-100 pA and the KLU solver. The conversion and trim figures are counts and
-settled steps, which these tolerances do not move visibly.
+100 pA and the KLU solver, which halve their run time. One trim search frame
+at tt was run with these settings and with the defaults. It gave S of 9.7213
+and 9.7201 DAC steps with the 500 fF imbalance, a residue of 0.0324 steps at
+offset code 54 in both, and DAC steps of 61.76 and 61.72 mV. This comparison
+was run at tt only.
 
 8. Results
 ==========

@@ -21,7 +21,7 @@ ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|Timestep too 
 
 # Tolerances for the long clocked runs. Currents converge to 100 pA (the slope
 # current is 150 nA) and the KLU solver factors faster, which together halve
-# the run time against the defaults with no visible change in a dump step.
+# the run time. Against the defaults, a trim frame at tt moved S by 0.01%.
 LONG_RUN_OPTIONS = ".option abstol=1e-10 vntol=1e-5 chgtol=1e-13 klu"
 
 
