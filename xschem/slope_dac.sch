@@ -157,25 +157,25 @@ C {lab_pin.sym} 320 750 0 0 {name=l101 lab=D1}
 C {lab_pin.sym} 280 780 0 1 {name=l102 lab=NR}
 C {lab_pin.sym} 320 810 0 0 {name=l103 lab=SA}
 C {lab_pin.sym} 320 780 0 0 {name=l104 lab=VSS}
-T {LVT for headroom at VREF} 240 830 0 0 0.25 0.25 {}
+T {LVT for headroom at VREF, 64 um2} 240 830 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 780 0 0 {name=M5 L=8 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 750 0 0 {name=l105 lab=G}
 C {lab_pin.sym} 580 780 0 1 {name=l106 lab=VREF}
 C {lab_pin.sym} 620 810 0 0 {name=l107 lab=SB}
 C {lab_pin.sym} 620 780 0 0 {name=l108 lab=VSS}
-T {LVT for headroom at VREF} 540 830 0 0 0.25 0.25 {}
+T {LVT for headroom at VREF, 64 um2} 540 830 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 780 0 0 {name=M6 L=8 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 810 0 0 {name=l109 lab=E1}
 C {lab_pin.sym} 880 780 0 1 {name=l110 lab=D1}
 C {lab_pin.sym} 920 750 0 0 {name=l111 lab=VDD}
 C {lab_pin.sym} 920 780 0 0 {name=l112 lab=VDD}
-T {load} 840 830 0 0 0.25 0.25 {}
+T {load, 64 um2, its mismatch sets the offset} 840 830 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 780 0 0 {name=M7 L=8 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 810 0 0 {name=l113 lab=E2}
 C {lab_pin.sym} 1180 780 0 1 {name=l114 lab=D1}
 C {lab_pin.sym} 1220 750 0 0 {name=l115 lab=VDD}
 C {lab_pin.sym} 1220 780 0 0 {name=l116 lab=VDD}
-T {load} 1140 830 0 0 0.25 0.25 {}
+T {load, 64 um2, its mismatch sets the offset} 1140 830 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 780 0 0 {name=M9 L=1 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 810 0 0 {name=l117 lab=D1}
 C {lab_pin.sym} 1480 780 0 1 {name=l118 lab=VCP}
