@@ -10,7 +10,7 @@ RTL       = rtl/hodec_ctrl.sv
 COSIM     = build/rtl/hodec_cosim.vvp
 TESTBENCH = build/rtl/hodec_ctrl_tb.vvp
 
-.PHONY: all netlist rtl test convert signoff pending check clean
+.PHONY: all netlist rtl test convert conversions signoff pending check clean
 
 all: netlist rtl
 
@@ -50,6 +50,14 @@ test: all
 # one transistor-level conversion at tt, three imbalances
 convert: all
 	$(PYTHON) -m hodec.conversion --corner tt
+
+# -----------------------------------------------------------------------------
+# Transistor runs recorded outside CI
+# -----------------------------------------------------------------------------
+# three conversions at tt through signoff, so a drawn cell is simulated as
+# extracted
+conversions: all
+	signoff sim records/transistor.toml conversions --corner tt -j 3 --out build/records/conversions
 
 signoff: all
 	signoff run signoff/hodec.toml

@@ -4,7 +4,9 @@
 """Whole circuit with the control logic in d_cosim, at three imbalances.
 
 Each imbalance is one ngspice run: reset, the settle of 8 chop periods, then
-the first conversion of conv_len chop periods. The three runs go in parallel.
+conv_len chop periods for each conversion. The three runs go in parallel.
+The figures are those of the first conversion; with --conversions the counts
+of the later ones are printed and judged too.
 """
 import argparse
 import os
@@ -71,21 +73,29 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build/conversion")))
     parser.add_argument("--conv-len", type=int, default=CONV_LEN)
+    parser.add_argument("--conversions", type=int, default=1)
     args = parser.parse_args(argv)
+    if args.conversions < 1:
+        parser.error("--conversions takes 1 or more")
 
     setup = Setup(Path(args.folder), args.corner)
     try:
-        results = run(setup, args.conv_len)
-        first = {imbalance: measure.count_of(entries, 1) for imbalance, entries in results.items()}
+        results = run(setup, args.conv_len, args.conversions)
+        counts = [{imbalance: measure.count_of(entries, number) for imbalance, entries in results.items()}
+                  for number in range(1, args.conversions + 1)]
     except (SimulationError, measure.MeasureError) as error:
         print(f"conversion failed: {error}", file=sys.stderr)
         return 1
 
     for imbalance in IMBALANCES:
         ideal = transfer.ideal_count(imbalance, args.conv_len)
-        print(f"* dC {imbalance * 1e15:+5.0f} fF  ideal {ideal:+7.2f}  count {first[imbalance]:+4d}")
-    print(f"count_error = {measure.count_error(first, args.conv_len):.3f}")
-    print(f"order_margin = {measure.order_margin(first)}")
+        found = "  ".join(f"{each[imbalance]:+4d}" for each in counts)
+        print(f"* dC {imbalance * 1e15:+5.0f} fF  ideal {ideal:+7.2f}  count {found}")
+    print(f"count_error = {measure.count_error(counts[0], args.conv_len):.3f}")
+    print(f"order_margin = {measure.order_margin(counts[0])}")
+    for number, each in enumerate(counts[1:], start=2):
+        print(f"count_error_{number} = {measure.count_error(each, args.conv_len):.3f}")
+        print(f"order_margin_{number} = {measure.order_margin(each)}")
     return 0
 
 
