@@ -10,7 +10,7 @@ RTL       = rtl/hodec_ctrl.sv
 COSIM     = build/rtl/hodec_cosim.vvp
 TESTBENCH = build/rtl/hodec_ctrl_tb.vvp
 
-.PHONY: all netlist rtl test convert signoff pending check clean
+.PHONY: all netlist rtl layout layout-image test convert signoff pending check clean
 
 all: netlist rtl
 
@@ -27,6 +27,20 @@ build/xschem/%.spice: xschem/%.sch
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' build/xschem/$*.raw.spice > $@
 	rm -f build/xschem/$*.raw.spice
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
+
+# -----------------------------------------------------------------------------
+# Drawn blocks
+# -----------------------------------------------------------------------------
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/preamp_ota.gds
+
+build/layout/preamp_ota.gds: layout/preamp_ota.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/preamp_ota.tcl > build/layout/preamp_ota.log 2>&1 \
+	    || { tail -20 build/layout/preamp_ota.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/preamp_ota.log; exit 1; }
 
 # -----------------------------------------------------------------------------
 # Control logic
