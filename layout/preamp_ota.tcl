@@ -8,6 +8,9 @@ file mkdir build/layout
 cd build/layout
 snap internal
 
+# start from nothing, because load would read an earlier run's cells
+file delete {*}[glob -nocomplain *.mag]
+
 # -----------------------------------------------------------------------------
 # Geometry helpers
 # -----------------------------------------------------------------------------
@@ -37,7 +40,7 @@ proc via2 {x y} {
 }
 
 proc via3 {x y} {
-    pad m3 $x $y 0.2
+    pad m3 $x $y 0.25
     pad m4 $x $y 0.2
     pad via3 $x $y 0.16
 }
@@ -224,8 +227,8 @@ proc finish {} {
     foreach net [array names reachy] {
         set ys [lsort -real $reachy($net)]
         set x $trunk($net)
-        rect m3 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.2}] \
-            [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.2}]
+        rect m3 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.35}] \
+            [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.35}]
     }
 }
 
@@ -235,6 +238,19 @@ proc ring {plus contact x1 y1 x2 y2} {
     sky130::guard_ring_draw $contact $plus
     rect viali [expr {$x1 - 0.085}] [expr {$y1 + 0.4}] [expr {$x1 + 0.085}] [expr {$y2 - 0.4}]
     rect m1 [expr {$x1 - 0.115}] [expr {$y1 + 0.3}] [expr {$x1 + 0.115}] [expr {$y2 - 0.3}]
+}
+
+# tap line across a ring, between two rows
+proc tapline {plus contact x1 x2 y} {
+    box values [grid $x1] [grid $y] [grid $x2] [grid $y]
+    box grow c 0.085um
+    paint li
+    pushbox
+    box grow e -0.5um
+    box grow w -0.5um
+    paint $contact
+    popbox
+    paint $plus
 }
 
 proc tie {key x} {
@@ -281,7 +297,8 @@ gate m34 CKBB; connect m34 TOPP 0; connect m34 OUTP 1
 gate m37 CKAB; connect m37 TOPN 0; connect m37 VCM 1
 gate m40 CKBB; connect m40 TOPN 0; connect m40 OUTN 1
 
-set y [row p3 [expr {$y - 0.5}] {VBP VCP} {VDD VBP VCN VCP PCB} {
+lappend ptaps [expr {$y - 0.5}]
+set y [row p3 [expr {$y - 1.0}] {VBP VCP} {VDD VBP VCN VCP PCB} {
     m22 pmirror  m23 pmirror  m27 pcasdio  m28 pcasbot}]
 gate m22 VBP; connect m22 VBP 0; connect m22 VDD 1
 gate m23 VBP; connect m23 VCN 0; connect m23 VDD 1
@@ -293,7 +310,8 @@ set units {}
 foreach side {a b b a a b b a a b b a} {
     lappend units m6$side[llength $units] pcas
 }
-set y [row p2 [expr {$y - 0.5}] {VCP} {OUTP OUTN FOLDP FOLDN} $units]
+lappend ptaps [expr {$y - 0.5}]
+set y [row p2 [expr {$y - 1.0}] {VCP} {OUTP OUTN FOLDP FOLDN} $units]
 foreach {name cell} $units {
     gate $name VCP
     if {[string index $name 2] eq "a"} {
@@ -304,7 +322,8 @@ foreach {name cell} $units {
 }
 
 # current sources, one 32-finger device whose drains alternate
-set y [row p1 [expr {$y - 0.5}] {VBP} {VDD FOLDP FOLDN} {m45 pcs}]
+lappend ptaps [expr {$y - 0.5}]
+set y [row p1 [expr {$y - 1.0}] {VBP} {VDD FOLDP FOLDN} {m45 pcs}]
 gate m45 VBP
 for {set k 0} {$k <= 32} {incr k} {
     if {$k % 2} {
@@ -321,6 +340,7 @@ foreach r {p1 p2 p3 p4} { set right [expr {max($right, $rows($r,right))}] }
 set pbottom [expr {$y - 0.6}]
 rect nwell [expr {$xstart - 1.5}] [expr {$pbottom - 0.5}] [expr {$right + 1.0}] [expr {$ptop + 0.5}]
 ring nsd nsc [expr {$xstart - 1.0}] $pbottom [expr {$right + 0.5}] $ptop
+foreach y $ptaps { tapline nsd nsc [expr {$xstart - 1.0}] [expr {$right + 0.5}] $y }
 foreach r {p1 p3} { tie "$r s VDD" [expr {$xstart - 1.0}] }
 
 # -----------------------------------------------------------------------------
@@ -344,7 +364,8 @@ foreach {name cell} $units {
 }
 
 # CMFB sinks as one 10-finger device whose drains alternate, then the tail
-set y [row n2 [expr {$y - 0.5}] {CMFB IB} {SINKP SINKN VSS TAIL} {m1011 nsink  m3 ntail}]
+lappend ntaps [expr {$y - 0.5}]
+set y [row n2 [expr {$y - 1.0}] {CMFB IB} {SINKP SINKN VSS TAIL} {m1011 nsink  m3 ntail}]
 gate m1011 CMFB
 foreach k {1 3 5 7 9} { connect m1011 VSS $k }
 connect m1011 SINKP 0 4 8
@@ -354,7 +375,8 @@ connect m3 TAIL 0 2 4 6 8
 connect m3 VSS 1 3 5 7
 
 # input pair in common centroid between dummies
-set y [row n3 [expr {$y - 0.5}] {INP INN VSS} {TAIL FOLDN FOLDP VSS} {
+lappend ntaps [expr {$y - 0.5}]
+set y [row n3 [expr {$y - 1.0}] {INP INN VSS} {TAIL FOLDN FOLDP VSS} {
     dl ndummy  m1a ninput  m2a ninput  m2b ninput  m1b ninput  dr ndummy}]
 foreach name {dl dr} {
     gate $name VSS
@@ -369,7 +391,8 @@ foreach name {m2a m2b} {
     connect $name FOLDP 1; connect $name TAIL 0 2
 }
 
-set y [row n4 [expr {$y - 0.5}] {IB VCN} {VSS IB VBP VCP VCN NCB} {
+lappend ntaps [expr {$y - 0.5}]
+set y [row n4 [expr {$y - 1.0}] {IB VCN} {VSS IB VBP VCP VCN NCB} {
     m20 nmirror  m21 nmirror  m26 nmirror  m24 ncasdio  m25 ncasbot}]
 gate m20 IB;  connect m20 IB 0;  connect m20 VSS 1
 gate m21 IB;  connect m21 VBP 0; connect m21 VSS 1
@@ -377,7 +400,8 @@ gate m26 IB;  connect m26 VCP 0; connect m26 VSS 1
 gate m24 VCN; connect m24 VCN 0; connect m24 NCB 1
 gate m25 VCN; connect m25 NCB 0; connect m25 VSS 1
 
-set y [row n5 [expr {$y - 0.5}] {CKA CKB} {TOPP VCM BOTP IB OUTP CMFB TOPN BOTN OUTN} {
+lappend ntaps [expr {$y - 0.5}]
+set y [row n5 [expr {$y - 1.0}] {CKA CKB} {TOPP VCM BOTP IB OUTP CMFB TOPN BOTN OUTN} {
     m30 nswitch  m32 nswitch  m33 nswitch  m35 nswitch
     m36 nswitch  m38 nswitch  m39 nswitch  m41 nswitch}]
 gate m30 CKA; connect m30 TOPP 0; connect m30 VCM 1
@@ -393,6 +417,7 @@ set right 0
 foreach r {n1 n2 n3 n4 n5} { set right [expr {max($right, $rows($r,right))}] }
 set nbottom [expr {$y - 0.6}]
 ring psd psc [expr {$xstart - 1.0}] $nbottom [expr {$right + 0.5}] $ntop
+foreach y $ntaps { tapline psd psc [expr {$xstart - 1.0}] [expr {$right + 0.5}] $y }
 foreach r {n2 n3 n4} { tie "$r s VSS" [expr {$xstart - 1.0}] }
 
 # -----------------------------------------------------------------------------
@@ -404,7 +429,7 @@ set ctop [expr {$nbottom - 2.0}]
 foreach {level net} {0 OUTP 1 OUTN 2 TOPP 3 TOPN} {
     set rows(c,g,$net) [expr {$ctop - 0.5 - $level * $pitch}]
 }
-set cbottom [expr {$ctop - 3.5 - 2 * $geo(csense,half) - 1.5}]
+set cbottom [expr {$ctop - 5.0 - 2 * $geo(csense,half) - 2.5}]
 foreach {level net} {0 CMFB 1 BOTP 2 BOTN} {
     set rows(c,s,$net) [expr {$cbottom - $level * $pitch}]
 }
@@ -413,7 +438,7 @@ foreach {name cell top bottom} {
     c1 csense OUTP CMFB  c2 csense OUTN CMFB  c3 crefresh TOPP BOTP  c4 crefresh TOPN BOTN
 } {
     set half $geo($cell,half)
-    set yc [expr {$ctop - 3.5 - $half}]
+    set yc [expr {$ctop - 5.0 - $half}]
     put $name $cell [expr {$cx + $half}] $yc
     set yb $rows(c,s,$bottom)
     set xt [expr {$cx + $half}]
