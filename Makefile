@@ -3,6 +3,7 @@
 # =============================================================================
 SHELL    := /bin/bash
 PYTHON   ?= python3
+PYTHON_EXE ?= python3
 XSCHEMRC  = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  = $(CELLS:%=build/xschem/%.spice)
@@ -41,6 +42,10 @@ build/layout/preamp_ota.gds: layout/preamp_ota.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/preamp_ota.tcl > build/layout/preamp_ota.log 2>&1 \
 	    || { tail -20 build/layout/preamp_ota.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/preamp_ota.log; exit 1; }
+
+# committed picture, remade on request only
+layout-image: build/layout/preamp_ota.gds
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/preamp_ota_layout.png 900
 
 # -----------------------------------------------------------------------------
 # Control logic
