@@ -13,7 +13,7 @@ TESTBENCH = build/rtl/hodec_ctrl_tb.vvp
 
 .PHONY: all netlist rtl layout layout-image test convert signoff pending check clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 # -----------------------------------------------------------------------------
 # Leaf-cell netlists

@@ -214,14 +214,15 @@ proc finish {} {
         if {[string match *,y $key]} { continue }
         set net [lindex $key 2]
         set y $bus($key,y)
-        set xs [lsort -real $bus($key)]
-        set x1 [lindex $xs 0]
-        set x2 [lindex $xs end]
+        set xs $bus($key)
         if {[info exists trunk($net)]} {
-            set x1 $trunk($net)
-            via2 $x1 $y
+            lappend xs $trunk($net)
+            via2 $trunk($net) $y
             lappend reachy($net) $y
         }
+        set xs [lsort -real $xs]
+        set x1 [lindex $xs 0]
+        set x2 [lindex $xs end]
         rect m2 [expr {$x1 - 0.2}] [expr {$y - 0.16}] [expr {$x2 + 0.2}] [expr {$y + 0.16}]
     }
     foreach net [array names reachy] {
@@ -261,7 +262,7 @@ proc tie {key x} {
 # -----------------------------------------------------------------------------
 # Devices
 # -----------------------------------------------------------------------------
-device pcs      sky130_fd_pr__pfet_01v8     5    2    32
+device pcs      sky130_fd_pr__pfet_01v8     5    2    16
 device pcas     sky130_fd_pr__pfet_01v8     5    1    2
 device pmirror  sky130_fd_pr__pfet_01v8     10   2    1
 device pcasdio  sky130_fd_pr__pfet_01v8     7.5  1    1
@@ -283,27 +284,38 @@ load preamp_ota -silent
 snap internal
 
 set xstart [trunks {VDD VSS VBP VCP VCN IB FOLDP FOLDN OUTP OUTN SINKP SINKN
-    TAIL CMFB INP INN VCM TOPP TOPN BOTP BOTN CKA CKAB CKB CKBB}]
+    TAIL CMFB INP INN VCM CKA CKAB CKB CKBB}]
 set xstart [expr {$xstart + 3.0}]
 
 # -----------------------------------------------------------------------------
 # PMOS rows
 # -----------------------------------------------------------------------------
 set ptop 0.0
-set y [row p4 [expr {$ptop - 1.0}] {CKAB CKBB} {TOPP VCM OUTP TOPN OUTN} {
-    m31 pswitch  m34 pswitch  m37 pswitch  m40 pswitch}]
-gate m31 CKAB; connect m31 TOPP 0; connect m31 VCM 1
-gate m34 CKBB; connect m34 TOPP 0; connect m34 OUTP 1
-gate m37 CKAB; connect m37 TOPN 0; connect m37 VCM 1
-gate m40 CKBB; connect m40 TOPN 0; connect m40 OUTN 1
-
-lappend ptaps [expr {$y - 0.5}]
-set y [row p3 [expr {$y - 1.0}] {VBP VCP} {VDD VBP VCN VCP PCB} {
+set y [row p3 [expr {$ptop - 1.0}] {VBP VCP} {VDD VBP VCN VCP PCB} {
     m22 pmirror  m23 pmirror  m27 pcasdio  m28 pcasbot}]
 gate m22 VBP; connect m22 VBP 0; connect m22 VDD 1
 gate m23 VBP; connect m23 VCN 0; connect m23 VDD 1
 gate m27 VCP; connect m27 VCP 0; connect m27 PCB 1
 gate m28 VCP; connect m28 PCB 0; connect m28 VDD 1
+
+# current sources, two 16-finger devices whose drains alternate, the two
+# rows crossed so that each side has a common centroid
+lappend ptaps [expr {$y - 0.5}]
+set y [row p1a [expr {$y - 1.0}] {VBP} {VDD FOLDP FOLDN} {m45a pcs}]
+lappend ptaps [expr {$y - 0.5}]
+set y [row p1b [expr {$y - 1.0}] {VBP} {VDD FOLDP FOLDN} {m45b pcs}]
+foreach {name a b} {m45a FOLDP FOLDN  m45b FOLDN FOLDP} {
+    gate $name VBP
+    for {set k 0} {$k <= 16} {incr k} {
+        if {$k % 2} {
+            connect $name VDD $k
+        } elseif {$k % 4 == 0} {
+            connect $name $a $k
+        } else {
+            connect $name $b $k
+        }
+    }
+}
 
 # cascodes, 2-finger units with the output in the middle, ABBA
 set units {}
@@ -321,27 +333,13 @@ foreach {name cell} $units {
     }
 }
 
-# current sources, one 32-finger device whose drains alternate
-lappend ptaps [expr {$y - 0.5}]
-set y [row p1 [expr {$y - 1.0}] {VBP} {VDD FOLDP FOLDN} {m45 pcs}]
-gate m45 VBP
-for {set k 0} {$k <= 32} {incr k} {
-    if {$k % 2} {
-        connect m45 VDD $k
-    } elseif {$k % 4 == 0} {
-        connect m45 FOLDP $k
-    } else {
-        connect m45 FOLDN $k
-    }
-}
-
 set right 0
-foreach r {p1 p2 p3 p4} { set right [expr {max($right, $rows($r,right))}] }
+foreach r {p1a p1b p2 p3} { set right [expr {max($right, $rows($r,right))}] }
 set pbottom [expr {$y - 0.6}]
 rect nwell [expr {$xstart - 1.5}] [expr {$pbottom - 0.5}] [expr {$right + 1.0}] [expr {$ptop + 0.5}]
 ring nsd nsc [expr {$xstart - 1.0}] $pbottom [expr {$right + 0.5}] $ptop
 foreach y $ptaps { tapline nsd nsc [expr {$xstart - 1.0}] [expr {$right + 0.5}] $y }
-foreach r {p1 p3} { tie "$r s VDD" [expr {$xstart - 1.0}] }
+foreach r {p1a p1b p3} { tie "$r s VDD" [expr {$xstart - 1.0}] }
 
 # -----------------------------------------------------------------------------
 # NMOS rows
@@ -400,8 +398,9 @@ gate m26 IB;  connect m26 VCP 0; connect m26 VSS 1
 gate m24 VCN; connect m24 VCN 0; connect m24 NCB 1
 gate m25 VCN; connect m25 NCB 0; connect m25 VSS 1
 
+# CMFB switches, next to the refresh capacitors below
 lappend ntaps [expr {$y - 0.5}]
-set y [row n5 [expr {$y - 1.0}] {CKA CKB} {TOPP VCM BOTP IB OUTP CMFB TOPN BOTN OUTN} {
+set y [row n5 [expr {$y - 1.0}] {CKA CKB} {VCM IB OUTP CMFB OUTN TOPP BOTP TOPN BOTN} {
     m30 nswitch  m32 nswitch  m33 nswitch  m35 nswitch
     m36 nswitch  m38 nswitch  m39 nswitch  m41 nswitch}]
 gate m30 CKA; connect m30 TOPP 0; connect m30 VCM 1
@@ -421,35 +420,60 @@ foreach y $ntaps { tapline psd psc [expr {$xstart - 1.0}] [expr {$right + 0.5}] 
 foreach r {n2 n3 n4} { tie "$r s VSS" [expr {$xstart - 1.0}] }
 
 # -----------------------------------------------------------------------------
+# PMOS CMFB switches in their own well
+# -----------------------------------------------------------------------------
+set itop [expr {$nbottom - 2.5}]
+set y [row p4 [expr {$itop - 1.0}] {CKAB CKBB} {VDD VCM OUTP OUTN TOPP TOPN} {
+    m31 pswitch  m34 pswitch  m37 pswitch  m40 pswitch}]
+gate m31 CKAB; connect m31 TOPP 0; connect m31 VCM 1
+gate m34 CKBB; connect m34 TOPP 0; connect m34 OUTP 1
+gate m37 CKAB; connect m37 TOPN 0; connect m37 VCM 1
+gate m40 CKBB; connect m40 TOPN 0; connect m40 OUTN 1
+
+set ibottom [expr {$y - 0.6}]
+rect nwell [expr {$xstart - 1.5}] [expr {$ibottom - 0.5}] [expr {$rows(p4,right) + 1.0}] [expr {$itop + 0.5}]
+ring nsd nsc [expr {$xstart - 1.0}] $ibottom [expr {$rows(p4,right) + 0.5}] $itop
+reach "p4 s VDD" [expr {$xstart - 1.0}] $rows(p4,s,VDD)
+tie "p4 s VDD" [expr {$xstart - 1.0}]
+
+# the refresh nodes keep short trunks of their own, right of the switches
+set x [expr {max($rows(n5,right), $rows(p4,right)) + 1.5}]
+foreach net {TOPP TOPN BOTP BOTN} {
+    set trunk($net) $x
+    set x [expr {$x + 1.0}]
+}
+set xlocal $x
+
+# -----------------------------------------------------------------------------
 # CMFB capacitors
 # -----------------------------------------------------------------------------
 # Top plates leave upwards on metal4 to a stacked via, bottom plates downwards
-# on metal3. The sense pair sits side by side with the refresh pair beyond.
-set ctop [expr {$nbottom - 2.0}]
-foreach {level net} {0 OUTP 1 OUTN 2 TOPP 3 TOPN} {
+# on metal3. The refresh pair sits left of the local trunks, the sense pair
+# side by side right of them.
+set ctop [expr {$ibottom - 2.0}]
+foreach {level net} {0 TOPP 1 TOPN 2 OUTP 3 OUTN} {
     set rows(c,g,$net) [expr {$ctop - 0.5 - $level * $pitch}]
 }
 set cbottom [expr {$ctop - 5.0 - 2 * $geo(csense,half) - 2.5}]
-foreach {level net} {0 CMFB 1 BOTP 2 BOTN} {
+foreach {level net} {0 BOTP 1 BOTN 2 CMFB} {
     set rows(c,s,$net) [expr {$cbottom - $level * $pitch}]
 }
-set cx [expr {$xstart + 6.0}]
-foreach {name cell top bottom} {
-    c1 csense OUTP CMFB  c2 csense OUTN CMFB  c3 crefresh TOPP BOTP  c4 crefresh TOPN BOTN
-} {
+foreach {name cell top bottom x} [list \
+    c3 crefresh TOPP BOTP [expr {$xstart + 1.0}] \
+    c4 crefresh TOPN BOTN [expr {$xstart + 7.0}] \
+    c1 csense   OUTP CMFB [expr {$xlocal + 2.0}] \
+    c2 csense   OUTN CMFB [expr {$xlocal + 17.0}]] {
     set half $geo($cell,half)
+    set xt [expr {$x + $half}]
     set yc [expr {$ctop - 5.0 - $half}]
-    put $name $cell [expr {$cx + $half}] $yc
-    set yb $rows(c,s,$bottom)
-    set xt [expr {$cx + $half}]
+    put $name $cell $xt $yc
     rect m4 [expr {$xt - 0.3}] $yc [expr {$xt + 0.3}] $rows(c,g,$top)
     via3 $xt $rows(c,g,$top)
     via2 $xt $rows(c,g,$top)
     reach "c g $top" $xt $rows(c,g,$top)
-    rect m3 [expr {$xt - 0.3}] $yc [expr {$xt + 0.3}] $yb
-    via2 $xt $yb
-    reach "c s $bottom" $xt $yb
-    set cx [expr {$cx + 2 * $half + 4.0}]
+    rect m3 [expr {$xt - 0.3}] $yc [expr {$xt + 0.3}] $rows(c,s,$bottom)
+    via2 $xt $rows(c,s,$bottom)
+    reach "c s $bottom" $xt $rows(c,s,$bottom)
 }
 
 finish
