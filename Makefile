@@ -39,7 +39,7 @@ layout: build/layout/preamp_ota.gds
 build/layout/preamp_ota.gds: layout/preamp_ota.tcl
 	@mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/preamp_ota.tcl > build/layout/preamp_ota.log 2>&1 \
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/preamp_ota.tcl < /dev/null > build/layout/preamp_ota.log 2>&1 \
 	    || { tail -20 build/layout/preamp_ota.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/preamp_ota.log; exit 1; }
 

@@ -117,7 +117,7 @@ proc put {name cell x y} {
 # -----------------------------------------------------------------------------
 # A row holds devices whose diffusions share one bottom edge. Gate buses run
 # in metal2 above the row, source and drain buses below it, and every bus is
-# carried left to its net's metal3 trunk.
+# carried to its net's metal3 trunk.
 set pitch 0.5
 
 proc row {name ytop gates sds devices} {
