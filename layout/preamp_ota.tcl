@@ -283,8 +283,8 @@ mim    crefresh 2.3
 load preamp_ota -silent
 snap internal
 
-set xstart [trunks {VDD VSS VBP VCP VCN IB FOLDP FOLDN OUTP OUTN SINKP SINKN
-    TAIL CMFB INP INN VCM CKA CKAB CKB CKBB}]
+set xstart [trunks {VDD FOLDP VBP VCP VSS FOLDN VCN IB OUTP SINKP OUTN SINKN
+    TAIL CMFB INP VCM INN CKA CKAB CKB CKBB}]
 set xstart [expr {$xstart + 3.0}]
 
 # -----------------------------------------------------------------------------
@@ -301,9 +301,9 @@ gate m28 VCP; connect m28 PCB 0; connect m28 VDD 1
 # current sources, two 16-finger devices whose drains alternate, the two
 # rows crossed so that each side has a common centroid
 lappend ptaps [expr {$y - 0.5}]
-set y [row p1a [expr {$y - 1.0}] {VBP} {VDD FOLDP FOLDN} {m45a pcs}]
+set y [row p1a [expr {$y - 1.0}] {VBP} {FOLDP VDD FOLDN} {m45a pcs}]
 lappend ptaps [expr {$y - 0.5}]
-set y [row p1b [expr {$y - 1.0}] {VBP} {VDD FOLDP FOLDN} {m45b pcs}]
+set y [row p1b [expr {$y - 1.0}] {VBP} {FOLDP VDD FOLDN} {m45b pcs}]
 foreach {name a b} {m45a FOLDP FOLDN  m45b FOLDN FOLDP} {
     gate $name VBP
     for {set k 0} {$k <= 16} {incr k} {
@@ -323,7 +323,7 @@ foreach side {a b b a a b b a a b b a} {
     lappend units m6$side[llength $units] pcas
 }
 lappend ptaps [expr {$y - 0.5}]
-set y [row p2 [expr {$y - 1.0}] {VCP} {OUTP OUTN FOLDP FOLDN} $units]
+set y [row p2 [expr {$y - 1.0}] {VCP} {FOLDP OUTP OUTN FOLDN} $units]
 foreach {name cell} $units {
     gate $name VCP
     if {[string index $name 2] eq "a"} {
@@ -351,7 +351,7 @@ set units {}
 foreach side {a b a b a b} {
     lappend units m8$side[llength $units] ncas
 }
-set y [row n1 [expr {$ntop - 1.0}] {VCN} {OUTP OUTN SINKP SINKN} $units]
+set y [row n1 [expr {$ntop - 1.0}] {VCN} {SINKP OUTP OUTN SINKN} $units]
 foreach {name cell} $units {
     gate $name VCN
     if {[string index $name 2] eq "a"} {
@@ -374,7 +374,7 @@ connect m3 VSS 1 3 5 7
 
 # input pair in common centroid between dummies
 lappend ntaps [expr {$y - 0.5}]
-set y [row n3 [expr {$y - 1.0}] {INP INN VSS} {TAIL FOLDN FOLDP VSS} {
+set y [row n3 [expr {$y - 1.0}] {INP INN VSS} {FOLDN TAIL FOLDP VSS} {
     dl ndummy  m1a ninput  m2a ninput  m2b ninput  m1b ninput  dr ndummy}]
 foreach name {dl dr} {
     gate $name VSS
