@@ -400,7 +400,7 @@ gate m25 VCN; connect m25 NCB 0; connect m25 VSS 1
 
 # CMFB switches, next to the refresh capacitors below
 lappend ntaps [expr {$y - 0.5}]
-set y [row n5 [expr {$y - 1.0}] {CKA CKB} {VCM IB OUTP CMFB OUTN TOPP BOTP TOPN BOTN} {
+set y [row n5 [expr {$y - 1.0}] {CKA CKB} {OUTP TOPP BOTP IB VCM CMFB BOTN TOPN OUTN} {
     m30 nswitch  m32 nswitch  m33 nswitch  m35 nswitch
     m36 nswitch  m38 nswitch  m39 nswitch  m41 nswitch}]
 gate m30 CKA; connect m30 TOPP 0; connect m30 VCM 1
@@ -423,7 +423,7 @@ foreach r {n2 n3 n4} { tie "$r s VSS" [expr {$xstart - 1.0}] }
 # PMOS CMFB switches in their own well
 # -----------------------------------------------------------------------------
 set itop [expr {$nbottom - 2.5}]
-set y [row p4 [expr {$itop - 1.0}] {CKAB CKBB} {VDD VCM OUTP OUTN TOPP TOPN} {
+set y [row p4 [expr {$itop - 1.0}] {CKAB CKBB} {VDD OUTP TOPP VCM TOPN OUTN} {
     m31 pswitch  m34 pswitch  m37 pswitch  m40 pswitch}]
 gate m31 CKAB; connect m31 TOPP 0; connect m31 VCM 1
 gate m34 CKBB; connect m34 TOPP 0; connect m34 OUTP 1
@@ -436,9 +436,11 @@ ring nsd nsc [expr {$xstart - 1.0}] $ibottom [expr {$rows(p4,right) + 0.5}] $ito
 reach "p4 s VDD" [expr {$xstart - 1.0}] $rows(p4,s,VDD)
 tie "p4 s VDD" [expr {$xstart - 1.0}]
 
-# the refresh nodes keep short trunks of their own, right of the switches
+# The refresh nodes keep short trunks of their own, right of the switches.
+# Each top plate runs beside its own bottom plate rather than the other
+# side's top plate, so that coupling adds to its refresh capacitor.
 set x [expr {max($rows(n5,right), $rows(p4,right)) + 1.5}]
-foreach net {TOPP TOPN BOTP BOTN} {
+foreach net {TOPP BOTP BOTN TOPN} {
     set trunk($net) $x
     set x [expr {$x + 1.0}]
 }
@@ -451,12 +453,12 @@ set xlocal $x
 # on metal3. The refresh pair sits left of the local trunks, the sense pair
 # side by side right of them.
 set ctop [expr {$ibottom - 2.0}]
-foreach {level net} {0 TOPP 1 TOPN 2 OUTP 3 OUTN} {
+foreach {level net} {0 TOPP 1 OUTP 2 OUTN 3 TOPN} {
     set rows(c,g,$net) [expr {$ctop - 0.5 - $level * $pitch}]
 }
-set cbottom [expr {$ctop - 5.0 - 2 * $geo(csense,half) - 2.5}]
-foreach {level net} {0 BOTP 1 BOTN 2 CMFB} {
-    set rows(c,s,$net) [expr {$cbottom - $level * $pitch}]
+set rows(c,s,CMFB) [expr {$ctop - 5.0 - 2 * $geo(csense,half) - 2.0}]
+foreach {level net} {0 BOTP 1 BOTN} {
+    set rows(c,s,$net) [expr {$ctop - 5.0 - 2 * $geo(crefresh,half) - 2.0 - $level * $pitch}]
 }
 foreach {name cell top bottom x} [list \
     c3 crefresh TOPP BOTP [expr {$xstart + 1.0}] \
