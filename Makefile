@@ -1,15 +1,16 @@
 # =============================================================================
 # Makefile              HODEC build, netlists and checks
 # =============================================================================
-SHELL    := /bin/bash
-PYTHON   ?= python3
+SHELL      := /bin/bash
+PYTHON     ?= python3
 PYTHON_EXE ?= python3
-XSCHEMRC  = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
-NETLISTS  = $(CELLS:%=build/xschem/%.spice)
-RTL       = rtl/hodec_ctrl.sv
-COSIM     = build/rtl/hodec_cosim.vvp
-TESTBENCH = build/rtl/hodec_ctrl_tb.vvp
+XSCHEMRC    = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC     = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS    = $(CELLS:%=build/xschem/%.spice)
+RTL         = rtl/hodec_ctrl.sv
+COSIM       = build/rtl/hodec_cosim.vvp
+TESTBENCH   = build/rtl/hodec_ctrl_tb.vvp
 
 .PHONY: all netlist rtl layout layout-image test convert signoff pending check clean
 
@@ -32,8 +33,6 @@ build/xschem/%.spice: xschem/%.sch
 # -----------------------------------------------------------------------------
 # Drawn blocks
 # -----------------------------------------------------------------------------
-MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-
 layout: build/layout/preamp_ota.gds
 
 build/layout/preamp_ota.gds: layout/preamp_ota.tcl
