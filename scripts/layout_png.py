@@ -34,8 +34,9 @@ while not layers.at_end():
     view.set_layer_properties(layers, props)
     layers.next()
 
-box = view.box()
+box = view.active_cellview().layout().top_cell().dbbox().enlarged(1.0, 1.0)
 height = int(width * box.height() / box.width())
+view.zoom_box(box)
 view.save_image_with_options(png, width, height, 1, 1, 0, box, False)
 
 # a text chunk after the header names the generator
