@@ -1,18 +1,20 @@
 # =============================================================================
 # Makefile              HODEC build, netlists and checks
 # =============================================================================
-SHELL    := /bin/bash
-PYTHON   ?= python3
-XSCHEMRC  = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
-NETLISTS  = $(CELLS:%=build/xschem/%.spice)
-RTL       = rtl/hodec_ctrl.sv
-COSIM     = build/rtl/hodec_cosim.vvp
-TESTBENCH = build/rtl/hodec_ctrl_tb.vvp
+SHELL      := /bin/bash
+PYTHON     ?= python3
+PYTHON_EXE ?= python3
+XSCHEMRC    = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC     = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS    = $(CELLS:%=build/xschem/%.spice)
+RTL         = rtl/hodec_ctrl.sv
+COSIM       = build/rtl/hodec_cosim.vvp
+TESTBENCH   = build/rtl/hodec_ctrl_tb.vvp
 
-.PHONY: all netlist rtl test convert conversions signoff pending check clean
+.PHONY: all netlist rtl layout layout-image test convert conversions signoff pending check clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 # -----------------------------------------------------------------------------
 # Leaf-cell netlists
@@ -27,6 +29,22 @@ build/xschem/%.spice: xschem/%.sch
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' build/xschem/$*.raw.spice > $@
 	rm -f build/xschem/$*.raw.spice
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
+
+# -----------------------------------------------------------------------------
+# Drawn blocks
+# -----------------------------------------------------------------------------
+layout: build/layout/preamp_ota.gds
+
+build/layout/preamp_ota.gds: layout/preamp_ota.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/preamp_ota.tcl < /dev/null > build/layout/preamp_ota.log 2>&1 \
+	    || { tail -20 build/layout/preamp_ota.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/preamp_ota.log; exit 1; }
+
+# committed picture, remade on request only
+layout-image: build/layout/preamp_ota.gds
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/preamp_ota_layout.png 900
 
 # -----------------------------------------------------------------------------
 # Control logic
