@@ -69,15 +69,8 @@ test: all
 convert: all
 	$(PYTHON) -m hodec.conversion --corner tt
 
-# -----------------------------------------------------------------------------
-# Transistor runs recorded outside CI
-# -----------------------------------------------------------------------------
-# three conversions at tt through signoff, so a drawn cell is simulated as
-# extracted
-conversions: all
-	signoff sim records/transistor.toml conversions --corner tt -j 3 --out build/records/conversions
-
 signoff: all
+	signoff run signoff/preamp_ota.toml
 	signoff run signoff/hodec.toml
 
 pending:
@@ -88,7 +81,16 @@ pending:
 # every worker while the conversion runs wait.
 check: test
 	@$(MAKE) --no-print-directory pending
+	signoff run -j 8 signoff/preamp_ota.toml
 	signoff run -j 12 signoff/hodec.toml
+
+# -----------------------------------------------------------------------------
+# Transistor runs recorded outside CI
+# -----------------------------------------------------------------------------
+# three conversions at tt through signoff, so a drawn cell is simulated as
+# extracted
+conversions: all
+	signoff sim records/transistor.toml conversions --corner tt -j 3 --out build/records/conversions
 
 clean:
 	rm -rf build

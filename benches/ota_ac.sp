@@ -59,9 +59,10 @@ Cpadp   inp     0       3.6p
 Cpadn   inn     0       3.6p
 
 * CMFB refresh capacitors (12 fF at 1.6 MHz), which AC sees only as this
-* average load from each output
-Rrefp   ap      vcm     {1/(12f*1.6meg)}
-Rrefn   an      vcm     {1/(12f*1.6meg)}
+* average load from each output. The drawn cell adds about 8 fF of top-plate
+* wiring that is switched with each of them.
+Rrefp   ap      vcm     {1/(20f*1.6meg)}
+Rrefn   an      vcm     {1/(20f*1.6meg)}
 
 * demodulator Cs across the outputs while tracking, cut off while it dumps
 Rdmp    bp      dmp     {300+rst*1e12}
