@@ -14,7 +14,7 @@ import sys
 from pathlib import Path
 
 from . import measure, transfer
-from .ngspice import LONG_RUN_OPTIONS, ROOT, Setup, SimulationError, finish, start
+from .ngspice import LONG_RUN_OPTIONS, ROOT, Setup, SimulationError, cpu_minutes, finish, start
 
 IMBALANCES = (-400e-15, 0.0, 400e-15)
 CONV_LEN   = 4
@@ -96,6 +96,7 @@ def main(argv=None):
     for number, each in enumerate(counts[1:], start=2):
         print(f"count_error_{number} = {measure.count_error(each, args.conv_len):.3f}")
         print(f"order_margin_{number} = {measure.order_margin(each)}")
+    print(f"cpu_min = {cpu_minutes():.2f}")
     return 0
 
 

@@ -3,6 +3,7 @@
 # =============================================================================
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -23,6 +24,13 @@ ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|Timestep too 
 # current is 150 nA) and the KLU solver factors faster, which together halve
 # the run time. Against the defaults, a trim frame at tt moved S by 0.01%.
 LONG_RUN_OPTIONS = ".option abstol=1e-10 vntol=1e-5 chgtol=1e-13 klu"
+
+
+def cpu_minutes():
+    """Processor time of this process and its finished children, for the bench's CPU record."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 class SimulationError(RuntimeError):

@@ -104,3 +104,10 @@ def test_offset_and_gain_figures():
     assert measure.gain_error_pct(-exact, exact) == pytest.approx(0.0)
     assert measure.gain_error_pct(-exact, exact * 1.02) == pytest.approx(1.0)
     assert measure.gain_error_pct(exact, -exact) == pytest.approx(-200.0)
+
+
+def test_cpu_minutes_grow_with_work():
+    from hodec.ngspice import cpu_minutes
+    before = cpu_minutes()
+    total = sum(index * index for index in range(2_000_000))
+    assert total > 0 and cpu_minutes() > before
