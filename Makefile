@@ -11,6 +11,7 @@ COSIM     = build/rtl/hodec_cosim.vvp
 TESTBENCH = build/rtl/hodec_ctrl_tb.vvp
 
 .PHONY: all netlist rtl test convert signoff pending check clean
+.PHONY: comparator crossings crossings-trim
 
 all: netlist rtl
 
@@ -53,6 +54,20 @@ convert: all
 
 signoff: all
 	signoff run signoff/hodec.toml
+
+# -----------------------------------------------------------------------------
+# Runs outside CI
+# -----------------------------------------------------------------------------
+comparator: all
+	signoff sim signoff/hodec.toml comparator -j 2 --out build/comparator
+
+# Short benches at the range crossings, which CI does not run.
+crossings: all
+	signoff run crossings/crossings.toml --only spec -j 2 --out build/crossings
+
+# The trim takes several CPU minutes at each of its two corners.
+crossings-trim: all
+	signoff run crossings/crossings_trim.toml --only spec -j 2 --out build/crossings-trim
 
 pending:
 	@echo "signoff/pending, rows still open:"
