@@ -58,12 +58,16 @@ signoff: all
 # -----------------------------------------------------------------------------
 # Runs outside CI
 # -----------------------------------------------------------------------------
+# The comparator bench judges no row, so sign-off does not run it.
 comparator: all
-	signoff sim signoff/hodec.toml comparator -j 2 --out build/comparator
+	signoff sim signoff/hodec.toml comparator --corner tt,ss_cold,ff_hot -j 2 --out build/comparator
+	signoff sim signoff/hodec.toml comparator --corner tt --samples 8 -j 2 --out build/comparator-mismatch
 
 # Short benches at the range crossings, which CI does not run.
 crossings: all
 	signoff run crossings/crossings.toml --only spec -j 2 --out build/crossings
+	signoff sim crossings/crossings.toml comparator -j 2 --out build/crossings-comparator \
+	    --corner slow_cold,fast_hot_low_supply,ss_low_rc,ff_high_rc
 
 # The trim takes several CPU minutes at each of its two corners.
 crossings-trim: all

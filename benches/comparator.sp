@@ -231,6 +231,11 @@ while n < 20
   let n = n + 1
 end
 
+* A run that timed no change of either sign has no decision time.
+if (rises eq 0) or (falls eq 0)
+  echo "no decision of each sign to time"
+  quit 1
+end
 let decision_ns = 1e9*decision_rise
 if decision_fall gt decision_rise
   let decision_ns = 1e9*decision_fall
