@@ -79,7 +79,7 @@ save vint vcm ck out vdd
 * VINT starts near -40 mV and rises to +80 mV, because the kickback onto VINT
 * moves the trip well above zero. The base and the gain found here give the
 * input levels of the later runs, whose first 3.9 us are the same.
-tran 0.2n 54u 0 5n
+tran 0.2n 54u 0 2n
 let tclk = 625n
 let vdiff = v(vint) - v(vcm)
 meas tran vdd_run find v(vdd) at=2u
@@ -111,7 +111,7 @@ let high = ($coarse + 2.5m - $base)/$gain
 alterparam low = $&low
 alterparam high = $&high
 reset
-tran 0.2n 104u 0 5n
+tran 0.05n 104u 0 0.5n
 let tclk = 625n
 let vdiff = v(vint) - v(vcm)
 let tfrom = 7*tclk
@@ -150,10 +150,13 @@ alterparam ramp = 0
 alterparam plus = $&plus
 alterparam minus = $&minus
 reset
-tran 0.05n 13u 0 2n
+tran 0.01n 13u 0 0.1n
 let tclk = 625n
 let vdiff = v(vint) - v(vcm)
 
+* The kickback settles within about a nanosecond, as the latch decides, so
+* this run takes steps of at most 0.1 ns. With 2 ns steps, one decision in
+* twelve at 1 mV came out wrong from the time step alone.
 * Strobes 8 to 19 in groups of three: the first changes the decision and
 * the other two hold it. The input stands still from the second strobe of a
 * group to the third, so their difference is what a decision leaves on VINT.
