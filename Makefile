@@ -12,7 +12,8 @@ RTL         = rtl/hodec_ctrl.sv
 COSIM       = build/rtl/hodec_cosim.vvp
 TESTBENCH   = build/rtl/hodec_ctrl_tb.vvp
 
-.PHONY: all netlist rtl layout layout-image test convert conversions signoff pending check clean
+.PHONY: all netlist rtl layout layout-image test convert signoff pending check clean
+.PHONY: comparator crossings crossings-trim conversions
 
 all: netlist rtl layout
 
@@ -73,6 +74,29 @@ signoff: all
 	signoff run signoff/preamp_ota.toml
 	signoff run signoff/hodec.toml
 
+# -----------------------------------------------------------------------------
+# Runs outside CI
+# -----------------------------------------------------------------------------
+# The comparator bench judges no row, so sign-off does not run it.
+comparator: all
+	signoff sim signoff/hodec.toml comparator --corner tt,ss_cold,ff_hot -j 2 --out build/comparator
+	signoff sim signoff/hodec.toml comparator --corner tt --samples 8 -j 2 --out build/comparator-mismatch
+
+# Short benches at the range crossings, which CI does not run.
+crossings: all
+	signoff run crossings/crossings.toml --only spec -j 2 --out build/crossings
+	signoff sim crossings/crossings.toml comparator -j 2 --out build/crossings-comparator \
+	    --corner slow_cold,fast_hot_low_supply,ss_low_rc,ff_high_rc
+
+# The trim takes several CPU minutes at each of its two corners.
+crossings-trim: all
+	signoff run crossings/crossings_trim.toml --only spec -j 2 --out build/crossings-trim
+
+# Three conversions at tt through signoff, so a drawn cell is simulated as
+# extracted.
+conversions: all
+	signoff sim records/transistor.toml conversions --corner tt -j 3 --out build/records/conversions
+
 pending:
 	@echo "signoff/pending, rows still open:"
 	@cat signoff/pending
@@ -83,14 +107,6 @@ check: test
 	@$(MAKE) --no-print-directory pending
 	signoff run -j 8 signoff/preamp_ota.toml
 	signoff run -j 12 signoff/hodec.toml
-
-# -----------------------------------------------------------------------------
-# Transistor runs recorded outside CI
-# -----------------------------------------------------------------------------
-# three conversions at tt through signoff, so a drawn cell is simulated as
-# extracted
-conversions: all
-	signoff sim records/transistor.toml conversions --corner tt -j 3 --out build/records/conversions
 
 clean:
 	rm -rf build
