@@ -12,7 +12,9 @@ DECISIONS     = 6          # comparator decisions per sample
 SETTLE_CHOPS  = 8          # chop periods in reset after rst_n
 
 CS            = 1.0e-12    # demodulator flying capacitor
-CG_MID        = 2.0e-12    # gain capacitor at code 32
+CG_MID        = 2.0e-12    # gain capacitor of the ideal transfer
+CG_FIXED      = 1.552e-12  # gain array, 97 units always on
+CG_UNIT       = 16e-15     # gain array, one code step
 CR            = 1.04e-12   # reference capacitor
 MIRROR        = 10         # Iref / Is
 CINT          = 1.5e-12

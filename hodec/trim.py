@@ -21,6 +21,7 @@ import argparse
 import os
 import re
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 from . import measure, search, transfer
@@ -63,7 +64,7 @@ def chop_sign(half):
 
 
 def gain_capacitor(code):
-    return 1.49e-12 + code * 16e-15
+    return transfer.CG_FIXED + code * transfer.CG_UNIT
 
 
 # -----------------------------------------------------------------------------
@@ -291,8 +292,15 @@ def search_header(setup):
     return path
 
 
+Trimmed = namedtuple("Trimmed", "sign offset_code gain_code offset_residue gain_residue")
+
+
 def trim(front):
-    """Offset code by a signed binary search at mid gain, then the gain code."""
+    """Offset code by a signed binary search at mid gain, then the gain code.
+
+    The residues are those of the search at 25 C: S at zero signal in DAC
+    steps, scaled to the gain code found, and the gain error in percent.
+    """
     sign, offset_code, residue, _ = search.signed_search(lambda s, n: front.evaluate(0.0, s, n, MID_GAIN), CODE_BITS)
 
     # The zero scales with 1/Cg, so the residue at mid gain stands in for it.
@@ -301,8 +309,30 @@ def trim(front):
         high = front.evaluate(HALF_SPAN, sign, offset_code, g)
         return measure.gain_error_pct(zero - (high - zero), high)
 
-    gain_code, _, _ = search.binary_search(gain_error, CODE_BITS, rising=False)
-    return sign, offset_code, gain_code
+    gain_code, gain_residue, _ = search.binary_search(gain_error, CODE_BITS, rising=False)
+    offset_residue = residue * gain_capacitor(MID_GAIN) / gain_capacitor(gain_code)
+    return Trimmed(sign, offset_code, gain_code, offset_residue, gain_residue)
+
+
+def figures(found, zero, low, high):
+    """Printed results of a trim: codes, signed residues at 25 C and their drift, and the row figures.
+
+    zero, low and high are S at the corner for dC = 0, -span/2 and +span/2.
+    """
+    offset = measure.offset_pct(zero)
+    gain_error = measure.gain_error_pct(low, high)
+    offset_residue = measure.offset_pct(found.offset_residue)
+    return {
+        "offset_sign":        found.sign,
+        "offset_code":        found.offset_code,
+        "gain_code":          found.gain_code,
+        "offset_residue_pct": f"{offset_residue:.4f}",
+        "offset_drift_pct":   f"{offset - offset_residue:.4f}",
+        "gain_residue_pct":   f"{found.gain_residue:.4f}",
+        "gain_drift_pct":     f"{gain_error - found.gain_residue:.4f}",
+        "offset_pct":         f"{abs(offset):.4f}",
+        "gain_error_pct":     f"{abs(gain_error):.4f}",
+    }
 
 
 def main(argv=None):
@@ -314,23 +344,22 @@ def main(argv=None):
     setup = Setup(Path(args.folder), args.corner)
     session = Session(setup.folder / "trim.log", setup.init_lines())
     try:
-        sign, offset_code, gain_code = trim(SearchFront(session, setup, search_header(setup)))
-        print(f"* trimmed at {SEARCH_TEMP} C and {SEARCH_VDD} V: sign {sign}, offset code {offset_code}, gain code {gain_code}")
+        found = trim(SearchFront(session, setup, search_header(setup)))
+        codes = (found.sign, found.offset_code, found.gain_code)
+        print(f"* trimmed at {SEARCH_TEMP} C and {SEARCH_VDD} V: sign {found.sign}, offset code {found.offset_code}, "
+              f"gain code {found.gain_code}")
         corner = MeasureFront(session, setup, setup.header, 3)
-        zero = corner.evaluate(0.0, sign, offset_code, gain_code)
-        low = corner.evaluate(-HALF_SPAN, sign, offset_code, gain_code)
-        high = corner.evaluate(HALF_SPAN, sign, offset_code, gain_code)
+        zero = corner.evaluate(0.0, *codes)
+        low = corner.evaluate(-HALF_SPAN, *codes)
+        high = corner.evaluate(HALF_SPAN, *codes)
     except (SimulationError, measure.MeasureError, search.SearchError) as error:
         print(f"trim failed: {error}", file=sys.stderr)
         return 1
     finally:
         session.close()
 
-    print(f"offset_sign = {sign}")
-    print(f"offset_code = {offset_code}")
-    print(f"gain_code = {gain_code}")
-    print(f"offset_pct = {abs(measure.offset_pct(zero)):.4f}")
-    print(f"gain_error_pct = {abs(measure.gain_error_pct(low, high)):.4f}")
+    for name, value in figures(found, zero, low, high).items():
+        print(f"{name} = {value}")
     return 0
 
 

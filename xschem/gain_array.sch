@@ -214,479 +214,32 @@ C {lab_pin.sym} 1080 810 0 1 {name=l149 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 1040 840 0 0 {name=l150 sig_type=std_logic lab=G0}
 C {lab_pin.sym} 1080 870 0 1 {name=l151 sig_type=std_logic lab=B0}
 C {lab_pin.sym} 1080 840 0 1 {name=l152 sig_type=std_logic lab=VDD}
-T {Fixed part, 93 units of 16 fF, bottom plate on OUT} 0 1100 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1220 0 0 {name=C100 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 100 1190 0 1 {name=l153 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 100 1250 0 1 {name=l154 sig_type=std_logic lab=OUT}
-T {unit 16 fF} 40 1265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1220 0 0 {name=C101 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 420 1190 0 1 {name=l155 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 420 1250 0 1 {name=l156 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 740 1220 0 0 {name=C102 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 740 1190 0 1 {name=l157 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 740 1250 0 1 {name=l158 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 1220 0 0 {name=C103 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1060 1190 0 1 {name=l159 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1060 1250 0 1 {name=l160 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 1220 0 0 {name=C104 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1380 1190 0 1 {name=l161 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1380 1250 0 1 {name=l162 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 1220 0 0 {name=C105 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1700 1190 0 1 {name=l163 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1700 1250 0 1 {name=l164 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 1220 0 0 {name=C106 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2020 1190 0 1 {name=l165 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 2020 1250 0 1 {name=l166 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 1220 0 0 {name=C107 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2340 1190 0 1 {name=l167 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 2340 1250 0 1 {name=l168 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1380 0 0 {name=C108 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 100 1350 0 1 {name=l169 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 100 1410 0 1 {name=l170 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1380 0 0 {name=C109 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 420 1350 0 1 {name=l171 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 420 1410 0 1 {name=l172 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 740 1380 0 0 {name=C110 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 740 1350 0 1 {name=l173 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 740 1410 0 1 {name=l174 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 1380 0 0 {name=C111 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1060 1350 0 1 {name=l175 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1060 1410 0 1 {name=l176 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 1380 0 0 {name=C112 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1380 1350 0 1 {name=l177 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1380 1410 0 1 {name=l178 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 1380 0 0 {name=C113 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1700 1350 0 1 {name=l179 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1700 1410 0 1 {name=l180 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 1380 0 0 {name=C114 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2020 1350 0 1 {name=l181 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 2020 1410 0 1 {name=l182 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 1380 0 0 {name=C115 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2340 1350 0 1 {name=l183 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 2340 1410 0 1 {name=l184 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1540 0 0 {name=C116 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 100 1510 0 1 {name=l185 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 100 1570 0 1 {name=l186 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1540 0 0 {name=C117 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 420 1510 0 1 {name=l187 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 420 1570 0 1 {name=l188 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 740 1540 0 0 {name=C118 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 740 1510 0 1 {name=l189 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 740 1570 0 1 {name=l190 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 1540 0 0 {name=C119 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1060 1510 0 1 {name=l191 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1060 1570 0 1 {name=l192 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 1540 0 0 {name=C120 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1380 1510 0 1 {name=l193 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1380 1570 0 1 {name=l194 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 1540 0 0 {name=C121 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1700 1510 0 1 {name=l195 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1700 1570 0 1 {name=l196 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 1540 0 0 {name=C122 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2020 1510 0 1 {name=l197 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 2020 1570 0 1 {name=l198 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 1540 0 0 {name=C123 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2340 1510 0 1 {name=l199 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 2340 1570 0 1 {name=l200 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1700 0 0 {name=C124 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 100 1670 0 1 {name=l201 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 100 1730 0 1 {name=l202 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1700 0 0 {name=C125 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 420 1670 0 1 {name=l203 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 420 1730 0 1 {name=l204 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 740 1700 0 0 {name=C126 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 740 1670 0 1 {name=l205 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 740 1730 0 1 {name=l206 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 1700 0 0 {name=C127 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1060 1670 0 1 {name=l207 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1060 1730 0 1 {name=l208 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 1700 0 0 {name=C128 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1380 1670 0 1 {name=l209 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1380 1730 0 1 {name=l210 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 1700 0 0 {name=C129 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1700 1670 0 1 {name=l211 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1700 1730 0 1 {name=l212 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 1700 0 0 {name=C130 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2020 1670 0 1 {name=l213 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 2020 1730 0 1 {name=l214 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 1700 0 0 {name=C131 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2340 1670 0 1 {name=l215 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 2340 1730 0 1 {name=l216 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1860 0 0 {name=C132 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 100 1830 0 1 {name=l217 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 100 1890 0 1 {name=l218 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1860 0 0 {name=C133 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 420 1830 0 1 {name=l219 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 420 1890 0 1 {name=l220 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 740 1860 0 0 {name=C134 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 740 1830 0 1 {name=l221 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 740 1890 0 1 {name=l222 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 1860 0 0 {name=C135 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1060 1830 0 1 {name=l223 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1060 1890 0 1 {name=l224 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 1860 0 0 {name=C136 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1380 1830 0 1 {name=l225 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1380 1890 0 1 {name=l226 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 1860 0 0 {name=C137 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1700 1830 0 1 {name=l227 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1700 1890 0 1 {name=l228 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 1860 0 0 {name=C138 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2020 1830 0 1 {name=l229 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 2020 1890 0 1 {name=l230 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 1860 0 0 {name=C139 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2340 1830 0 1 {name=l231 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 2340 1890 0 1 {name=l232 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 2020 0 0 {name=C140 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 100 1990 0 1 {name=l233 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 100 2050 0 1 {name=l234 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 2020 0 0 {name=C141 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 420 1990 0 1 {name=l235 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 420 2050 0 1 {name=l236 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 740 2020 0 0 {name=C142 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 740 1990 0 1 {name=l237 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 740 2050 0 1 {name=l238 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 2020 0 0 {name=C143 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1060 1990 0 1 {name=l239 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1060 2050 0 1 {name=l240 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 2020 0 0 {name=C144 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1380 1990 0 1 {name=l241 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1380 2050 0 1 {name=l242 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 2020 0 0 {name=C145 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1700 1990 0 1 {name=l243 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1700 2050 0 1 {name=l244 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 2020 0 0 {name=C146 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2020 1990 0 1 {name=l245 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 2020 2050 0 1 {name=l246 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 2020 0 0 {name=C147 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2340 1990 0 1 {name=l247 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 2340 2050 0 1 {name=l248 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 2180 0 0 {name=C148 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 100 2150 0 1 {name=l249 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 100 2210 0 1 {name=l250 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 2180 0 0 {name=C149 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 420 2150 0 1 {name=l251 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 420 2210 0 1 {name=l252 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 740 2180 0 0 {name=C150 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 740 2150 0 1 {name=l253 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 740 2210 0 1 {name=l254 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 2180 0 0 {name=C151 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1060 2150 0 1 {name=l255 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1060 2210 0 1 {name=l256 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 2180 0 0 {name=C152 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1380 2150 0 1 {name=l257 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1380 2210 0 1 {name=l258 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 2180 0 0 {name=C153 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1700 2150 0 1 {name=l259 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1700 2210 0 1 {name=l260 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 2180 0 0 {name=C154 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2020 2150 0 1 {name=l261 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 2020 2210 0 1 {name=l262 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 2180 0 0 {name=C155 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2340 2150 0 1 {name=l263 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 2340 2210 0 1 {name=l264 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 2340 0 0 {name=C156 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 100 2310 0 1 {name=l265 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 100 2370 0 1 {name=l266 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 2340 0 0 {name=C157 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 420 2310 0 1 {name=l267 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 420 2370 0 1 {name=l268 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 740 2340 0 0 {name=C158 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 740 2310 0 1 {name=l269 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 740 2370 0 1 {name=l270 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 2340 0 0 {name=C159 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1060 2310 0 1 {name=l271 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1060 2370 0 1 {name=l272 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 2340 0 0 {name=C160 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1380 2310 0 1 {name=l273 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1380 2370 0 1 {name=l274 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 2340 0 0 {name=C161 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1700 2310 0 1 {name=l275 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1700 2370 0 1 {name=l276 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 2340 0 0 {name=C162 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2020 2310 0 1 {name=l277 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 2020 2370 0 1 {name=l278 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 2340 0 0 {name=C163 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2340 2310 0 1 {name=l279 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 2340 2370 0 1 {name=l280 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 2500 0 0 {name=C164 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 100 2470 0 1 {name=l281 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 100 2530 0 1 {name=l282 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 2500 0 0 {name=C165 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 420 2470 0 1 {name=l283 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 420 2530 0 1 {name=l284 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 740 2500 0 0 {name=C166 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 740 2470 0 1 {name=l285 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 740 2530 0 1 {name=l286 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 2500 0 0 {name=C167 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1060 2470 0 1 {name=l287 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1060 2530 0 1 {name=l288 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 2500 0 0 {name=C168 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1380 2470 0 1 {name=l289 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1380 2530 0 1 {name=l290 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 2500 0 0 {name=C169 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1700 2470 0 1 {name=l291 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1700 2530 0 1 {name=l292 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 2500 0 0 {name=C170 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2020 2470 0 1 {name=l293 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 2020 2530 0 1 {name=l294 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 2500 0 0 {name=C171 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2340 2470 0 1 {name=l295 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 2340 2530 0 1 {name=l296 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 2660 0 0 {name=C172 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 100 2630 0 1 {name=l297 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 100 2690 0 1 {name=l298 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 2660 0 0 {name=C173 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 420 2630 0 1 {name=l299 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 420 2690 0 1 {name=l300 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 740 2660 0 0 {name=C174 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 740 2630 0 1 {name=l301 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 740 2690 0 1 {name=l302 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 2660 0 0 {name=C175 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1060 2630 0 1 {name=l303 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1060 2690 0 1 {name=l304 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 2660 0 0 {name=C176 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1380 2630 0 1 {name=l305 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1380 2690 0 1 {name=l306 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 2660 0 0 {name=C177 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1700 2630 0 1 {name=l307 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1700 2690 0 1 {name=l308 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 2660 0 0 {name=C178 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2020 2630 0 1 {name=l309 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 2020 2690 0 1 {name=l310 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 2660 0 0 {name=C179 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2340 2630 0 1 {name=l311 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 2340 2690 0 1 {name=l312 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 2820 0 0 {name=C180 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 100 2790 0 1 {name=l313 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 100 2850 0 1 {name=l314 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 2820 0 0 {name=C181 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 420 2790 0 1 {name=l315 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 420 2850 0 1 {name=l316 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 740 2820 0 0 {name=C182 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 740 2790 0 1 {name=l317 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 740 2850 0 1 {name=l318 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 2820 0 0 {name=C183 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1060 2790 0 1 {name=l319 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1060 2850 0 1 {name=l320 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 2820 0 0 {name=C184 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1380 2790 0 1 {name=l321 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1380 2850 0 1 {name=l322 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 2820 0 0 {name=C185 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1700 2790 0 1 {name=l323 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1700 2850 0 1 {name=l324 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 2820 0 0 {name=C186 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2020 2790 0 1 {name=l325 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 2020 2850 0 1 {name=l326 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 2820 0 0 {name=C187 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2340 2790 0 1 {name=l327 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 2340 2850 0 1 {name=l328 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 2980 0 0 {name=C188 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 100 2950 0 1 {name=l329 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 100 3010 0 1 {name=l330 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 2980 0 0 {name=C189 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 420 2950 0 1 {name=l331 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 420 3010 0 1 {name=l332 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 740 2980 0 0 {name=C190 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 740 2950 0 1 {name=l333 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 740 3010 0 1 {name=l334 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 2980 0 0 {name=C191 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1060 2950 0 1 {name=l335 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1060 3010 0 1 {name=l336 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 2980 0 0 {name=C192 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1380 2950 0 1 {name=l337 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1380 3010 0 1 {name=l338 sig_type=std_logic lab=OUT}
-T {Bit 5, 32 units} 0 3240 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 3360 0 0 {name=C200 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 100 3330 0 1 {name=l339 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 100 3390 0 1 {name=l340 sig_type=std_logic lab=B5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 3360 0 0 {name=C201 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 420 3330 0 1 {name=l341 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 420 3390 0 1 {name=l342 sig_type=std_logic lab=B5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 740 3360 0 0 {name=C202 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 740 3330 0 1 {name=l343 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 740 3390 0 1 {name=l344 sig_type=std_logic lab=B5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 3360 0 0 {name=C203 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1060 3330 0 1 {name=l345 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1060 3390 0 1 {name=l346 sig_type=std_logic lab=B5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 3360 0 0 {name=C204 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1380 3330 0 1 {name=l347 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1380 3390 0 1 {name=l348 sig_type=std_logic lab=B5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 3360 0 0 {name=C205 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1700 3330 0 1 {name=l349 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1700 3390 0 1 {name=l350 sig_type=std_logic lab=B5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 3360 0 0 {name=C206 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2020 3330 0 1 {name=l351 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 2020 3390 0 1 {name=l352 sig_type=std_logic lab=B5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 3360 0 0 {name=C207 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2340 3330 0 1 {name=l353 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 2340 3390 0 1 {name=l354 sig_type=std_logic lab=B5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 3520 0 0 {name=C208 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 100 3490 0 1 {name=l355 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 100 3550 0 1 {name=l356 sig_type=std_logic lab=B5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 3520 0 0 {name=C209 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 420 3490 0 1 {name=l357 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 420 3550 0 1 {name=l358 sig_type=std_logic lab=B5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 740 3520 0 0 {name=C210 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 740 3490 0 1 {name=l359 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 740 3550 0 1 {name=l360 sig_type=std_logic lab=B5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 3520 0 0 {name=C211 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1060 3490 0 1 {name=l361 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1060 3550 0 1 {name=l362 sig_type=std_logic lab=B5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 3520 0 0 {name=C212 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1380 3490 0 1 {name=l363 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1380 3550 0 1 {name=l364 sig_type=std_logic lab=B5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 3520 0 0 {name=C213 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1700 3490 0 1 {name=l365 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1700 3550 0 1 {name=l366 sig_type=std_logic lab=B5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 3520 0 0 {name=C214 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2020 3490 0 1 {name=l367 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 2020 3550 0 1 {name=l368 sig_type=std_logic lab=B5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 3520 0 0 {name=C215 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2340 3490 0 1 {name=l369 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 2340 3550 0 1 {name=l370 sig_type=std_logic lab=B5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 3680 0 0 {name=C216 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 100 3650 0 1 {name=l371 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 100 3710 0 1 {name=l372 sig_type=std_logic lab=B5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 3680 0 0 {name=C217 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 420 3650 0 1 {name=l373 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 420 3710 0 1 {name=l374 sig_type=std_logic lab=B5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 740 3680 0 0 {name=C218 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 740 3650 0 1 {name=l375 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 740 3710 0 1 {name=l376 sig_type=std_logic lab=B5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 3680 0 0 {name=C219 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1060 3650 0 1 {name=l377 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1060 3710 0 1 {name=l378 sig_type=std_logic lab=B5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 3680 0 0 {name=C220 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1380 3650 0 1 {name=l379 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1380 3710 0 1 {name=l380 sig_type=std_logic lab=B5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 3680 0 0 {name=C221 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1700 3650 0 1 {name=l381 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1700 3710 0 1 {name=l382 sig_type=std_logic lab=B5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 3680 0 0 {name=C222 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2020 3650 0 1 {name=l383 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 2020 3710 0 1 {name=l384 sig_type=std_logic lab=B5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 3680 0 0 {name=C223 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2340 3650 0 1 {name=l385 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 2340 3710 0 1 {name=l386 sig_type=std_logic lab=B5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 3840 0 0 {name=C224 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 100 3810 0 1 {name=l387 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 100 3870 0 1 {name=l388 sig_type=std_logic lab=B5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 3840 0 0 {name=C225 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 420 3810 0 1 {name=l389 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 420 3870 0 1 {name=l390 sig_type=std_logic lab=B5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 740 3840 0 0 {name=C226 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 740 3810 0 1 {name=l391 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 740 3870 0 1 {name=l392 sig_type=std_logic lab=B5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 3840 0 0 {name=C227 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1060 3810 0 1 {name=l393 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1060 3870 0 1 {name=l394 sig_type=std_logic lab=B5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 3840 0 0 {name=C228 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1380 3810 0 1 {name=l395 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1380 3870 0 1 {name=l396 sig_type=std_logic lab=B5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 3840 0 0 {name=C229 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1700 3810 0 1 {name=l397 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1700 3870 0 1 {name=l398 sig_type=std_logic lab=B5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 3840 0 0 {name=C230 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2020 3810 0 1 {name=l399 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 2020 3870 0 1 {name=l400 sig_type=std_logic lab=B5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 3840 0 0 {name=C231 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2340 3810 0 1 {name=l401 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 2340 3870 0 1 {name=l402 sig_type=std_logic lab=B5}
-T {Bit 4, 16 units} 0 4260 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 4380 0 0 {name=C232 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 100 4350 0 1 {name=l403 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 100 4410 0 1 {name=l404 sig_type=std_logic lab=B4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 4380 0 0 {name=C233 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 420 4350 0 1 {name=l405 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 420 4410 0 1 {name=l406 sig_type=std_logic lab=B4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 740 4380 0 0 {name=C234 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 740 4350 0 1 {name=l407 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 740 4410 0 1 {name=l408 sig_type=std_logic lab=B4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 4380 0 0 {name=C235 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1060 4350 0 1 {name=l409 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1060 4410 0 1 {name=l410 sig_type=std_logic lab=B4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 4380 0 0 {name=C236 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1380 4350 0 1 {name=l411 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1380 4410 0 1 {name=l412 sig_type=std_logic lab=B4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 4380 0 0 {name=C237 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1700 4350 0 1 {name=l413 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1700 4410 0 1 {name=l414 sig_type=std_logic lab=B4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 4380 0 0 {name=C238 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2020 4350 0 1 {name=l415 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 2020 4410 0 1 {name=l416 sig_type=std_logic lab=B4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 4380 0 0 {name=C239 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2340 4350 0 1 {name=l417 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 2340 4410 0 1 {name=l418 sig_type=std_logic lab=B4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 4540 0 0 {name=C240 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 100 4510 0 1 {name=l419 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 100 4570 0 1 {name=l420 sig_type=std_logic lab=B4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 4540 0 0 {name=C241 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 420 4510 0 1 {name=l421 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 420 4570 0 1 {name=l422 sig_type=std_logic lab=B4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 740 4540 0 0 {name=C242 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 740 4510 0 1 {name=l423 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 740 4570 0 1 {name=l424 sig_type=std_logic lab=B4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 4540 0 0 {name=C243 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1060 4510 0 1 {name=l425 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1060 4570 0 1 {name=l426 sig_type=std_logic lab=B4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 4540 0 0 {name=C244 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1380 4510 0 1 {name=l427 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1380 4570 0 1 {name=l428 sig_type=std_logic lab=B4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 4540 0 0 {name=C245 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1700 4510 0 1 {name=l429 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1700 4570 0 1 {name=l430 sig_type=std_logic lab=B4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 4540 0 0 {name=C246 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2020 4510 0 1 {name=l431 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 2020 4570 0 1 {name=l432 sig_type=std_logic lab=B4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 4540 0 0 {name=C247 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2340 4510 0 1 {name=l433 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 2340 4570 0 1 {name=l434 sig_type=std_logic lab=B4}
-T {Bit 3, 8 units} 0 4960 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 5080 0 0 {name=C248 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 100 5050 0 1 {name=l435 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 100 5110 0 1 {name=l436 sig_type=std_logic lab=B3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 5080 0 0 {name=C249 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 420 5050 0 1 {name=l437 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 420 5110 0 1 {name=l438 sig_type=std_logic lab=B3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 740 5080 0 0 {name=C250 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 740 5050 0 1 {name=l439 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 740 5110 0 1 {name=l440 sig_type=std_logic lab=B3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 5080 0 0 {name=C251 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1060 5050 0 1 {name=l441 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1060 5110 0 1 {name=l442 sig_type=std_logic lab=B3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 5080 0 0 {name=C252 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1380 5050 0 1 {name=l443 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1380 5110 0 1 {name=l444 sig_type=std_logic lab=B3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 5080 0 0 {name=C253 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1700 5050 0 1 {name=l445 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1700 5110 0 1 {name=l446 sig_type=std_logic lab=B3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 5080 0 0 {name=C254 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2020 5050 0 1 {name=l447 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 2020 5110 0 1 {name=l448 sig_type=std_logic lab=B3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 5080 0 0 {name=C255 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2340 5050 0 1 {name=l449 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 2340 5110 0 1 {name=l450 sig_type=std_logic lab=B3}
-T {Bit 2, 4 units} 0 5500 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 5620 0 0 {name=C256 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 100 5590 0 1 {name=l451 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 100 5650 0 1 {name=l452 sig_type=std_logic lab=B2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 5620 0 0 {name=C257 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 420 5590 0 1 {name=l453 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 420 5650 0 1 {name=l454 sig_type=std_logic lab=B2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 740 5620 0 0 {name=C258 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 740 5590 0 1 {name=l455 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 740 5650 0 1 {name=l456 sig_type=std_logic lab=B2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 5620 0 0 {name=C259 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1060 5590 0 1 {name=l457 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1060 5650 0 1 {name=l458 sig_type=std_logic lab=B2}
-T {Bit 1, 2 units} 0 5880 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 6000 0 0 {name=C260 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 100 5970 0 1 {name=l459 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 100 6030 0 1 {name=l460 sig_type=std_logic lab=B1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 6000 0 0 {name=C261 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 420 5970 0 1 {name=l461 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 420 6030 0 1 {name=l462 sig_type=std_logic lab=B1}
-T {Bit 0, 1 unit} 0 6260 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 6380 0 0 {name=C262 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
-C {lab_pin.sym} 100 6350 0 1 {name=l463 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 100 6410 0 1 {name=l464 sig_type=std_logic lab=B0}
+T {Fixed part, 97 units of 16 fF, bottom plate on OUT} 0 1100 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1230 0 0 {name=CX[96:0] model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
+C {lab_pin.sym} 100 1200 0 1 {name=l900 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 100 1260 0 1 {name=l901 sig_type=std_logic lab=OUT}
+T {unit 16 fF, one instance each for its own mismatch} 140 1240 0 0 0.2 0.2 {}
+T {Bit 5, 32 units} 0 1340 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1470 0 0 {name=C5[31:0] model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
+C {lab_pin.sym} 100 1440 0 1 {name=l902 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 100 1500 0 1 {name=l903 sig_type=std_logic lab=B5}
+T {Bit 4, 16 units} 0 1580 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1710 0 0 {name=C4[15:0] model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
+C {lab_pin.sym} 100 1680 0 1 {name=l904 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 100 1740 0 1 {name=l905 sig_type=std_logic lab=B4}
+T {Bit 3, 8 units} 0 1820 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1950 0 0 {name=C3[7:0] model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
+C {lab_pin.sym} 100 1920 0 1 {name=l906 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 100 1980 0 1 {name=l907 sig_type=std_logic lab=B3}
+T {Bit 2, 4 units} 0 2060 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 2190 0 0 {name=C2[3:0] model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
+C {lab_pin.sym} 100 2160 0 1 {name=l908 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 100 2220 0 1 {name=l909 sig_type=std_logic lab=B2}
+T {Bit 1, 2 units} 0 2300 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 2430 0 0 {name=C1[1:0] model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
+C {lab_pin.sym} 100 2400 0 1 {name=l910 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 100 2460 0 1 {name=l911 sig_type=std_logic lab=B1}
+T {Bit 0, 1 unit} 0 2540 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 2670 0 0 {name=C0 model=cap_mim_m3_1 W=2.68 L=2.68 MF=1 spiceprefix=X}
+C {lab_pin.sym} 100 2640 0 1 {name=l912 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 100 2700 0 1 {name=l913 sig_type=std_logic lab=B0}
