@@ -195,7 +195,7 @@ N 60 -690 60 -620 {}
 N 60 -620 60 -550 {}
 N 60 -550 60 -480 {}
 T {5 x 20 um, W/L 1/31, Vov 0.4 V} -60 -440 0 0 0.25 0.25 {}
-T {ten MU units, 1.5 uA, ratio within 0.2%} -60 -420 0 0 0.25 0.25 {}
+T {ten MU units in parallel, 1.5 uA} -60 -420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -390 0 0 {name=MRC L=1 W=60 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 120 -450 120 -420 {lab=RD}
 C {lab_pin.sym} 80 -390 0 0 {name=l57 sig_type=std_logic lab=VCP}
@@ -285,7 +285,7 @@ C {lab_pin.sym} 580 -310 0 1 {name=l85 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 -310 0 0 {name=l86 sig_type=std_logic lab=VDD}
 N 580 -390 580 -340 {lab=E1}
 N 880 -370 880 -340 {lab=E2}
-T {cascodes, gain above 100} 940 -320 0 0 0.25 0.25 {}
+T {cascodes} 940 -320 0 0 0.25 0.25 {}
 N 580 -280 580 -240 {}
 N 580 -240 580 -200 {}
 N 880 -280 880 -240 {}
