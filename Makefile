@@ -13,7 +13,7 @@ COSIM       = build/rtl/hodec_cosim.vvp
 TESTBENCH   = build/rtl/hodec_ctrl_tb.vvp
 
 .PHONY: all netlist rtl layout layout-image test convert signoff pending check clean
-.PHONY: comparator crossings crossings-trim conversions
+.PHONY: comparator crossings crossings-trim conversions trim-ranges
 
 all: netlist rtl layout
 
@@ -91,6 +91,12 @@ crossings: all
 # The trim takes several CPU minutes at each of its two corners.
 crossings-trim: all
 	signoff run crossings/crossings_trim.toml --only spec -j 2 --out build/crossings-trim
+
+# Mismatch samples trimmed at the two MIM corners, to show the room left in
+# the trim ranges. CI samples the trim at tt only.
+trim-ranges: all
+	signoff sim signoff/hodec.toml trim --corner ss_cold --samples 4 -j 4 --out build/trim-ss_cold
+	signoff sim signoff/hodec.toml trim --corner ff_hot --samples 4 -j 4 --out build/trim-ff_hot
 
 # Three conversions at tt through signoff, so a drawn cell is simulated as
 # extracted.
