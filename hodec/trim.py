@@ -25,7 +25,7 @@ from collections import namedtuple
 from pathlib import Path
 
 from . import measure, search, transfer
-from .ngspice import LONG_RUN_OPTIONS, ROOT, STDCELLS, Setup, SimulationError
+from .ngspice import LONG_RUN_OPTIONS, ROOT, STDCELLS, Setup, SimulationError, cpu_minutes
 from .session import Session
 
 T            = transfer.CLOCK_PERIOD
@@ -360,6 +360,7 @@ def main(argv=None):
 
     for name, value in figures(found, zero, low, high).items():
         print(f"{name} = {value}")
+    print(f"cpu_min = {cpu_minutes():.2f}")
     return 0
 
 
