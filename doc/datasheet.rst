@@ -29,12 +29,18 @@ Consecutive conversions alternate the demodulator polarity and the sign of
 their count, which cancels every offset that enters after the demodulator
 (integrator offset, dump injection, mismatch of the up and down currents).
 
+Every block is a transistor-level leaf cell. The preamplifier OTA with its
+CMFB is also drawn, and every bench simulates its extracted netlist (section
+6). The other cells are simulated as schematics with junction areas and the
+estimated wire loads of the core.
+
 2. Transfer
 ===========
 
 One sample carries x = Q / q = 2 dC Cs N / (Cg Cr) decisions, where
 q = Is Tclk is the charge of one decision. The nominal values below give
-x = 9.6 per pF of dC at mid gain code.
+x = 9.6 per pF of dC at Cg = 2.0 pF, which the gain trim sets near code 29
+at tt.
 
 .. list-table:: Nominal transfer values
    :header-rows: 1
@@ -47,10 +53,11 @@ x = 9.6 per pF of dC at mid gain code.
      - 0.9 V
    * - Gain capacitor per side
      - Cg
-     - 1.49 pF + g x 16 fF (g = 0 to 63), 2.0 pF at g = 32
+     - 1.552 pF + g x 16 fF (g = 0 to 63), 2.06 pF at g = 32
    * - Offset step
      - dCoff
-     - sign + n x 9.3 fF (n = 0 to 63), 53 fF plates swung by 0.175 VREF
+     - sign + n x 9.46 fF (n = 0 to 63), plates of 5.05 um swung by
+       0.175 VREF, 8.12 fF at cap low and 10.94 fF at cap high
    * - Demodulator capacitor
      - Cs
      - 1.0 pF
@@ -157,15 +164,15 @@ benches.
      - 7.0 uA
    * - preamp_ota
      - fully differential folded cascode, lvt NMOS pair (gm 162 uS), SC CMFB
-       with 200 fF sense and 12 fF refresh capacitors
+       with 200 fF sense and 12 fF refresh capacitors, drawn (section 6)
      - 43 uA + 2 uA bias
    * - gain_array
-     - 93 + 63 MIM units of 16 fF, lvt transmission gates, reset gate of
+     - 97 + 63 MIM units of 16 fF, lvt transmission gates, reset gate of
        634 Ohm (2.1 kOhm at ss_cold)
      - 0
    * - offset_array
-     - 63 plates of 5 x 5 um per side, bottom plates swung between taps at
-       0.6 and 0.425 VREF of a res_high_po divider
+     - 63 plates of 5.05 x 5.05 um per side, bottom plates swung between
+       taps at 0.6 and 0.425 VREF of a res_high_po divider
      - 5 uA from VREF
    * - excite
      - two inverters supplied from VREF, lvt PMOS
@@ -177,14 +184,135 @@ benches.
      - two-stage Miller OTA, lvt NMOS pair of 120 um2 a device, Cint 1.5 pF
      - 19 uA + 2 uA bias
    * - slope_dac
-     - SC-resistor reference loop with a degenerated OTA, cascoded up and down
-       sources of about 300 um2, steered to the integrator or VCM
-     - 4.2 uA + 2 uA bias
+     - SC-resistor reference loop whose degenerated amplifier has its tails
+       and loads swapped at half the clock rate, cascoded up and down sources
+       of five 20 um devices in series, steered to the integrator or VCM
+     - about 4.5 uA + 2 uA bias (sum of its branch currents)
    * - comparator
      - StrongARM latch with a NOR SR latch
      - 0.3 uA average
 
-6. Control logic
+The reference loop of slope_dac charges Cr to the node NR in CKA and empties
+it in CKB, and its amplifier holds NR at VREF through the reference mirror,
+so Iref = VREF fclk Cr. NR carries 0.25 V peak to peak of ripple at the
+clock rate, so the amplifier keeps a degeneration of about 4 MOhm for a
+linear range that takes this ripple. Its tails and its loads are swapped at
+every edge of Q, which a divider of two C2MOS latches inside the cell makes
+at half the clock rate with a duty cycle of exactly one half. The mismatch of
+the tails and loads is then chopped, and neither it nor its product with the
+ripple has a mean. Only the lvt input pair (256 um2 a side) and the mirror
+ratio are left unchopped. Eight mismatch samples of iref_step at tt (`signoff
+sim signoff/hodec.toml iref_step --samples 8`, schematic) gave an up current
+of 149.9 to 152.2 nA with a sigma of 0.51% (sample standard deviation),
+against 142.3 to 159.0 nA and 3.7% with the previous amplifier. The loop
+settles from rest in 41 us, inside the settle of 8 chop periods.
+
+The comparator trips above VCM, because the strobe kicks the integrator
+output down by 33 to 47 mV while the latch decides, and VCM is held by the
+bench. The figures below come from its own bench (`make comparator`,
+schematic). The kickback has decayed below 0.001 mV at the next strobe, so it
+moves no charge on Cint, and the fixed trip shift of about 0.4 of a DAC step
+only moves the integrator's operating point.
+
+.. list-table:: Comparator figures (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Trip point above VCM (offset_mv)
+     - 24.1 mV
+     - 20.8 mV
+     - 28.7 mV
+   * - Decision time at 1 mV overdrive, worse sign
+     - 0.96 ns
+     - 1.25 ns
+     - 0.84 ns
+   * - Peak kickback onto the integrator output
+     - 39.4 mV
+     - 32.6 mV
+     - 47.2 mV
+   * - Kickback left at the next strobe
+     - 0.0001 mV
+     - 0.0003 mV
+     - 0.0002 mV
+
+The offset is the mean of an up and a down ramp of 0.0625 mV a strobe, with
+one strobe every 625 ns. Over eight mismatch samples at tt it spread from
+21.8 to 28.1 mV (sigma 2.2 mV), and no decision at 1 mV went wrong.
+
+6. Preamplifier layout
+======================
+
+The preamplifier OTA and its SC CMFB (cell preamp_ota) are drawn by a Magic
+script, layout/preamp_ota.tcl, from the kit's device generators, and
+`make layout` writes the GDS. The cell measures 8812 um2. Its rows run from
+the PMOS bias and current sources at the top, through the PMOS cascodes, to
+the NMOS cascodes, the CMFB sinks with the tail, the input pair and the NMOS
+bias at the bottom, and the CMFB switches and capacitors below them. Each net
+that leaves its row runs on its own metal3 trunk in a channel on the left,
+where every port is labelled.
+
+The matching is drawn as listed below.
+
+.. list-table:: Matching in the preamp_ota layout
+   :header-rows: 1
+
+   * - Devices
+     - Arrangement
+   * - Input pair M1, M2
+     - 2-finger units in the order dummy A B B A dummy, lvt dummies tied to
+       VSS
+   * - PMOS sources M4, M5
+     - two 16-finger rows whose drains alternate, the rows crossed so that
+       each side has a common centroid
+   * - PMOS cascodes M6, M7
+     - 2-finger units, ABBAABBAABBA
+   * - NMOS cascodes M8, M9
+     - 2-finger units, ABABAB
+   * - CMFB sinks M10, M11
+     - one 10-finger device whose drains alternate
+   * - Sense and refresh capacitors
+     - each pair side by side, top plates routed beside their own bottom
+       plates
+   * - Rings
+     - p-tap ring around the NMOS rows, n-tap ring around the PMOS well and
+       around the PMOS CMFB switches, tap lines between rows
+
+The figures of the drawn cell come from `signoff run signoff/preamp_ota.toml`
+(extracted, capacitance only) and are listed below.
+
+.. list-table:: preamp_ota layout figures (extracted)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Area
+     - 8812 um2
+   * - DRC, KLayout deck and Magic full rules
+     - no error
+   * - LVS against the schematic
+     - 36 devices and 12 ports match
+   * - Wiring capacitance, whole cell
+     - 771 fF, of which 426 fF on VSS and 397 fF on VDD
+   * - Wiring on FOLDP, FOLDN, OUTP, OUTN
+     - 72, 68, 67, 67 fF (FOLDP to FOLDN 4.0 fF, OUTP to OUTN 16.8 fF)
+   * - Wiring on the refresh top plates TOPP, TOPN
+     - 11.5, 11.3 fF, of which about 3.2 fF lies across each refresh
+       capacitor
+
+About 8 fF of each refresh top plate's wiring is switched between VCM and the
+output with the 12 fF refresh capacitor, so ota_ac loads each output with
+the average resistance of 20 fF at 1.6 MHz (31 MOhm) instead of 12 fF.
+
+.. figure:: preamp_ota_layout.png
+   :width: 60%
+
+   Layout of preamp_ota, drawn by scripts/layout_png.py (`make
+   layout-image`) from the GDS that layout/preamp_ota.tcl builds.
+
+7. Control logic
 ================
 
 The control logic (rtl/hodec_ctrl.sv) makes the phases of section 4, steers
@@ -234,7 +362,7 @@ after a change of conv_len, which is taken at a conversion boundary. With
 conv_len = 0 the running conversion ends normally, then the integrator is
 held in reset and nothing is counted, while the front end keeps running.
 
-7. Verification
+8. Verification
 ===============
 
 Every bench runs under the `signoff` command at tt (1.8 V, 25 C), ss_cold
@@ -288,7 +416,7 @@ and 9.7201 DAC steps with the 500 fF imbalance, a residue of 0.0324 steps at
 offset code 54 in both, and DAC steps of 61.76 and 61.72 mV. This comparison
 was run at tt only.
 
-8. Results
+9. Results
 ==========
 
 The figures below come from the whole sign-off run of commit 5389d88
@@ -401,8 +529,8 @@ with temperature (section 9).
      - 0.78
      - 1.32
 
-9. Known limitations
-====================
+12. Known limitations
+=====================
 
 The reference loop amplifier is a degenerated split-tail pair, so any current
 mismatch between its halves flows through about 4 MOhm of degeneration and

@@ -30,7 +30,7 @@ A bench still on the pending list is named as pending.
        0.175 VREF from a poly divider, which spreads only with the area term
        (7.94 to 10.7 fF).
      - trim bench at every corner (offset row), crossing runs with passives
-       against transistors (pending)
+       against transistors (`make crossings-trim`)
    * - A search that keeps each bit while the sign holds can end a whole step
        off (0.71% at ss_cold where the neighbour gives 0.39%).
      - Blocks offset and gain rows at ss_cold
@@ -98,5 +98,59 @@ A second reading of the plan found the case below, which held for the plan.
      - Blocks the conversion count after the first conversion
      - The tracking polarity changes one half period before the conversion
        boundary, so it matches the counting sign at the dump.
-     - logic testbench (conversions 2 and 3), conversion bench (second
-       conversion printed)
+     - logic testbench (conversions 2 and 3), three-conversion transistor
+       run at tt (`make conversions`, HODEC datasheet section 9)
+
+3. Review of the first circuit
+==============================
+
+The first transistor-level circuit was reviewed against its waveforms, with
+its own benches run again over mismatch samples at the process corners. The
+cases below were found and repaired. Each names the run that covers it.
+
+.. list-table:: Cases of the review of the first circuit
+   :header-rows: 1
+   :widths: 28 10 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - With mismatch at ff_hot the gain search of one sample ended at code
+       63 with +0.28 steps left, and another needed code 62. Without
+       mismatch the codes were 14, 33 and 58 at ss_cold, tt and ff_hot, so
+       the range sat off centre.
+     - Blocks the gain rows at the low MIM corner
+     - The fixed part of the gain array is 97 units, so Cg = 1.552 pF +
+       g x 16 fF and the codes without mismatch are @@GCODES.
+     - trim at every corner, and four mismatch samples each at ss_cold and
+       ff_hot (`make trim-ranges`, HODEC datasheet section 10)
+   * - The reference loop amplifier was a degenerated split-tail pair, so
+       its tail mismatch flowed through about 4 MOhm of degeneration. Eight
+       samples of iref_step at tt gave 142.3 to 159.0 nA (sigma 3.7%), and
+       one trimmed sample drifted to a gain error of 0.92% at 85 C.
+     - Blocks the gain rows with mismatch
+     - The amplifier's tails and loads are swapped at half the clock rate by
+       a divider inside the cell, so their mismatch is chopped. The Cr
+       switches are wider and the slope mirror longer.
+     - iref_step over eight samples at tt (sigma @@ISIGMA), gain_mismatch row
+       in CI
+   * - 63 offset steps of 7.94 fF at the low MIM corner are 500.2 fF, so the
+       search ended at the full code at ff_hot in every run.
+     - Blocks the offset rows at the low MIM corner
+     - Offset plates of 5.05 um give 8.12 fF at cap low (63 steps of
+       511.5 fF) and half a step of 0.547% at cap high.
+     - trim at every corner and at the passive crossings (HODEC datasheet
+       sections 10 and 11)
+   * - The table above named the conversion bench for the second
+       conversion, but that bench simulates only the first.
+     - Leaves a fix without a covering run
+     - A make target runs three conversions on transistors at tt.
+     - `make conversions` (HODEC datasheet section 9)
+   * - The comparator had no bench, so its offset, its decision time and its
+       kickback onto the integrator output (about 50 mV at each strobe) were
+       not measured.
+     - Leaves a block unmeasured at the crossings
+     - A comparator bench prints offset_mv, decision_ns and kickback_mv.
+     - `make comparator` and `make crossings` (HODEC datasheet sections 5
+       and 11)

@@ -135,3 +135,121 @@ tens of millivolts and moved Iref by the same share of VREF. The tails are now
 mismatch samples of iref_step at tt the up current spread fell from a sigma of
 12 nA (8%) to 5 nA (3.5%). The rest comes from the same mechanism and needs a
 topology change of the loop amplifier, which is an open design question.
+
+16. Chopping clock of the reference amplifier stuck
+===================================================
+
+The first divider in slope_dac named its latch output DN, which is also the
+cell's down-steering port, so Q followed the DN input and never toggled. The
+latch node is now named DNX.
+
+17. Swapped tails shunted the degeneration
+==========================================
+
+Swapping the 10/20 tails of the reference amplifier between its two sources
+carried their drain charge across the 4 MOhm degeneration at every swap. The
+overshoot after a reference step rose from 2.3% to 6%, and to 12.6% with
+50 fF more on the tail drains. The tails are now 2/4, whose mismatch no
+longer matters because it is chopped.
+
+18. Mirror ratio mismatch behind the reference offset
+=====================================================
+
+Once the amplifier offset was chopped, the 6/48 lvt up source against the
+60/48 reference device left 0.65% (one sigma) of ratio error in the slope
+current. The mirror is now five 20 um devices in series at W/L 1/31 (Vov
+about 0.4 V), which leaves 0.2 to 0.3%.
+
+19. Pair drain asymmetry of the reference amplifier at ff_hot
+=============================================================
+
+With 8/8 loads the diode node D1 sat 0.24 V above the output node G, and the
+output conductance of the pair times the degeneration gave -31 mV of offset
+at ff_hot. Loads of 4/8 bring D1 within 0.17 V of G.
+
+20. Divider lost its state when hot
+===================================
+
+The C2MOS latches of minimum devices leaked their state within a clock at ff
+and 85 C, so Q had a duty cycle far from one half, the chopped offset no
+longer cancelled and the up current rose 3.4% from 25 C to 85 C. Weak
+keepers of L = 2 hold both latch nodes.
+
+21. Filtering NR made the reference offset worse
+================================================
+
+An RC filter of about 400 kOhm of kit poly and 2 pF between NR and the pair
+gate raised the NR offset to 60 to 100 mV, because the source swaps kick
+charge through the gate capacitance of the pair into the filtered node, which
+no longer has a low impedance. The filter was not kept.
+
+22. Load swap below the cascodes failed at ff_hot
+=================================================
+
+Swapping the loads at D1 and G with NMOS switches removed the cascode
+mismatch from the offset, but standard-threshold switches did not conduct at
+ff_hot with D1 near 1.1 V (42% overshoot), and lvt switches left 0.7% of
+drift. The loads are swapped at the cascode sources instead.
+
+23. Cr charge switch too slow at ss_cold
+========================================
+
+Switches of W = 1 left Cr short of NR at the end of CKA at -20 C, so Iref fell
+1.0% from 25 C to -20 C on the ss process. Switches of W = 10 halve this.
+
+24. Magic reloaded the cells of the previous run
+================================================
+
+Magic's load reads an existing .mag of the same name, so a second run of the
+layout script painted the new preamp_ota over the old one. The script now
+deletes the build folder's .mag files before it draws anything.
+
+25. Device cells saved under their path
+=======================================
+
+Saving a device cell as build/layout/NAME gave the cell its path as its name,
+so getcell found no cell and the GDS held wiring only. The script changes into
+the build folder and saves each cell under its plain name.
+
+26. Metal3 minimum area and MIM spacing
+=======================================
+
+Trunk ends with a single via2, and the metal3 pads of the stacked vias on the
+MIM top plates, were 0.16 um2 (rule m3.6). The trunk ends were extended by
+0.35 um and the pad enlarged to 0.5 um. The stacked via of a top plate sat
+1.1 um from the bottom plate, where rules capm.2b_a and capm.11 ask for 1.2
+and 1.34 um, so the capacitors were moved 1.5 um further from the buses.
+
+27. Latch-up tap distance and tap contact spacing
+=================================================
+
+In the 75 um wide rows the centre diffusions lay more than 15 um from the
+ring taps (LU.2, LU.3), so tap lines were added between the rows. Where the
+tap lines met the ring their contacts were too close to the ring's (licon.2),
+so the line contacts now stop 0.5 um short of the ring.
+
+28. CMFB refresh nodes carried three times their capacitor
+==========================================================
+
+In the first floorplan the PMOS CMFB switches sat at the top of the PMOS
+well and the refresh capacitors at the bottom of the cell, so TOPP and TOPN
+carried 32 fF of wiring each against a 12 fF refresh capacitor. The PMOS
+switches now have their own n-well beside the NMOS switches and the
+capacitors, which brings each refresh node to 10 to 12 fF, of which about
+3.2 fF lies across its capacitor. ota_ac loads the outputs with the 20 fF that
+is switched.
+
+29. Folding nodes coupled along their buses
+===========================================
+
+The first bus order ran FOLDP and FOLDN side by side across the whole PMOS
+width, which coupled them by 26 fF. The VDD and TAIL buses now run between
+them and their trunks are apart, which leaves 4 fF.
+
+30. Comparator decisions wrong with coarse time steps
+=====================================================
+
+With time steps of 2 ns the comparator bench gave one wrong decision in
+twelve at 1 mV of overdrive, because the kickback transient of about 1 ns was
+integrated differently from strobe to strobe. The decision runs use steps of
+0.1 ns and the fine ramp 0.5 ns, and every decision is then right.

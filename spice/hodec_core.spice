@@ -2,7 +2,9 @@
 * hodec_core.spice     HODEC analog core with phase buffers
 * =============================================================================
 * Wire loads are estimates from the floorplan (about 0.1 fF/um of metal2 and
-* metal3), placed on each net that runs between blocks.
+* metal3), placed on each net that runs between blocks. The drawn preamp_ota
+* brings its own extracted wiring inside the cell, and the estimates on its
+* ports stand for the routes to the next cells, so they stay.
 
 .subckt hodec_core VDD VSS VREF VCM CLK EXP EXN INP INN
 + PRST EX TRP TRN DMP UP DN STB IRST CMP
