@@ -366,8 +366,12 @@ held in reset and nothing is counted, while the front end keeps running.
 ===============
 
 Every bench runs under the `signoff` command at tt (1.8 V, 25 C), ss_cold
-(1.7 V, -20 C, high R and C) and ff_hot (1.9 V, 85 C, low R and C), on the
-schematic. The benches are listed below.
+(1.7 V, -20 C, high R and C) and ff_hot (1.9 V, 85 C, low R and C). Two
+configurations are signed off in CI. signoff/hodec.toml holds every row of the
+specification, with the extracted preamp_ota and every other cell as
+schematic. signoff/preamp_ota.toml holds the drawn OTA alone, with DRC in
+KLayout's deck and Magic's full rules, LVS, capacitance extraction and
+ota_ac on the extracted cell. The benches are listed below.
 
 .. list-table:: Benches
    :header-rows: 1
@@ -400,7 +404,13 @@ schematic. The benches are listed below.
    * - trim
      - command (hodec.trim), front end alone, offset then gain search at
        25 C and 1.8 V, then S at the corner
-     - offset_pct, gain_error_pct
+     - offset_pct, gain_error_pct, the codes, and the residues at 25 C with
+       their drift to the corner
+   * - comparator
+     - deck, comparator strobed through a kit buffer, driven by the
+       integrator cell, slow ramps and decisions at 1 mV
+     - offset_mv, decision_ns, kickback_mv (no row, run by `make
+       comparator`)
 
 The trim search takes each evaluation from two samples tracked through the
 same demodulator switch in opposite excitation phases, whose difference holds
@@ -416,15 +426,93 @@ and 9.7201 DAC steps with the 500 fF imbalance, a residue of 0.0324 steps at
 offset code 54 in both, and DAC steps of 61.76 and 61.72 mV. This comparison
 was run at tt only.
 
+Each planted fault below is a patch applied to a copy of the project, and
+must turn a passing check into a failing one.
+
+.. list-table:: Planted faults
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - ota_short_cascode_bias
+     - the NMOS cascode bias device M25 drawn 1 um long instead of 10 um,
+       in the schematic and the layout alike
+     - preamp_gain row (hodec.toml), on the extracted OTA
+   * - layout_swapped_clock
+     - the gate of CMFB switch M35 wired to the CKA bus instead of CKB in
+       the layout
+     - LVS (preamp_ota.toml)
+
+The runs below are kept outside CI and recorded in this datasheet. Each is a
+make target.
+
+.. list-table:: Runs outside CI
+   :header-rows: 1
+
+   * - Target
+     - Runs
+   * - conversions
+     - three conversions of four chop periods at tt at each imbalance
+       (section 9)
+   * - trim-ranges
+     - trim with four mismatch samples at ss_cold and at ff_hot (section 10)
+   * - crossings, crossings-trim
+     - the block benches and the trim at the crossing corners (section 11)
+   * - comparator
+     - the comparator bench at the three corners and over eight mismatch
+       samples at tt (section 5)
+   * - layout, layout-image
+     - the preamp_ota GDS from its Magic script, and its picture (section 6)
+
+The processor time of each bench in the sign-off run of commit 584f587 on
+8 cores (`bash .ci/run` on a clean clone, 21 minutes of wall time and 152
+minutes of processor time in all) is listed below. The command benches print
+their own processor time. The deck benches were timed with the same netlists
+in separate `signoff sim` runs.
+
+.. list-table:: Processor time of one sign-off run
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Processor time
+   * - conversion
+     - 3 corners, three imbalances each
+     - 75.3 min
+   * - trim
+     - 3 corners and 4 samples at 85 C
+     - 70.6 min
+   * - supply
+     - tt
+     - 2.0 min
+   * - iref_step
+     - 3 corners
+     - 1.1 min
+   * - ota_ac
+     - 3 corners, and 3 more with the planted fault
+     - 1.3 min
+   * - integ_ac, startup
+     - 3 corners each
+     - 0.1 min
+   * - preamp_ota configuration
+     - DRC, LVS, extraction, ota_ac at 3 corners, planted fault
+     - under 1 min
+
+The sign-off run gives 12 workers to the 8 cores, so a trim run took about
+10 minutes of processor time there, against about 7 minutes in the runs of
+`make trim-ranges` (section 10).
+
 9. Results
 ==========
 
-The figures below come from the whole sign-off run of commit 5389d88
-(`signoff run signoff/hodec.toml`, which ended SIGNOFF OPEN), on the
-schematic at every corner. None comes from an extracted layout or from the
-model, which are not built yet.
+The figures below come from the sign-off run of commit 584f587 (`bash .ci/run`
+on a clean clone, which ended SIGNOFF PASS for preamp_ota and SIGNOFF OPEN for
+hodec, with every built row met). preamp_ota is simulated from its extracted
+layout and every other cell from its schematic. The model rows are not built
+yet and are listed as open.
 
-.. list-table:: Converter figures (schematic)
+.. list-table:: Converter figures (extracted preamp_ota, other cells schematic)
    :header-rows: 1
 
    * - Figure
@@ -434,53 +522,48 @@ model, which are not built yet.
      - ff_hot
    * - Count at dC = -400, 0, +400 fF (ideal -30.8, 0, +30.8)
      -
-     - -32, +2, +32
-     - -26, 0, +26
-     - -36, 0, +38
+     - -28, 0, +30
+     - -24, 0, +26
+     - -34, 0, +36
    * - Count error
      - at most 4 at tt
-     - 2.0
-     - 4.8
-     - 7.2
+     - 2.8
+     - 6.8 (untrimmed)
+     - 5.2 (untrimmed)
    * - Order margin
      - at least 1
-     - 30
-     - 26
-     - 36
+     - 28
+     - 24
+     - 34
    * - Residual offset after trim
      - at most 0.6%
-     - 0.16%
-     - 0.52%
-     - 0.14%
+     - 0.19%
+     - 0.38%
+     - 0.33%
    * - Gain error after trim
      - at most 1%
-     - 0.29%
+     - 0.16%
      - 0.64%
-     - 0.56%
-   * - Offset code, gain code found at 25 C and 1.8 V
-     -
-     - 54, 33
-     - 47, 14
-     - 63, 58
+     - 0.45%
    * - Supply current
      - at most 300 uA at tt
-     - 71.7 uA
+     - 71.2 uA
      -
      -
 
-The conversion bench applies no trim, so its counts at ss_cold and ff_hot
-carry the gain of the capacitor corner (high MIM at ss_cold, low at ff_hot).
-The count of one conversion also holds the offsets after the demodulator,
-which the mean of two conversions of opposite polarity removes. The supply
-current covers the analog core and its phase buffers. The control logic runs
-in d_cosim and is not counted.
+The conversion bench applies no trim and runs at gain code 32, so its counts
+at ss_cold and ff_hot carry the gain of the capacitor corner (high MIM at
+ss_cold, low at ff_hot), and its count at tt is about 3% short of the ideal
+transfer (section 12). The count of one conversion also holds the offsets
+after the demodulator, which the mean of two conversions of opposite polarity
+removes. The supply current covers the analog core and its phase buffers. The
+control logic runs in d_cosim and is not counted.
 
 Four mismatch samples at tt, trimmed at 25 C and measured at 85 C, left an
-offset of 0.09 to 0.20% of span. Their gain error, which no row holds, was
-0.12 to 0.92%, because the offset of the reference loop amplifier drifts
-with temperature (section 9).
+offset of 0.12 to 0.24% of span (row offset_mismatch) and a gain error of
+0.20 to 0.31% (row gain_mismatch), each against its limit of 0.6% and 1%.
 
-.. list-table:: Block figures (schematic)
+.. list-table:: Block figures (extracted preamp_ota, other cells schematic)
    :header-rows: 1
 
    * - Figure
@@ -490,19 +573,19 @@ with temperature (section 9).
      - ff_hot
    * - Preamplifier DC gain with its SC load
      - at least 66 dB
-     - 73.8 dB
-     - 74.3 dB
-     - 73.1 dB
+     - 70.9 dB
+     - 71.3 dB
+     - 70.3 dB
    * - Preamplifier phase margin, worse of track and reset
      - at least 55 deg
-     - 88.9 deg
-     - 88.8 deg
-     - 88.8 deg
+     - 88.6 deg
+     - 88.5 deg
+     - 88.5 deg
    * - Preamplifier CMFB phase margin
      - at least 55 deg
      - 81.9 deg
-     - 82.2 deg
-     - 81.6 deg
+     - 82.0 deg
+     - 81.7 deg
    * - Integrator phase margin
      - at least 55 deg
      - 75.8 deg
@@ -510,42 +593,340 @@ with temperature (section 9).
      - 67.0 deg
    * - Reference loop overshoot after a 5% step
      - at most 10%
-     - 2.3%
-     - 3.6%
-     - 0.2%
-   * - Reference settling from rest to 1%
-     -
-     - 22 us
-     - 29 us
-     - 25 us
-   * - Up slope current
-     - 150 nA nominal
-     - 148 nA
-     - 164 nA
-     - 131 nA
+     - 0.54%
+     - 0.32%
+     - 0.85%
    * - Bias current after a supply ramp, share of design
      - 0.5 to 2
      - 0.99
      - 0.78
      - 1.32
 
+The same run gave the preamplifier a phase margin of 88.5 deg at its worst
+corner in the drawn cell's own configuration (row preamp_pm_extracted, at
+least 55 deg). Its planted layout fault was caught by LVS, and the planted
+OTA slip by the preamp_gain row.
+
+Three conversions at each imbalance were run at tt on the circuit of commit
+4cfc07a (`make conversions`, extracted preamp_ota). Their counts are listed
+below, and the polarity of the conversions alternates.
+
+.. list-table:: Three conversions at tt
+   :header-rows: 1
+
+   * - dC
+     - Ideal
+     - Conversion 1
+     - Conversion 2
+     - Conversion 3
+   * - -400 fF
+     - -30.8
+     - -28
+     - -30
+     - -32
+   * - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - +400 fF
+     - +30.8
+     - +30
+     - +28
+     - +30
+
+The worst count errors of the three conversions are 2.8, 2.8 and 1.2, and
+the order margins 28, 28 and 30.
+
+10. Trim
+========
+
+The production trim runs on each part at 25 C and 1.8 V. A binary search of
+the offset sign and code at mid gain code comes first, then a binary search
+of the gain code, and each search ends by comparing its code with the
+neighbour across the zero. The codes then hold over supply and temperature.
+The offset and gain figures of the specification are measured after trim at
+the corner, from the integrator step per chop period in both demodulator
+polarities.
+
+The trim prints the residue of each search at 25 C apart from its drift to
+the measurement corner. The table below holds the corner runs of the sign-off
+run of commit 584f587 (extracted preamp_ota, other cells schematic), in
+percent of span.
+
+.. list-table:: Trim at the corners (sign-off run)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Offset code (sign 0)
+     -
+     - 53
+     - 46
+     - 62
+   * - Gain code
+     -
+     - 28
+     - 8
+     - 52
+   * - Residual offset at 25 C
+     -
+     - -0.163%
+     - -0.342%
+     - -0.333%
+   * - Offset drift to the corner
+     -
+     - -0.023%
+     - -0.042%
+     - -0.001%
+   * - Residual offset at the corner
+     - at most 0.6%
+     - 0.19%
+     - 0.38%
+     - 0.33%
+   * - Gain error at 25 C
+     -
+     - -0.154%
+     - +0.456%
+     - +0.131%
+   * - Gain drift to the corner
+     -
+     - -0.007%
+     - +0.184%
+     - +0.316%
+   * - Gain error at the corner
+     - at most 1%
+     - 0.16%
+     - 0.64%
+     - 0.45%
+
+The ranges must hold the capacitor corners and mismatch together. Four
+mismatch samples were trimmed at 25 C at each MIM corner and measured at
+85 C (`make trim-ranges`, on the circuit of commit 4cfc07a, extracted
+preamp_ota), and four at tt in the sign-off run. The codes of every search
+are listed below, the corner run first.
+
+.. list-table:: Codes of every search
+   :header-rows: 1
+
+   * - Corner
+     - Offset codes
+     - Gain codes
+     - Worst offset at 85 C
+     - Worst gain error at 85 C
+   * - tt (sign-off run)
+     - 53, 53, 53, 53, 53
+     - 28, 28, 27, 28, 27
+     - 0.24%
+     - 0.31%
+   * - ss_cold
+     - 46, 46, 46, 46, 46
+     - 8, 9, 8, 9, 7
+     - 0.42%
+     - 0.67%
+   * - ff_hot
+     - 62, 62, 62, 62, 62
+     - 52, 52, 52, 52, 51
+     - 0.38%
+     - 0.58%
+
+Every search ends inside its range. The gain codes leave at least seven codes
+to the bottom at ss_cold and eleven to the top at ff_hot, and the offset
+search at the low MIM corner ends at code 62 of 63, where 63 steps of 8.12 fF
+reach 511.5 fF.
+
+11. Crossings
+=============
+
+Before the corners are taken as closed, each block's shortest bench runs once
+at the crossings of the supply, temperature and passive ranges that the locked
+corners do not pair. The crossing corners are listed below. slow_cold repeats
+the locked ss_cold corner in this configuration, and the other three pair the
+extremes in the ways that the locked corners do not.
+
+.. list-table:: Crossing corners
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - R and C
+   * - slow_cold
+     - ss
+     - 1.7 V
+     - -20 C
+     - high
+   * - fast_hot_low_supply
+     - ff
+     - 1.7 V
+     - 85 C
+     - low
+   * - ss_low_rc
+     - ss
+     - 1.7 V
+     - -20 C
+     - low
+   * - ff_high_rc
+     - ff
+     - 1.9 V
+     - 85 C
+     - high
+
+The figures below come from `make crossings` on the circuit of commit
+4cfc07a, with the extracted preamp_ota and every other cell as schematic. Every row is met at
+every crossing.
+
+.. list-table:: Block figures at the crossings
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - slow_cold
+     - fast_hot_low_supply
+     - ss_low_rc
+     - ff_high_rc
+   * - Preamplifier DC gain
+     - at least 66 dB
+     - 71.3 dB
+     - 69.9 dB
+     - 71.3 dB
+     - 70.3 dB
+   * - Preamplifier phase margin
+     - at least 55 deg
+     - 88.5 deg
+     - 88.5 deg
+     - 88.1 deg
+     - 88.8 deg
+   * - Preamplifier CMFB phase margin
+     - at least 55 deg
+     - 82.0 deg
+     - 81.7 deg
+     - 81.6 deg
+     - 82.0 deg
+   * - Integrator phase margin
+     - at least 55 deg
+     - 80.2 deg
+     - 66.8 deg
+     - 71.7 deg
+     - 79.2 deg
+   * - Reference loop overshoot
+     - at most 10%
+     - 0.32%
+     - 1.76%
+     - 0.21%
+     - 1.13%
+   * - Up slope current
+     -
+     - 167.6 nA
+     - 134.7 nA
+     - 131.5 nA
+     - 169.2 nA
+   * - Reference settling from rest
+     -
+     - 40.9 us
+     - 42.1 us
+     - 39.6 us
+     - 39.4 us
+   * - Bias current after a supply ramp, share of design
+     - 0.5 to 2
+     - 0.78
+     - 1.29
+     - 1.08
+     - 0.96
+   * - Comparator trip above VCM
+     -
+     - 20.8 mV
+     - 27.4 mV
+     - 22.0 mV
+     - 27.1 mV
+   * - Comparator decision time at 1 mV
+     -
+     - 1.25 ns
+     - 1.14 ns
+     - 1.25 ns
+     - 0.84 ns
+   * - Comparator kickback
+     -
+     - 32.6 mV
+     - 46.0 mV
+     - 35.4 mV
+     - 43.7 mV
+
+The trim runs at the two crossings of passives against transistors
+(`make crossings-trim`, same commit and netlists), where the capacitors move
+against the process. Its search runs at 25 C and 1.8 V on the corner's
+process, and the figures are measured at the corner.
+
+.. list-table:: Trim at the passive crossings
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_low_rc
+     - ff_high_rc
+   * - Offset code (sign 0)
+     -
+     - 62
+     - 46
+   * - Gain code
+     -
+     - 54
+     - 8
+   * - Residual offset at 25 C, drift to the corner
+     -
+     - -0.330%, -0.003%
+     - -0.339%, -0.055%
+   * - Residual offset at the corner
+     - at most 0.6%
+     - 0.33%
+     - 0.39%
+   * - Gain error at 25 C, drift to the corner
+     -
+     - -0.265%, +0.228%
+     - -0.478%, +0.326%
+   * - Gain error at the corner
+     - at most 1%
+     - 0.04%
+     - 0.15%
+
+Both trim ranges hold at these crossings, with one offset code and nine gain
+codes to spare at ss_low_rc, and eight gain codes to spare at ff_high_rc.
+Conversion and supply, which are whole-circuit runs, were not run at the
+crossings.
+
 12. Known limitations
 =====================
 
-The reference loop amplifier is a degenerated split-tail pair, so any current
-mismatch between its halves flows through about 4 MOhm of degeneration and
-appears as an input offset. Over four mismatch samples of iref_step at tt
-(`signoff sim signoff/hodec.toml iref_step --samples 4`, schematic) the up
-current has a sigma of 5 nA (3.5%). The gain trim absorbs it at 25 C, but
-its temperature drift reaches 0.9% of span at 85 C in one of four samples.
+The slope current spreads with a sigma of 0.55% over 16 mismatch samples of
+iref_step at tt (`signoff sim signoff/hodec.toml iref_step --samples 16`,
+schematic), against an aim of 0.5%. The chopped loop amplifier contributes
+about 0.25%, and the rest is the ratio of the reference and up mirrors. The
+gain trim takes the spread out at 25 C, and the gain error after trim at 85 C
+stays within 0.7% of span in every mismatch run of section 10.
 
-The preamplifier CMFB settles with a time constant of about 9 us from rest.
-The settle of 8 chop periods after reset covers it, and the trim sessions
-settle for four chop periods before their first evaluation.
+The offset step at the high MIM corner is 10.94 fF, so half a step is 0.547%
+of span, because 63 steps must reach 510 fF at the low MIM corner. With the
+drift of about 0.05% to the measurement corner, an imbalance that falls
+midway between two codes at the high MIM corner would leave about 0.6%. The
+500 fF imbalance of the benches leaves 0.34 to 0.42%.
 
-At ff_hot the offset search ends at the full code (63), with 0.14% left, so
-the offset array has almost no range to spare at the low MIM corner.
+The comparator trips 21 to 29 mV above VCM, because its strobe kicks the
+integrator output. The shift is constant and only moves the operating point of
+the integrator (section 5).
 
-The runs are long. A whole-circuit conversion takes about 9 minutes of CPU
-at each imbalance, and a trim about 15 minutes, so the whole sign-off takes
-about 28 minutes on 8 cores.
+The conversion bench runs at gain code 32, where Cg is 2.06 pF, 3.2% above
+the 2.0 pF of the ideal transfer, because the gain range is centred on the
+capacitor corners and the typical part trims to code 28. Its counts at tt are
+therefore about 3% short of the ideal transfer, which the count error
+includes.
+
+The reference loop settles from rest in about 41 us, and the preamplifier
+CMFB with a time constant of about 9 us. The settle of 8 chop periods
+(80 us) after reset covers both.
+
+The whole-circuit runs are long (section 8). The sign-off of both
+configurations took 21 minutes of wall time on 8 cores.

@@ -122,7 +122,7 @@ cases below were found and repaired. Each names the run that covers it.
        the range sat off centre.
      - Blocks the gain rows at the low MIM corner
      - The fixed part of the gain array is 97 units, so Cg = 1.552 pF +
-       g x 16 fF and the codes without mismatch are @@GCODES.
+       g x 16 fF and the codes without mismatch are 8, 28 and 52.
      - trim at every corner, and four mismatch samples each at ss_cold and
        ff_hot (`make trim-ranges`, HODEC datasheet section 10)
    * - The reference loop amplifier was a degenerated split-tail pair, so
@@ -133,7 +133,8 @@ cases below were found and repaired. Each names the run that covers it.
      - The amplifier's tails and loads are swapped at half the clock rate by
        a divider inside the cell, so their mismatch is chopped. The Cr
        switches are wider and the slope mirror longer.
-     - iref_step over eight samples at tt (sigma @@ISIGMA), gain_mismatch row
+     - iref_step over eight and sixteen samples at tt (sigma 0.51% and
+       0.55%, against an aim of 0.5%, listed as unmet), gain_mismatch row
        in CI
    * - 63 offset steps of 7.94 fF at the low MIM corner are 500.2 fF, so the
        search ended at the full code at ff_hot in every run.

@@ -25,46 +25,54 @@ are in doc/.
 
 ## Results
 
-The table below holds the figures of the whole sign-off run of commit 5389d88
-(`signoff run signoff/hodec.toml`, SIGNOFF OPEN). Every figure comes from a
-transistor-level simulation of the schematic, that is xschem leaf cells with
-junction areas and estimated wire loads. Nothing is extracted yet, and the
-real-number model is not built yet.
+The table below holds the figures of the sign-off run of commit 584f587
+(`bash .ci/run` on a clean clone). The drawn preamplifier OTA is simulated
+from its extracted layout, and every other cell from its schematic with
+junction areas and estimated wire loads. The real-number model is not built
+yet. The margin is the distance of the worst corner from the limit.
 
-| Figure | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| Conversion count error, four chop periods | at most 4 at tt | 2.0 | 4.8 (untrimmed) | 7.2 (untrimmed) | conversion |
-| Conversion order margin | at least 1 | 30 | 26 | 36 | conversion |
-| Preamplifier OTA DC gain | at least 66 dB | 73.8 dB | 74.3 dB | 73.1 dB | ota_ac |
-| Preamplifier phase margin | at least 55 deg | 88.9 deg | 88.8 deg | 88.8 deg | ota_ac |
-| Preamplifier CMFB phase margin | at least 55 deg | 81.9 deg | 82.2 deg | 81.6 deg | ota_ac |
-| Residual offset after trim | at most 0.6% | 0.16% | 0.52% | 0.14% | trim |
-| Offset after trim, four mismatch samples at 85 C | at most 0.6% | 0.20% worst | | | trim |
-| Gain error after trim | at most 1% | 0.29% | 0.64% | 0.56% | trim |
-| Supply current | at most 300 uA at tt | 71.7 uA | | | supply |
-| Integrator phase margin | at least 55 deg | 75.8 deg | 80.2 deg | 67.0 deg | integ_ac |
-| Reference loop overshoot | at most 10% | 2.3% | 3.6% | 0.2% | iref_step |
-| Bias current after a supply ramp | 0.5 to 2 of design | 0.99 | 0.78 | 1.32 | startup |
+| Row | Limit | tt | ss_cold | ff_hot | Margin | Bench |
+|---|---|---|---|---|---|---|
+| conversion_typical | at most 4 at tt | 2.77 | | | 1.23 | conversion |
+| conversion_order | at least 1 | 28 | 24 | 34 | 23 | conversion |
+| preamp_gain | at least 66 dB | 70.9 dB | 71.3 dB | 70.3 dB | 4.3 dB | ota_ac |
+| preamp_pm | at least 55 deg | 88.6 deg | 88.5 deg | 88.5 deg | 33.5 deg | ota_ac |
+| preamp_cm_pm | at least 55 deg | 81.9 deg | 82.0 deg | 81.7 deg | 26.7 deg | ota_ac |
+| preamp_pm_extracted | at least 55 deg | 88.6 deg | 88.5 deg | 88.5 deg | 33.5 deg | ota_ac, drawn cell alone |
+| offset | at most 0.6% | 0.19% | 0.38% | 0.33% | 0.22% | trim |
+| offset_mismatch, 4 samples at 85 C | at most 0.6% | 0.24% worst | | | 0.36% | trim |
+| gain_error | at most 1% | 0.16% | 0.64% | 0.45% | 0.36% | trim |
+| gain_mismatch, 4 samples at 85 C | at most 1% | 0.31% worst | | | 0.69% | trim |
+| supply_current | at most 300 uA at tt | 71.2 uA | | | 229 uA | supply |
+| integrator_pm | at least 55 deg | 75.8 deg | 80.2 deg | 67.0 deg | 12.0 deg | integ_ac |
+| iref_overshoot | at most 10% | 0.54% | 0.32% | 0.85% | 9.2% | iref_step |
+| bias_startup | 0.5 to 2 | 0.99 | 0.78 | 1.32 | 0.28 | startup |
 
-The conversion bench applies no trim, so its count at ss_cold and ff_hot
-carries the gain of the capacitor corner. The supply current holds the analog
-core and its phase buffers, not the control logic, which runs in d_cosim.
-Rows that are not met or not built yet are listed, each with its reason, in
+The drawn OTA's configuration ended SIGNOFF PASS, with no DRC error, an LVS
+match and both planted faults caught. The whole run ended SIGNOFF OPEN,
+because the model, the logic bench and the logic flow are not built yet. The
+conversion bench applies no trim. The supply current holds the analog core
+and its phase buffers, not the control logic, which runs in d_cosim. Every
+row, cell and fault not built or not met yet is listed with its reason in
 signoff/pending, which CI prints.
 
 ## Set-up
 
-HODEC needs the SKY130 PDK under `PDK_ROOT`, xschem, ngspice 45 with
-d_cosim, Icarus Verilog 13, Python 3.11 with NumPy and pytest, and the
-`signoff` command, which judges every bench against the specification's
-limits. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
+HODEC needs the SKY130 PDK under `PDK_ROOT`, xschem, Magic, netgen,
+KLayout, ngspice 45 with d_cosim, Icarus Verilog 13, Python 3.11 with NumPy
+and pytest, and the `signoff` command, which judges every bench against the
+specification's limits. Only a `signoff run` whose last line is
+`SIGNOFF PASS` is signed off.
 
 ```
 make all
 make check
 ```
 
-`make all` netlists the leaf cells and builds the control logic for Icarus.
-`make check` runs the unit tests and the whole sign-off, and is what CI runs.
+`make all` netlists the leaf cells, draws the preamp_ota layout in Magic and
+builds the control logic for Icarus. `make check` runs the unit tests and the
+sign-off of both configurations in signoff/, and is what CI runs.
 `make convert` runs one transistor-level conversion at tt and prints the
-counts of the three imbalances.
+counts of the three imbalances. The longer runs recorded in the datasheet
+(`make conversions`, `make trim-ranges`, `make crossings`,
+`make crossings-trim` and `make comparator`) are not part of CI.
