@@ -204,8 +204,9 @@ ripple has a mean. Only the lvt input pair (256 um2 a side) and the mirror
 ratio are left unchopped. Eight mismatch samples of iref_step at tt (`signoff
 sim signoff/hodec.toml iref_step --samples 8`, schematic) gave an up current
 of 149.9 to 152.2 nA with a sigma of 0.51% (sample standard deviation),
-against 142.3 to 159.0 nA and 3.7% with the previous amplifier. The loop
-settles from rest in 41 us, inside the settle of 8 chop periods.
+against 142.3 to 159.0 nA and 3.7% with the previous amplifier. Sixteen
+samples gave 0.55%, which section 12 lists as unmet. The loop settles from
+rest in 41 us, inside the settle of 8 chop periods.
 
 The comparator trips above VCM, because the strobe kicks the integrator
 output down by 33 to 47 mV while the latch decides, and VCM is held by the
@@ -280,8 +281,11 @@ The matching is drawn as listed below.
      - p-tap ring around the NMOS rows, n-tap ring around the PMOS well and
        around the PMOS CMFB switches, tap lines between rows
 
-The figures of the drawn cell come from `signoff run signoff/preamp_ota.toml`
-(extracted, capacitance only) and are listed below.
+The figures of the drawn cell are listed below. They come from the sign-off
+run of commit 584f587 (`signoff run signoff/preamp_ota.toml`, extracted,
+capacitance only), and the wiring of single nets from the netlist that
+`signoff extract signoff/preamp_ota.toml preamp_ota` writes for the same
+layout.
 
 .. list-table:: preamp_ota layout figures (extracted)
    :header-rows: 1
