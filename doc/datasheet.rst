@@ -202,7 +202,8 @@ at half the clock rate with a duty cycle of exactly one half. The mismatch of
 the tails and loads is then chopped, and neither it nor its product with the
 ripple has a mean. Only the lvt input pair (256 um2 a side) and the mirror
 ratio are left unchopped. Eight mismatch samples of iref_step at tt (`signoff
-sim signoff/hodec.toml iref_step --samples 8`, schematic) gave an up current
+sim signoff/hodec.toml iref_step --samples 8` on commit a52107d, schematic,
+with the slope_dac of this release) gave an up current
 of 149.9 to 152.2 nA with a sigma of 0.51% (sample standard deviation),
 against 142.3 to 159.0 nA and 3.7% with the previous amplifier. Sixteen
 samples gave 0.55%, which section 12 lists as unmet. The loop settles from
@@ -210,8 +211,9 @@ rest in 41 us, inside the settle of 8 chop periods.
 
 The comparator trips above VCM, because the strobe kicks the integrator
 output down by 33 to 47 mV while the latch decides, and VCM is held by the
-bench. The figures below come from its own bench (`make comparator`,
-schematic). The kickback has decayed below 0.001 mV at the next strobe, so it
+bench. The figures below come from its own bench (`make comparator` on commit
+ee2b6b0, schematic, whose comparator and integrator are those of this
+release). The kickback has decayed below 0.001 mV at the next strobe, so it
 moves no charge on Cint, and the fixed trip shift of about 0.4 of a DAC step
 only moves the integrator's operating point.
 
@@ -906,9 +908,11 @@ crossings.
 =====================
 
 The slope current spreads with a sigma of 0.55% over 16 mismatch samples of
-iref_step at tt (`signoff sim signoff/hodec.toml iref_step --samples 16`,
-schematic), against an aim of 0.5%. The chopped loop amplifier contributes
-about 0.25%, and the rest is the ratio of the reference and up mirrors. The
+iref_step at tt (`signoff sim signoff/hodec.toml iref_step --samples 16` on
+the circuit of commit 4cfc07a, schematic), against an aim of 0.5%. Probes of
+the loop alone, which are not kept, put the share of the chopped loop
+amplifier at about 0.25%, and the rest is the ratio of the reference and up
+mirrors. The
 gain trim takes the spread out at 25 C, and the gain error after trim at 85 C
 stays within 0.7% of span in every mismatch run of section 10.
 
