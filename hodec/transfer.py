@@ -31,3 +31,14 @@ SPAN_STEPS = 2 * GAIN * SPAN
 def ideal_count(dc, chop_periods):
     """Ideal count of a conversion of chop_periods at a bridge imbalance dc (F)."""
     return 2 * chop_periods * GAIN * dc
+
+
+def window_sum(conv_len):
+    """Sum of the triangular weights min(n, D - n) over the D = 12 conv_len decisions."""
+    decisions = 2 * DECISIONS * conv_len
+    return decisions * decisions // 4
+
+
+def ideal_data(dc, conv_len):
+    """Ideal data word at a bridge imbalance dc (F), 6 conv_len^2 x."""
+    return GAIN * dc / DECISIONS * window_sum(conv_len)
