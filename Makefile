@@ -13,7 +13,7 @@ COSIM       = build/rtl/hodec_cosim.vvp
 TESTBENCH   = build/rtl/hodec_ctrl_tb.vvp
 
 .PHONY: all netlist rtl layout layout-image test convert signoff pending check clean
-.PHONY: comparator crossings crossings-trim conversions trim-ranges
+.PHONY: comparator crossings crossings-trim conversions trim-ranges overload
 
 all: netlist rtl layout
 
@@ -102,6 +102,10 @@ trim-ranges: all
 # extracted.
 conversions: all
 	signoff sim records/transistor.toml conversions --corner tt -j 3 --out build/records/conversions
+
+# Four conversions at 0.8 pF and four back at 0, one ngspice run at tt.
+overload: all
+	signoff sim records/transistor.toml overload --corner tt -j 1 --out build/records/overload
 
 pending:
 	@echo "signoff/pending, rows still open:"

@@ -10,7 +10,9 @@ of the later ones are printed and judged too.
 """
 import argparse
 import os
+import re
 import sys
+import time
 from pathlib import Path
 
 from . import measure, transfer
@@ -20,6 +22,10 @@ IMBALANCES = (-400e-15, 0.0, 400e-15)
 CONV_LEN   = 4
 RESET_END  = 2e-6
 COSIM      = ROOT / "build/rtl/hodec_cosim.vvp"
+
+POLL_SECONDS     = 2
+PROGRESS_SECONDS = 30
+REFERENCE        = re.compile(r"Reference value\s*:\s*([-+0-9.eE]+)")
 
 
 def stop_time(conv_len, conversions):
@@ -38,13 +44,14 @@ def harness(setup):
     return text.replace("$ROOT/build/rtl/hodec_cosim.vvp", "./hodec_cosim.vvp")
 
 
-def deck(setup, imbalance, conv_len, conversions):
+def deck(setup, imbalance, conv_len, conversions, extra=()):
     return "\n".join([
         f"conversion at dC = {imbalance * 1e15:g} fF",
         *setup.includes(),
         f'.include "{ROOT / "spice/hodec_core.spice"}"',
         f'.include "{ROOT / "benches/environment.spice"}"',
         harness(setup),
+        *extra,
         f".param dc={imbalance:g} conv_len={conv_len} reset_end={RESET_END:g}",
         LONG_RUN_OPTIONS,
         f".tran 20n {stop_time(conv_len, conversions):g} 0 50n",
@@ -54,13 +61,50 @@ def deck(setup, imbalance, conv_len, conversions):
     ]) + "\n"
 
 
-def run(setup, conv_len=CONV_LEN, conversions=1, minutes=40):
+def label(imbalance):
+    return f"dC {imbalance * 1e15:+.0f} fF"
+
+
+def follow(jobs, stop, minutes):
+    """Wait for the runs {label: (process, log)}, printing each conversion as it ends and the simulated time."""
+    shown = dict.fromkeys(jobs, 0)
+    deadline = time.monotonic() + 60 * minutes
+    reported = time.monotonic()
+    while time.monotonic() < deadline:
+        running = [process.poll() is None for process, _ in jobs.values()]
+        time.sleep(POLL_SECONDS if any(running) else 0)
+        progress = []
+        for name, (_, log) in jobs.items():
+            text = Path(log).read_text(errors="replace")
+            lines = [line.strip() for line in text.splitlines() if line.startswith("hodec conversion")]
+            for line in lines[shown[name]:]:
+                print(f"  {name}: {line.removeprefix('hodec ')}", flush=True)
+            shown[name] = len(lines)
+            # Runs under signoff set norefvalue, so they show conversions only.
+            reached = REFERENCE.findall(text)
+            done = f"{100 * float(reached[-1]) / stop:.0f}%, " if reached else ""
+            progress.append(f"{name} {done}{len(lines)} conversions")
+        if not any(running):
+            return True
+        if time.monotonic() - reported >= PROGRESS_SECONDS:
+            print(f"  simulated: {', '.join(progress)}", flush=True)
+            reported = time.monotonic()
+    return False
+
+
+def run(setup, conv_len=CONV_LEN, conversions=1, minutes=40, imbalances=IMBALANCES, extra=()):
     jobs = {}
-    for imbalance in IMBALANCES:
+    for imbalance in imbalances:
         name = f"dc{imbalance * 1e15:+.0f}fF"
-        jobs[imbalance] = start(deck(setup, imbalance, conv_len, conversions), setup, name)
+        jobs[imbalance] = start(deck(setup, imbalance, conv_len, conversions, extra), setup, name)
+    print(f"{len(jobs)} ngspice runs at {setup.corner} in {setup.folder}, {conversions} conversion(s) of "
+          f"{conv_len} chop periods after the settle, {stop_time(conv_len, conversions) * 1e6:.0f} us each",
+          flush=True)
     try:
-        logs = {imbalance: finish(process, log, minutes) for imbalance, (process, log) in jobs.items()}
+        ended = follow({label(imbalance): job for imbalance, job in jobs.items()},
+                       stop_time(conv_len, conversions), minutes)
+        logs = {imbalance: finish(process, log, minutes if ended else 0)
+                for imbalance, (process, log) in jobs.items()}
     finally:
         for process, _ in jobs.values():
             if process.poll() is None:

@@ -1,0 +1,48 @@
+# =============================================================================
+# test_overload.py     overload and recovery figures on known counts
+# =============================================================================
+import pytest
+
+from hodec import measure, overload, transfer
+
+
+def test_margin_is_the_least_count_over_full_scale():
+    assert overload.overload_margin([48, 46, 47], 38.4) == pytest.approx(7.6)
+    assert overload.overload_margin([46, 48, 47], 38.4) == pytest.approx(7.6)
+    # a count folded back inside the span shows as a negative margin
+    assert overload.overload_margin([48, 20], 38.4) == pytest.approx(-18.4)
+
+
+def test_margin_needs_counts():
+    with pytest.raises(measure.MeasureError):
+        overload.overload_margin([], 38.4)
+
+
+def test_wrong_sign_counts_each_folded_count():
+    assert overload.wrong_sign([48, -48, 47, 0], 1) == 2
+    assert overload.wrong_sign([48, -48, 47, 0], -1) == 3
+
+
+def test_recovery_counts_conversions_until_within_tolerance():
+    assert overload.recovery([30, 6, 2, -1], 0, 4) == 2
+    assert overload.recovery([2, -1, 3, 0], 0, 4) == 0
+    # back outside later: recovery runs to that conversion
+    assert overload.recovery([30, 1, 9, 0], 0, 4) == 3
+
+
+def test_recovery_never_reads_as_recovered_when_the_run_ends_outside():
+    assert overload.recovery([30, 20, 10, 5], 0, 4) == 5
+    with pytest.raises(measure.MeasureError):
+        overload.recovery([], 0, 4)
+
+
+def test_bridge_step_sits_inside_the_preamplifier_reset():
+    end = overload.boundary(4, 4)
+    # 8 settle and 16 counted chop periods of 10 us, from slot 0 at 1.5625 us
+    assert end == pytest.approx(1.5625e-6 + 240e-6)
+    lines = overload.bridge_step(4, 4)
+    source = next(line for line in lines if line.startswith("vover"))
+    values = [float(word) for word in source.split("(")[1].rstrip(")").split()]
+    assert values[1] == pytest.approx(0.4) and values[-1] == 0
+    reset_start, reset_end = end + transfer.CLOCK_PERIOD / 2, end + 2 * transfer.CLOCK_PERIOD
+    assert reset_start < values[2] < values[4] < reset_end
