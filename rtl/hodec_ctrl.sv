@@ -20,6 +20,7 @@ module hodec_ctrl (
     output logic               stb,
     output logic               irst,
     output logic signed [16:0] count,
+    output logic signed [29:0] data,
     output logic               drdy
 );
 
@@ -32,7 +33,8 @@ module hodec_ctrl (
         STOP   = 2'd2
     } mode_t;
 
-    localparam logic [11:0] SETTLE_PERIODS = 12'd8;
+    localparam logic        [11:0] SETTLE_PERIODS = 12'd8;
+    localparam logic signed [29:0] DATA_MAX       = 30'sh1fff_ffff;   // 2^29 - 1
 
     // -------------------------------------------------------------------------
     // Rising-edge state
@@ -46,16 +48,21 @@ module hodec_ctrl (
     logic               track_negative; // polarity of the sample being tracked
     logic signed [16:0] sum;            // dn minus up over the conversion
     logic        [1:0]  skip;           // conversions left before drdy
+    logic        [14:0] weight;         // window weight of the next decision
+    logic signed [30:0] weighted;       // weighted sum over the conversion
+    logic signed [29:0] previous;       // clipped weighted sum, last conversion
 
     logic p_reset, p_dump, p_trp, p_trn, p_irst, n_reset, n_dump, n_trp, n_trn, n_irst;
 
     // -------------------------------------------------------------------------
     // Events at the coming rising edge
     // -------------------------------------------------------------------------
-    logic        half_end, chop_end, last_index, phase_end, last_half_next;
-    logic [11:0] end_index;
-    mode_t       mode_next;
+    logic               half_end, chop_end, last_index, phase_end, last_half_next, rising;
+    logic        [11:0] end_index;
+    mode_t              mode_next;
     logic signed [16:0] decision, total;
+    logic signed [30:0] weighted_total, weighted_signed, pair_sum;
+    logic signed [29:0] weighted_clipped;
 
     assign end_index      = (mode == RUN) ? length - 12'd1 : SETTLE_PERIODS - 12'd1;
     assign last_index     = (periods == end_index);
@@ -66,6 +73,21 @@ module hodec_ctrl (
 
     assign decision = dn ? 17'sd1 : (up ? -17'sd1 : 17'sd0);
     assign total    = sum + decision;
+
+    // The window weight climbs through the first L half periods of the
+    // conversion and falls through the last L.
+    assign rising          = ({periods, half} < {1'b0, length});
+    assign weighted_total  = dn ? weighted + $signed({16'd0, weight})
+                           : (up ? weighted - $signed({16'd0, weight}) : weighted);
+    assign weighted_signed = negative ? -weighted_total : weighted_total;
+
+    // The sum of the weights, 36 L^2, passes 2^29 at L = 3862, so an overload
+    // is clipped and never wraps.
+    assign weighted_clipped = (weighted_signed >  DATA_MAX) ?  DATA_MAX
+                            : (weighted_signed < -DATA_MAX) ? -DATA_MAX
+                            : weighted_signed[29:0];
+
+    assign pair_sum = $signed({previous[29], previous}) + $signed({weighted_clipped[29], weighted_clipped});
 
     // conv_len = 0 ends the running conversion at its boundary and holds the
     // integrator in reset. A nonzero value restarts at a chop period boundary
@@ -96,6 +118,10 @@ module hodec_ctrl (
             count          <= 17'sd0;
             skip           <= 2'd2;
             drdy           <= 1'b0;
+            weight         <= 15'd0;
+            weighted       <= 31'sd0;
+            previous       <= 30'sd0;
+            data           <= 30'sd0;
         end else begin
             slot      <= slot + 3'd1;
             mode      <= mode_next;
@@ -114,14 +140,23 @@ module hodec_ctrl (
 
             if (mode == RUN) sum <= total;
 
+            if (mode == RUN && (up || dn)) begin
+                weighted <= weighted_total;
+                weight   <= rising ? weight + 15'd1 : weight - 15'd1;
+            end
+
             if (mode == RUN && phase_end) begin
                 count     <= negative ? -total : total;
+                previous  <= weighted_clipped;
+                data      <= pair_sum[30:1];
                 drdy      <= (skip == 2'd0);
                 if (skip != 2'd0) skip <= skip - 2'd1;
             end
 
             if (phase_end && mode_next == RUN) begin
                 sum      <= 17'sd0;
+                weight   <= 15'd0;
+                weighted <= 31'sd0;
                 length   <= conv_len;
                 negative <= (mode == RUN) ? !negative : 1'b0;
                 if (mode == SETTLE || conv_len != length) skip <= 2'd2;

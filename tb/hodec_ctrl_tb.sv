@@ -18,6 +18,7 @@ module hodec_ctrl_tb;
     logic        [11:0] conv_len = 12'd4;
     logic               prst, ex, trp, trn, dmp, up, dn, stb, irst, drdy;
     logic signed [16:0] count;
+    logic signed [29:0] data;
 
     hodec_ctrl dut (
         .clk      (clk),
@@ -34,6 +35,7 @@ module hodec_ctrl_tb;
         .stb      (stb),
         .irst     (irst),
         .count    (count),
+        .data     (data),
         .drdy     (drdy)
     );
 
@@ -74,14 +76,14 @@ module hodec_ctrl_tb;
     // Unknown outputs
     // -------------------------------------------------------------------------
     function automatic logic outputs_unknown();
-        return (^{prst, ex, trp, trn, dmp, up, dn, stb, irst, drdy, count}) === 1'bx;
+        return (^{prst, ex, trp, trn, dmp, up, dn, stb, irst, drdy, count, data}) === 1'bx;
     endfunction
 
     always @(posedge clk or negedge clk) begin
         #1;
         if (rst_n && outputs_unknown()) begin
             unknown_outputs++;
-            fail($sformatf("unknown output %b", {prst, ex, trp, trn, dmp, up, dn, stb, irst, drdy, count}));
+            fail($sformatf("unknown output %b", {prst, ex, trp, trn, dmp, up, dn, stb, irst, drdy, count, data}));
         end
     end
 
@@ -223,7 +225,7 @@ module hodec_ctrl_tb;
             unknown_outputs++;
             fail("unknown output in reset");
         end
-        if (!irst || up || dn || drdy || count !== 17'sd0)
+        if (!irst || up || dn || drdy || count !== 17'sd0 || data !== 30'sd0)
             fail("reset values wrong");
         #(2 * PERIOD);
         @(negedge clk);
@@ -246,17 +248,28 @@ module hodec_ctrl_tb;
 
     // Waits for the end of one conversion of length chop periods and checks
     // its count against the sum of x and its drdy.
+    real window_x = 0.0;
+
     task automatic check_conversion(int number, int length, logic ready);
-        real expected;
+        real expected, expected_data, input_x;
         int  pulses;
-        pulses   = drdy_pulses;
-        expected = 2.0 * length * x;
+        input_x       = x;
+        pulses        = drdy_pulses;
+        expected      = 2.0 * length * x;
+        expected_data = 6.0 * length * length * x;
         repeat (16 * length) @(posedge clk);
         @(negedge clk);
-        $display("conversion %0d length %0d count %0d expected %0.2f drdy %0d",
-                 number, length, count, expected, drdy);
+        $display("conversion %0d length %0d count %0d expected %0.2f data %0d expected %0.1f error %0.2f drdy %0d",
+                 number, length, count, expected, data, expected_data, data - expected_data, drdy);
         if ($itor(count) > expected + 2.0 || $itor(count) < expected - 2.0)
             fail($sformatf("conversion %0d count %0d, expected %0.2f", number, count, expected));
+
+        // data to two decisions at the middle weight, where both of its
+        // windows saw the same input
+        if (ready && input_x == window_x
+                && ($itor(data) > expected_data + 12.0 * length || $itor(data) < expected_data - 12.0 * length))
+            fail($sformatf("conversion %0d data %0d, expected %0.1f", number, data, expected_data));
+        window_x = input_x;
         if (drdy !== ready)
             fail($sformatf("conversion %0d drdy %0d, expected %0d", number, drdy, ready));
         if (drdy_pulses - pulses != (ready ? 1 : 0))

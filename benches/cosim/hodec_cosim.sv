@@ -16,6 +16,7 @@ module hodec_cosim (
     logic        [11:0] conv_len;
     logic               prst, ex, trp, trn, dmp, up, dn, stb, irst, drdy;
     logic signed [16:0] count;
+    logic signed [29:0] data;
 
     assign {clk, rst_n, cmp, conv_len} = in;
     assign out = {prst, ex, trp, trn, dmp, up, dn, stb, irst, drdy};
@@ -35,6 +36,7 @@ module hodec_cosim (
         .stb      (stb),
         .irst     (irst),
         .count    (count),
+        .data     (data),
         .drdy     (drdy)
     );
 
@@ -62,8 +64,8 @@ module hodec_cosim (
     // ngspice.
     always @(negedge clk) begin
         if (rst_n && ended)
-            $display("\nhodec conversion %0d polarity %s1 count %0d drdy %0d at %0d ns",
-                     conversion, (polarity < 0) ? "-" : "+", count, drdy, $time);
+            $display("\nhodec conversion %0d polarity %s1 count %0d data %0d drdy %0d at %0d ns",
+                     conversion, (polarity < 0) ? "-" : "+", count, data, drdy, $time);
     end
 
 endmodule
