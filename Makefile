@@ -14,6 +14,7 @@ TESTBENCH   = build/rtl/hodec_ctrl_tb.vvp
 
 .PHONY: all netlist rtl layout layout-image test convert signoff pending check clean
 .PHONY: comparator crossings crossings-trim conversions trim-ranges overload
+.PHONY: sweep-params sweep-inl sweep-resolution sweep-temperature plots
 
 all: netlist rtl layout
 
@@ -106,6 +107,27 @@ conversions: all
 # Four conversions at 0.8 pF and four back at 0, one ngspice run at tt.
 overload: all
 	signoff sim records/transistor.toml overload --corner tt -j 1 --out build/records/overload
+
+# -----------------------------------------------------------------------------
+# Model sweeps, recorded in records/
+# -----------------------------------------------------------------------------
+sweep-inl: all
+	$(PYTHON) -m hodec.sweeps inl
+
+sweep-resolution: all
+	$(PYTHON) -m hodec.sweeps resolution
+
+# Parameter files at five temperatures, from block simulations at each.
+sweep-params: all
+	signoff sim records/temperature.toml model_params -j 3 --out build/records/temperature \
+	    --corner tt_minus20,tt_0,tt_25,tt_50,tt_85
+
+sweep-temperature: sweep-params
+	$(PYTHON) -m hodec.sweeps temperature
+
+# needs matplotlib, which CI does not install
+plots:
+	$(PYTHON) scripts/plot_sweeps.py
 
 pending:
 	@echo "signoff/pending, rows still open:"

@@ -10,7 +10,8 @@ HODEC capacitance-to-digital converter
 =========
 
 HODEC converts the imbalance of a four-arm capacitive MEMS bridge (arms of
-2 pF, up to 500 fF of built-in imbalance) into a count. It runs on SKY130 from
+2 pF, up to 500 fF of built-in imbalance) into a count and a data word. It
+runs on SKY130 from
 1.7 to 1.9 V over -20 to 85 C, from a 1.6 MHz bench clock and a 0.9 V bench
 reference (VREF, which is also the common mode VCM).
 
@@ -68,8 +69,44 @@ at tt.
      - q, Cint
      - 93.6 fC, 1.5 pF (62 mV a decision)
 
-The span of 1 pF is 19.2 DAC steps of integrator step per chop period. A
-conversion of conv_len chop periods counts 2 conv_len x decisions.
+The span of 1 pF is 19.2 DAC steps of integrator step per chop period.
+
+A conversion of L = conv_len chop periods makes D = 12 L decisions d_n
+(n = 0 to D - 1), each +1 for a down step and -1 for an up step, with the sign
+of the conversion's polarity. count is their plain sum, with an ideal value of
+2 L x. The data word weights the decisions with a triangular window,
+w_n = min(n, D - n), which is zero at both ends of the conversion, so the
+change of polarity between conversions adds no quantization error. data is
+the mean of the weighted sums of the last two conversions, one of each
+polarity, and its ideal value is 6 L^2 x. The weighted sums and data are
+clipped at +-(2^29 - 1) and never wrap. The weights sum to 36 L^2, which only
+passes 2^29 in overload at conv_len of 3862 or more.
+
+The ideal outputs at the ends and the middle of the span are listed below for
+conv_len = 1000 (100 Hz).
+
+.. list-table:: Ideal outputs at conv_len = 1000
+   :header-rows: 1
+
+   * - dC
+     - x
+     - count
+     - data
+   * - -0.5 pF
+     - -4.8
+     - -9600
+     - -28 800 000
+   * - 0
+     - 0
+     - 0
+     - 0
+   * - +0.5 pF
+     - +4.8
+     - +9600
+     - +28 800 000
+
+One data step is 1/57 600 000 of the span at conv_len = 1000, so the data word
+leaves the resolution to the noise of the front end.
 
 3. Pins
 =======
@@ -206,7 +243,7 @@ sim signoff/hodec.toml iref_step --samples 8` on commit a52107d, schematic,
 with the slope_dac of this release) gave an up current
 of 149.9 to 152.2 nA with a sigma of 0.51% (sample standard deviation),
 against 142.3 to 159.0 nA and 3.7% with the previous amplifier. Sixteen
-samples gave 0.55%, which section 12 lists as unmet. The loop settles from
+samples gave 0.55%, which section 14 lists as unmet. The loop settles from
 rest in 41 us, inside the settle of 8 chop periods.
 
 The comparator trips above VCM, because the strobe kicks the integrator
@@ -353,17 +390,22 @@ below.
      - out
      - signed sum of the decisions of the last conversion, corrected for its
        polarity
+   * - data
+     - 30
+     - out
+     - signed mean of the triangular-weighted sums of the last two
+       conversions, clipped at +-(2^29 - 1)
    * - drdy
      - 1
      - out
-     - one-clock pulse when count is new
+     - one-clock pulse when count and data are new
 
 After reset the integrator is held in reset and nothing is counted for 8 chop
 periods, while the front end and the SC clocks run. Conversions then follow
 one another with alternating polarity. The dump of a half period carries the
 sample tracked in the half period before, so the tracking polarity turns one
-half period ahead of the counting sign. count is updated at the end of every
-conversion, and drdy stays low for the first two conversions after reset or
+half period ahead of the counting sign. count and data are updated at the end
+of every conversion, and drdy stays low for the first two conversions after reset or
 after a change of conv_len, which is taken at a conversion boundary. With
 conv_len = 0 the running conversion ends normally, then the integrator is
 held in reset and nothing is counted, while the front end keeps running.
@@ -412,6 +454,19 @@ ota_ac on the extracted cell. The benches are listed below.
        25 C and 1.8 V, then S at the corner
      - offset_pct, gain_error_pct, the codes, and the residues at 25 C with
        their drift to the corner
+   * - model
+     - command (hodec.model), block simulations at the corner, the
+       real-number model in Icarus, and a front-end step run at three
+       imbalances
+     - resolution_bits, inl_pct, step_error_pct
+   * - logic
+     - command, self-checking bench of the control logic around the model,
+       and a reset test, both in Icarus
+     - failures, unknown_outputs
+   * - flow
+     - command, the kit's stock OpenROAD flow on the control logic, slow and
+       fast corners with a 5% derate
+     - violations, setup_slack_ns, hold_slack_ns
    * - comparator
      - deck, comparator strobed through a kit buffer, driven by the
        integrator cell, slow ramps and decisions at 1 mV
@@ -461,10 +516,19 @@ make target.
    * - conversions
      - three conversions of four chop periods at tt at each imbalance
        (section 9)
+   * - overload
+     - four conversions at 0.8 pF and four back inside the span, at tt
+       (section 12)
    * - trim-ranges
      - trim with four mismatch samples at ss_cold and at ff_hot (section 10)
+   * - sweep-inl, sweep-resolution, sweep-temperature
+     - the model's transfer over 101 inputs, its resolution against
+       conversion length, and its offset and gain after trim from -20 to
+       85 C (section 11)
+   * - plots
+     - the plots of section 11 from the recorded sweeps
    * - crossings, crossings-trim
-     - the block benches and the trim at the crossing corners (section 11)
+     - the block benches and the trim at the crossing corners (section 13)
    * - comparator
      - the comparator bench at the three corners and over eight mismatch
        samples at tt (section 5)
@@ -512,106 +576,232 @@ The sign-off run gives 12 workers to the 8 cores, so a trim run took about
 9. Results
 ==========
 
-The figures below come from the sign-off run of commit 584f587 (`bash .ci/run`
-on a clean clone, which ended SIGNOFF PASS for preamp_ota and SIGNOFF OPEN for
-hodec, with every built row met). preamp_ota is simulated from its extracted
-layout and every other cell from its schematic. The model rows are not built
-yet and are listed as open.
+Every row of the specification is listed below with its limit, its figure at
+each corner where it is judged, the source of the figure and the run that
+made it. The source is the real-number model, the schematic, or the extracted
+layout. In signoff/hodec.toml the drawn preamp_ota is simulated from its
+extracted layout and every other cell from its schematic with junction areas
+and estimated wire loads, which the table gives as "schematic, OTA
+extracted". The sign-off run of commit 584f587 (`bash .ci/run` on a clean
+clone) ended SIGNOFF PASS for preamp_ota and SIGNOFF OPEN for hodec, with
+every row that was built met. A figure marked TBD is made by the run named in
+it.
 
-.. list-table:: Converter figures (extracted preamp_ota, other cells schematic)
+.. list-table:: Rows of the specification
    :header-rows: 1
 
-   * - Figure
+   * - Row
      - Limit
      - tt
      - ss_cold
      - ff_hot
-   * - Count at dC = -400, 0, +400 fF (ideal -30.8, 0, +30.8)
-     -
-     - -28, 0, +30
-     - -24, 0, +26
-     - -34, 0, +36
-   * - Count error
-     - at most 4 at tt
-     - 2.8
-     - 6.8 (untrimmed)
-     - 5.2 (untrimmed)
-   * - Order margin
-     - at least 1
-     - 28
-     - 24
-     - 34
-   * - Residual offset after trim
-     - at most 0.6%
-     - 0.19%
-     - 0.38%
-     - 0.33%
-   * - Gain error after trim
-     - at most 1%
-     - 0.16%
-     - 0.64%
-     - 0.45%
-   * - Supply current
-     - at most 300 uA at tt
-     - 71.2 uA
-     -
-     -
-
-The conversion bench applies no trim and runs at gain code 32, so its counts
-at ss_cold and ff_hot carry the gain of the capacitor corner (high MIM at
-ss_cold, low at ff_hot), and its count at tt is about 3% short of the ideal
-transfer (section 12). The count of one conversion also holds the offsets
-after the demodulator, which the mean of two conversions of opposite polarity
-removes. The supply current covers the analog core and its phase buffers. The
-control logic runs in d_cosim and is not counted.
-
-Four mismatch samples at tt, trimmed at 25 C and measured at 85 C, left an
-offset of 0.12 to 0.24% of span (row offset_mismatch) and a gain error of
-0.20 to 0.31% (row gain_mismatch), each against its limit of 0.6% and 1%.
-
-.. list-table:: Block figures (extracted preamp_ota, other cells schematic)
-   :header-rows: 1
-
-   * - Figure
-     - Limit
-     - tt
-     - ss_cold
-     - ff_hot
-   * - Preamplifier DC gain with its SC load
+     - Source
+     - Run
+   * - resolution
+     - at least 14 bits
+     - TBD(sign-off, bench model)
+     - TBD(sign-off, bench model)
+     - TBD(sign-off, bench model)
+     - model
+     - TBD(sign-off commit)
+   * - resolution_stretch (printed, gates nothing)
+     - at least 15 bits
+     - TBD(sign-off, bench model)
+     - TBD(sign-off, bench model)
+     - TBD(sign-off, bench model)
+     - model
+     - TBD(sign-off commit)
+   * - inl
+     - at most 0.05% of span
+     - TBD(sign-off, bench model)
+     - TBD(sign-off, bench model)
+     - TBD(sign-off, bench model)
+     - model
+     - TBD(sign-off commit)
+   * - model_agreement
+     - at most 1% of span
+     - TBD(sign-off, bench model)
+     - TBD(sign-off, bench model)
+     - TBD(sign-off, bench model)
+     - model against schematic, OTA extracted
+     - TBD(sign-off commit)
+   * - preamp_gain
      - at least 66 dB
      - 70.9 dB
      - 71.3 dB
      - 70.3 dB
-   * - Preamplifier phase margin, worse of track and reset
+     - schematic, OTA extracted
+     - sign-off, 584f587
+   * - preamp_pm
      - at least 55 deg
      - 88.6 deg
      - 88.5 deg
      - 88.5 deg
-   * - Preamplifier CMFB phase margin
+     - schematic, OTA extracted
+     - sign-off, 584f587
+   * - preamp_cm_pm
      - at least 55 deg
      - 81.9 deg
      - 82.0 deg
      - 81.7 deg
-   * - Integrator phase margin
+     - schematic, OTA extracted
+     - sign-off, 584f587
+   * - preamp_pm_extracted
+     - at least 55 deg
+     - 88.6 deg
+     - 88.5 deg
+     - 88.5 deg
+     - extracted, drawn cell alone
+     - sign-off, 584f587
+   * - offset
+     - at most 0.6% of span
+     - 0.19%
+     - 0.38%
+     - 0.33%
+     - schematic, OTA extracted
+     - sign-off, 584f587
+   * - offset_mismatch (4 samples, tt, measured at 85 C)
+     - at most 0.6% of span
+     - 0.24% worst
+     -
+     -
+     - schematic, OTA extracted
+     - sign-off, 584f587
+   * - gain_error
+     - at most 1% of span
+     - 0.16%
+     - 0.64%
+     - 0.45%
+     - schematic, OTA extracted
+     - sign-off, 584f587
+   * - gain_mismatch (4 samples, tt, measured at 85 C)
+     - at most 1% of span
+     - 0.31% worst
+     -
+     -
+     - schematic, OTA extracted
+     - sign-off, 584f587
+   * - supply_current
+     - at most 300 uA at tt
+     - 71.2 uA
+     -
+     -
+     - schematic, OTA extracted
+     - sign-off, 584f587
+   * - conversion_typical (count error)
+     - at most 4 at tt
+     - 2.77
+     -
+     -
+     - schematic, OTA extracted
+     - sign-off, 584f587
+   * - conversion_order
+     - at least 1
+     - 28
+     - 24
+     - 34
+     - schematic, OTA extracted
+     - sign-off, 584f587
+   * - integrator_pm
      - at least 55 deg
      - 75.8 deg
      - 80.2 deg
      - 67.0 deg
-   * - Reference loop overshoot after a 5% step
+     - schematic
+     - sign-off, 584f587
+   * - iref_overshoot
      - at most 10%
      - 0.54%
      - 0.32%
      - 0.85%
-   * - Bias current after a supply ramp, share of design
+     - schematic
+     - sign-off, 584f587
+   * - bias_startup
      - 0.5 to 2
      - 0.99
      - 0.78
      - 1.32
+     - schematic
+     - sign-off, 584f587
+   * - logic_bench (failures)
+     - 0
+     - TBD(sign-off, bench logic)
+     -
+     -
+     - control logic around the model, Icarus
+     - TBD(sign-off commit)
+   * - logic_reset (unknown outputs)
+     - 0
+     - TBD(sign-off, bench logic)
+     -
+     -
+     - control logic, Icarus
+     - TBD(sign-off commit)
+   * - flow_violations
+     - 0
+     - TBD(sign-off, bench flow)
+     -
+     -
+     - routed control logic, slow and fast corners
+     - TBD(sign-off commit)
+   * - flow_setup_slack
+     - at least 0 ns
+     - TBD(sign-off, bench flow)
+     -
+     -
+     - routed control logic, worst of slow and fast with a 5% derate
+     - TBD(sign-off commit)
+   * - flow_hold_slack
+     - at least 0 ns
+     - TBD(sign-off, bench flow)
+     -
+     -
+     - routed control logic, worst of slow and fast with a 5% derate
+     - TBD(sign-off commit)
 
-The same run gave the preamplifier a phase margin of 88.5 deg at its worst
-corner in the drawn cell's own configuration (row preamp_pm_extracted, at
-least 55 deg). Its planted layout fault was caught by LVS, and the planted
-OTA slip by the preamp_gain row.
+The logic and flow rows run once, at the tt entry, because Icarus has no
+process corner and the flow script times its own slow and fast corners. The
+supply current and the count error are judged at tt only.
+
+The counts behind conversion_typical and conversion_order are listed below.
+
+.. list-table:: Counts of the conversion bench (schematic, OTA extracted)
+   :header-rows: 1
+
+   * - dC
+     - Ideal
+     - tt
+     - ss_cold
+     - ff_hot
+   * - -400 fF
+     - -30.8
+     - -28
+     - -24
+     - -34
+   * - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - +400 fF
+     - +30.8
+     - +30
+     - +26
+     - +36
+
+The conversion bench applies no trim and runs at gain code 32, so its counts
+at ss_cold and ff_hot carry the gain of the capacitor corner (high MIM at
+ss_cold, low at ff_hot), with count errors of 6.8 and 5.2, and its count at
+tt is about 3% short of the ideal transfer (section 14). The count of one
+conversion also holds the offsets after the demodulator, which the mean of two
+conversions of opposite polarity removes. The supply current covers the
+analog core and its phase buffers. The control logic runs in d_cosim and is
+not counted.
+
+Four mismatch samples at tt, trimmed at 25 C and measured at 85 C, left an
+offset of 0.12 to 0.24% of span and a gain error of 0.20 to 0.31%. The planted
+layout fault was caught by LVS, and the planted OTA slip by the preamp_gain
+row.
 
 Three conversions at each imbalance were run at tt on the circuit of commit
 4cfc07a (`make conversions`, extracted preamp_ota). Their counts are listed
@@ -744,7 +934,7 @@ to the bottom at ss_cold and eleven to the top at ff_hot, and the offset
 search at the low MIM corner ends at code 62 of 63, where 63 steps of 8.12 fF
 reach 511.5 fF.
 
-11. Crossings
+13. Crossings
 =============
 
 Before the corners are taken as closed, each block's shortest bench runs once
@@ -904,7 +1094,7 @@ codes to spare at ss_low_rc, and eight gain codes to spare at ff_high_rc.
 Conversion and supply, which are whole-circuit runs, were not run at the
 crossings.
 
-12. Known limitations
+14. Known limitations
 =====================
 
 The slope current spreads with a sigma of 0.55% over 16 mismatch samples of

@@ -92,7 +92,8 @@ def follow(jobs, stop, minutes):
     return False
 
 
-def run(setup, conv_len=CONV_LEN, conversions=1, minutes=40, imbalances=IMBALANCES, extra=()):
+def simulate(setup, conv_len=CONV_LEN, conversions=1, minutes=40, imbalances=IMBALANCES, extra=()):
+    """Run one ngspice process per imbalance and return the logs {imbalance: text}."""
     jobs = {}
     for imbalance in imbalances:
         name = f"dc{imbalance * 1e15:+.0f}fF"
@@ -109,6 +110,11 @@ def run(setup, conv_len=CONV_LEN, conversions=1, minutes=40, imbalances=IMBALANC
         for process, _ in jobs.values():
             if process.poll() is None:
                 process.kill()
+    return logs
+
+
+def run(setup, conv_len=CONV_LEN, conversions=1, minutes=40):
+    logs = simulate(setup, conv_len, conversions, minutes)
     return {imbalance: measure.conversion_counts(text) for imbalance, text in logs.items()}
 
 

@@ -16,7 +16,8 @@ class MeasureError(ValueError):
 # -----------------------------------------------------------------------------
 # Conversion counts
 # -----------------------------------------------------------------------------
-CONVERSION_LINE = re.compile(r"^hodec conversion (\d+) polarity ([+-]1) count (-?\d+)(?: drdy [01])? at (\d+) ns\s*$")
+CONVERSION_LINE = re.compile(r"^hodec conversion (\d+) polarity ([+-]1) count (-?\d+)(?: data (-?\d+))?(?: drdy [01])? "
+                             r"at (\d+) ns\s*$")
 
 
 def conversion_counts(text):
@@ -28,11 +29,23 @@ def conversion_counts(text):
         match = CONVERSION_LINE.match(line.strip())
         if not match:
             raise MeasureError(f"garbled conversion line: {line.strip()!r}")
-        found.append((int(match[1]), int(match[2]), int(match[3]), int(match[4])))
+        found.append((int(match[1]), int(match[2]), int(match[3]), int(match[5])))
     indices = [entry[0] for entry in found]
     if indices != list(range(1, len(found) + 1)):
         raise MeasureError(f"conversions out of sequence: {indices}")
     return found
+
+
+def conversion_data(text):
+    """The data word of each conversion line, in order; every line must carry one."""
+    words = []
+    for line in text.splitlines():
+        if line.startswith("hodec conversion"):
+            match = CONVERSION_LINE.match(line.strip())
+            if not match or match[4] is None:
+                raise MeasureError(f"conversion line without a data word: {line.strip()!r}")
+            words.append(int(match[4]))
+    return words
 
 
 def count_of(counts, conversion):

@@ -19,6 +19,10 @@ RECOVERING   = 4
 # Count error that an in-span conversion at tt is held to
 COUNT_TOLERANCE = 4
 
+# drdy stays low for the first two conversions after reset, so their data
+# words hold a conversion from before the settle.
+READY_AFTER = 2
+
 # The bridge steps back inside the reset of the preamplifier feedback
 # capacitors (falling edge of k = 0 to rising edge of k = 2), so the step of
 # charge on INP and INN is cleared by the reset and never dumped.
@@ -82,6 +86,14 @@ def recovery(counts, ideal, tolerance):
     return outside[-1] if outside else 0
 
 
+def data_error_pct(words, ideal, conv_len):
+    """Worst |data - ideal| over the words, as a share of the data span."""
+    if not words:
+        raise measure.MeasureError("no data words")
+    span = transfer.ideal_data(transfer.SPAN / 2, conv_len) - transfer.ideal_data(-transfer.SPAN / 2, conv_len)
+    return 100 * max(abs(word - ideal) for word in words) / span
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
@@ -93,9 +105,10 @@ def main(argv=None):
           f"then {RETURN * 1e15:.0f} fF for {RECOVERING}", flush=True)
     setup = Setup(Path(args.folder), args.corner)
     try:
-        results = conversion.run(setup, CONV_LEN, total, minutes=40, imbalances=(RETURN,),
-                                 extra=bridge_step(CONV_LEN, OVERLOADED))
-        entries = results[RETURN]
+        logs = conversion.simulate(setup, CONV_LEN, total, minutes=40, imbalances=(RETURN,),
+                                   extra=bridge_step(CONV_LEN, OVERLOADED))
+        entries = measure.conversion_counts(logs[RETURN])
+        words = measure.conversion_data(logs[RETURN])
         counts = [measure.count_of(entries, number) for number in range(1, total + 1)]
         stamp = entries[OVERLOADED - 1][3] * 1e-9
         expected = boundary(OVERLOADED, CONV_LEN) + transfer.CLOCK_PERIOD / 2
@@ -107,16 +120,26 @@ def main(argv=None):
         return 1
 
     full_scale = transfer.ideal_count(transfer.SPAN / 2, CONV_LEN)
+    full_data = transfer.ideal_data(transfer.SPAN / 2, CONV_LEN)
     ideal = transfer.ideal_count(RETURN, CONV_LEN)
+    ideal_word = transfer.ideal_data(RETURN, CONV_LEN)
     over, back = counts[:OVERLOADED], counts[OVERLOADED:]
+    ready = words[READY_AFTER:OVERLOADED]
     print(f"* counts at {OVERLOAD * 1e15:.0f} fF  {'  '.join(f'{count:+d}' for count in over)}"
           f"  (full scale {full_scale:.1f}, at most {2 * transfer.DECISIONS * CONV_LEN})")
     print(f"* counts at {RETURN * 1e15:.0f} fF  {'  '.join(f'{count:+d}' for count in back)}"
           f"  (ideal {ideal:+.1f}, within {COUNT_TOLERANCE})")
+    print(f"* data at {OVERLOAD * 1e15:.0f} fF  {'  '.join(f'{word:+d}' for word in words[:OVERLOADED])}"
+          f"  (full scale {full_data:.0f}, ready from conversion {READY_AFTER + 1})")
+    print(f"* data at {RETURN * 1e15:.0f} fF  {'  '.join(f'{word:+d}' for word in words[OVERLOADED:total])}"
+          f"  (ideal {ideal_word:+.0f})")
     print(f"overload_margin = {overload_margin(over, full_scale):.2f}")
     print(f"overload_wrong_sign = {wrong_sign(over, 1)}")
+    print(f"overload_data_margin = {overload_margin(ready, full_data):.0f}")
+    print(f"overload_data_wrong_sign = {wrong_sign(ready, 1)}")
     print(f"recovery_conversions = {recovery(back, ideal, COUNT_TOLERANCE)}")
-    print(f"recovered_error = {max(abs(count - ideal) for count in back[2:]):.2f}")
+    print(f"recovered_error = {max(abs(count - ideal) for count in back[1:]):.2f}")
+    print(f"recovered_data_error_pct = {data_error_pct(words[OVERLOADED + 1:total], ideal_word, CONV_LEN):.3f}")
     print(f"cpu_min = {cpu_minutes():.2f}")
     return 0
 

@@ -32,6 +32,15 @@ def test_garbled_line_fails():
         measure.conversion_counts("hodec conversion 1 polarity +1 count x31 at 5 ns\n")
 
 
+def test_data_words_are_read_beside_the_counts():
+    text = ("hodec conversion 1 polarity +1 count 31 data 1102 drdy 0 at 125000 ns\n"
+            "hodec conversion 2 polarity -1 count -30 data -2210 drdy 1 at 165000 ns\n")
+    assert measure.conversion_data(text) == [1102, -2210]
+    assert [entry[2] for entry in measure.conversion_counts(text)] == [31, -30]
+    with pytest.raises(measure.MeasureError, match="data word"):
+        measure.conversion_data(LOG)
+
+
 def test_out_of_sequence_fails():
     with pytest.raises(measure.MeasureError, match="sequence"):
         measure.conversion_counts("hodec conversion 2 polarity +1 count 3 at 5 ns\n")

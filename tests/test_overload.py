@@ -46,3 +46,13 @@ def test_bridge_step_sits_inside_the_preamplifier_reset():
     assert values[1] == pytest.approx(0.4) and values[-1] == 0
     reset_start, reset_end = end + transfer.CLOCK_PERIOD / 2, end + 2 * transfer.CLOCK_PERIOD
     assert reset_start < values[2] < values[4] < reset_end
+
+
+def test_data_error_is_a_share_of_the_data_span():
+    # the data span of four chop periods is 6 x 16 x 9.615 = 923 per pF
+    span = transfer.ideal_data(0.5e-12, 4) - transfer.ideal_data(-0.5e-12, 4)
+    assert span == pytest.approx(923.1, abs=0.1)
+    assert overload.data_error_pct([9, -30, 4], 0, 4) == pytest.approx(100 * 30 / span)
+    assert overload.data_error_pct([-4, 30, -9], 0, 4) == pytest.approx(100 * 30 / span)
+    with pytest.raises(measure.MeasureError):
+        overload.data_error_pct([], 0, 4)

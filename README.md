@@ -15,7 +15,7 @@ the reference across a switched-capacitor resistor.
   [excite]--EXP/EXN-->( bridge )--INP/INN-->[preamp_ota + gain_array x2]--vop/von-->[demod]--vx-->[integrator]--vint-->[comparator]--CMP--+
      |                               ^                                                   ^                                              |
      +--attenuated drive------->[offset_array]                                      [slope_dac] <-- UP/DN --------------[hodec_ctrl]<---+
-  [bias] --> IB to preamp_ota, integrator, slope_dac                                                                         | count, drdy
+  [bias] --> IB to preamp_ota, integrator, slope_dac                                                                         | count, data, drdy
 ```
 
 The design, its ports and its timing are described in the HODEC datasheet.
@@ -65,14 +65,24 @@ specification's limits. Only a `signoff run` whose last line is
 `SIGNOFF PASS` is signed off.
 
 ```
-make all
-make check
+make convert
+bash .ci/run
 ```
 
-`make all` netlists the leaf cells, draws the preamp_ota layout in Magic and
-builds the control logic for Icarus. `make check` runs the unit tests and the
-sign-off of both configurations in signoff/, and is what CI runs.
-`make convert` runs one transistor-level conversion at tt and prints the
-counts of the three imbalances. The longer runs recorded in the datasheet
-(`make conversions`, `make trim-ranges`, `make crossings`,
-`make crossings-trim` and `make comparator`) are not part of CI.
+`make convert` builds everything it needs (the leaf-cell netlists, the
+preamp_ota layout and the control logic) and runs one transistor-level
+conversion of four chop periods at tt at dC = -400, 0 and +400 fF, three
+ngspice runs side by side. It prints each conversion as it ends and, every
+30 s, how far each run has simulated, then the counts and the figures
+count_error and order_margin. The runs take about three minutes of wall time.
+`bash .ci/run` is what CI runs. It installs pytest and NumPy, checks that the
+tools are there and calls `make check`, which runs the unit tests and the
+sign-off of both configurations in signoff/.
+
+The longer runs recorded in the datasheet are make targets outside CI:
+`conversions`, `overload`, `trim-ranges`, `crossings`, `crossings-trim` and
+`comparator` on transistors, and `sweep-inl`, `sweep-resolution` and
+`sweep-temperature` on the model. Their results are kept in records/ and the
+datasheet. `make plots` redraws the datasheet's plots in doc/ from those
+records and needs matplotlib (`python3 -m pip install matplotlib`), which CI
+does not install.
