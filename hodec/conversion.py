@@ -65,7 +65,7 @@ def label(imbalance):
     return f"dC {imbalance * 1e15:+.0f} fF"
 
 
-def follow(jobs, stop, minutes):
+def follow(jobs, stop, conversions, minutes):
     """Wait for the runs {label: (process, log)}, printing each conversion as it ends and the simulated time."""
     shown = dict.fromkeys(jobs, 0)
     deadline = time.monotonic() + 60 * minutes
@@ -83,7 +83,7 @@ def follow(jobs, stop, minutes):
             # Runs under signoff set norefvalue, so they show conversions only.
             reached = REFERENCE.findall(text)
             done = f"{100 * float(reached[-1]) / stop:.0f}%, " if reached else ""
-            progress.append(f"{name} {done}{len(lines)} conversions")
+            progress.append(f"{name} {done}{len(lines)} of {conversions} conversions")
         if not any(running):
             return True
         if time.monotonic() - reported >= PROGRESS_SECONDS:
@@ -103,7 +103,7 @@ def simulate(setup, conv_len=CONV_LEN, conversions=1, minutes=40, imbalances=IMB
           flush=True)
     try:
         ended = follow({label(imbalance): job for imbalance, job in jobs.items()},
-                       stop_time(conv_len, conversions), minutes)
+                       stop_time(conv_len, conversions), conversions, minutes)
         logs = {imbalance: finish(process, log, minutes if ended else 0)
                 for imbalance, (process, log) in jobs.items()}
     finally:
