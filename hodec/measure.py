@@ -110,3 +110,82 @@ def offset_pct(zero_step):
 def gain_error_pct(low_step, high_step):
     """Span step between -span/2 and +span/2 over its ideal value, less one."""
     return 100 * ((high_step - low_step) / transfer.SPAN_STEPS - 1)
+
+
+# -----------------------------------------------------------------------------
+# Model figures
+# -----------------------------------------------------------------------------
+RESOLUTION_OUTPUTS = 32
+RESOLUTION_INPUTS  = 3
+INL_INPUTS         = 21
+
+
+def best_line(points):
+    """Least-squares slope and intercept through [(dc, data)]."""
+    if len(points) < 2:
+        raise MeasureError("a line needs two points or more")
+    dc, data = np.asarray(points, float).T
+    if not (np.all(np.isfinite(dc)) and np.all(np.isfinite(data))):
+        raise MeasureError("a point is not a finite number")
+    if np.ptp(dc) == 0:
+        raise MeasureError("the points share one input")
+    slope, intercept = np.polyfit(dc, data, 1)
+    return float(slope), float(intercept)
+
+
+def inl_pct(points, span=transfer.SPAN):
+    """Largest deviation from the best straight line, as a share of the span.
+
+    points holds (dc, data) with dc in farads. The deviation is taken back
+    to farads through the fitted slope.
+    """
+    if len(points) < INL_INPUTS:
+        raise MeasureError(f"INL needs {INL_INPUTS} inputs or more, not {len(points)}")
+    slope, intercept = best_line(points)
+    if slope == 0:
+        raise MeasureError("the output does not move with the input")
+    dc, data = np.asarray(points, float).T
+    if np.ptp(dc) < 0.9 * span:
+        raise MeasureError(f"the inputs cover {np.ptp(dc) * 1e15:.0f} fF, not the span")
+    return float(100 * np.max(np.abs(data - (slope * dc + intercept))) / abs(slope) / span)
+
+
+def resolution_bits(outputs, slope, span=transfer.SPAN):
+    """Worst log2 of span over the rms output noise, over the inputs.
+
+    outputs maps each input to its list of data words, and slope is data per
+    farad, so the noise is taken back to farads of dC.
+    """
+    if len(outputs) < RESOLUTION_INPUTS:
+        raise MeasureError(f"resolution needs {RESOLUTION_INPUTS} inputs, not {len(outputs)}")
+    if not slope or not math.isfinite(slope):
+        raise MeasureError(f"slope {slope!r} is not a number")
+    worst = None
+    for dc, words in outputs.items():
+        words = np.asarray(words, float)
+        if words.size < RESOLUTION_OUTPUTS:
+            raise MeasureError(f"input {dc:.3g} F has {words.size} outputs, {RESOLUTION_OUTPUTS} are needed")
+        if not np.all(np.isfinite(words)):
+            raise MeasureError(f"input {dc:.3g} F has an output that is not a number")
+        # A noiseless output still carries quantization of one count.
+        noise = max(float(np.std(words, ddof=1)), 1 / math.sqrt(12)) / abs(slope)
+        bits = math.log2(span / noise)
+        worst = bits if worst is None else min(worst, bits)
+    return worst
+
+
+def step_error_pct(model, transistors):
+    """Worst |S model - S transistors| over the imbalances, share of the span step.
+
+    Both map the bridge imbalance to S in DAC steps.
+    """
+    if len(transistors) < 3:
+        raise MeasureError(f"step error needs three imbalances, not {len(transistors)}")
+    if set(model) != set(transistors):
+        raise MeasureError("the model and the transistors were run at different imbalances")
+    errors = []
+    for dc in transistors:
+        if not (math.isfinite(model[dc]) and math.isfinite(transistors[dc])):
+            raise MeasureError(f"a step at {dc:.3g} F is not a number")
+        errors.append(abs(model[dc] - transistors[dc]))
+    return 100 * max(errors) / transfer.SPAN_STEPS
