@@ -9,10 +9,12 @@ MAGICRC     = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS    = $(CELLS:%=build/xschem/%.spice)
 RTL         = rtl/hodec_ctrl.sv
+MODEL       = model/hodec_model.sv
 COSIM       = build/rtl/hodec_cosim.vvp
 TESTBENCH   = build/rtl/hodec_ctrl_tb.vvp
+RESET_TEST  = build/rtl/hodec_reset_tb.vvp
 
-.PHONY: all netlist rtl layout layout-image test convert signoff pending check clean
+.PHONY: all netlist rtl logic flow layout layout-image test convert signoff pending check clean
 .PHONY: comparator crossings crossings-trim conversions trim-ranges
 
 all: netlist rtl layout
@@ -50,15 +52,27 @@ layout-image: build/layout/preamp_ota.gds
 # -----------------------------------------------------------------------------
 # Control logic
 # -----------------------------------------------------------------------------
-rtl: $(COSIM) $(TESTBENCH)
+rtl: $(COSIM) $(TESTBENCH) $(RESET_TEST)
 
 $(COSIM): $(RTL) benches/cosim/hodec_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
-$(TESTBENCH): $(RTL) tb/hodec_ctrl_tb.sv
+$(TESTBENCH): $(RTL) $(MODEL) tb/hodec_ctrl_tb.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
+
+$(RESET_TEST): $(RTL) tb/hodec_reset_tb.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+# Logic bench around the model and the reset test, as sign-off runs them
+logic: rtl
+	$(PYTHON) -m hodec.logic --folder build/logic
+
+# Stock ORFS flow on the control logic, about five CPU minutes
+flow:
+	$(PYTHON) flow/run.py
 
 # -----------------------------------------------------------------------------
 # Checks

@@ -39,18 +39,21 @@ module hodec_ctrl (
     // -------------------------------------------------------------------------
     // Rising-edge state
     // -------------------------------------------------------------------------
-    logic        [2:0]  slot;           // clock k within the half period
-    logic               half;           // second half of the chop period
-    logic        [11:0] periods;        // chop periods done in this mode
+    logic        [2:0]  slot;             // clock k within the half period
+    logic               half;             // second half of the chop period
+    logic        [11:0] periods;          // chop periods done in this mode
     mode_t              mode;
-    logic        [11:0] length;         // conv_len taken at the boundary
-    logic               negative;       // polarity of the counted conversion
-    logic               track_negative; // polarity of the sample being tracked
-    logic signed [16:0] sum;            // dn minus up over the conversion
-    logic        [1:0]  skip;           // conversions left before drdy
-    logic        [14:0] weight;         // window weight of the next decision
-    logic signed [30:0] weighted;       // weighted sum over the conversion
-    logic signed [29:0] previous;       // clipped weighted sum, last conversion
+    logic        [11:0] length;           // conv_len taken at the boundary
+    logic               negative;         // polarity of the counted conversion
+    logic               track_negative;   // polarity of the sample being tracked
+    logic signed [16:0] sum;              // dn minus up over the conversion
+    logic        [1:0]  skip;             // conversions left before drdy
+    logic        [14:0] weight;           // window weight of the next decision
+    logic signed [30:0] weighted;         // weighted sum over the conversion
+    logic signed [29:0] previous;         // clipped weighted sum, last conversion
+    logic               all_up, all_dn;   // this half period so far, one way
+    logic               last_up, last_dn; // the half period before, one way
+    logic               railed;           // the last conversion ended saturated
 
     logic p_reset, p_dump, p_trp, p_trn, p_irst, n_reset, n_dump, n_trp, n_trn, n_irst;
 
@@ -63,6 +66,8 @@ module hodec_ctrl (
     logic signed [16:0] decision, total;
     logic signed [30:0] weighted_total, weighted_signed, pair_sum;
     logic signed [29:0] weighted_clipped;
+    logic signed [16:0] count_signed, full_count;
+    logic               saturated;
 
     assign end_index      = (mode == RUN) ? length - 12'd1 : SETTLE_PERIODS - 12'd1;
     assign last_index     = (periods == end_index);
@@ -88,6 +93,14 @@ module hodec_ctrl (
                             : weighted_signed[29:0];
 
     assign pair_sum = $signed({previous[29], previous}) + $signed({weighted_clipped[29], weighted_clipped});
+
+    // A conversion that starts with the integrator at its rail spends its
+    // first decisions bringing it back, so its count can fall short of full
+    // scale. After a conversion whose last two half periods saturate, the
+    // count is clipped to 12 L in its own sign.
+    assign saturated    = (last_up && all_up && up) || (last_dn && all_dn && dn);
+    assign full_count   = $signed({2'b00, length, 3'b000}) + $signed({3'b000, length, 2'b00});
+    assign count_signed = negative ? -total : total;
 
     // conv_len = 0 ends the running conversion at its boundary and holds the
     // integrator in reset. A nonzero value restarts at a chop period boundary
@@ -121,6 +134,11 @@ module hodec_ctrl (
             weight         <= 15'd0;
             weighted       <= 31'sd0;
             previous       <= 30'sd0;
+            all_up         <= 1'b1;
+            all_dn         <= 1'b1;
+            last_up        <= 1'b0;
+            last_dn        <= 1'b0;
+            railed         <= 1'b0;
             data           <= 30'sd0;
         end else begin
             slot      <= slot + 3'd1;
@@ -143,10 +161,23 @@ module hodec_ctrl (
             if (mode == RUN && (up || dn)) begin
                 weighted <= weighted_total;
                 weight   <= rising ? weight + 15'd1 : weight - 15'd1;
+                all_up   <= all_up && up;
+                all_dn   <= all_dn && dn;
             end
 
+            if (half_end) begin
+                last_up <= all_up && up;
+                last_dn <= all_dn && dn;
+                all_up  <= 1'b1;
+                all_dn  <= 1'b1;
+            end
+
+            if (mode_next == SETTLE)             railed <= 1'b0;
+            else if (mode == RUN && phase_end)   railed <= saturated;
+
             if (mode == RUN && phase_end) begin
-                count     <= negative ? -total : total;
+                if (railed) count <= (count_signed < 0) ? -full_count : full_count;
+                else        count <= count_signed;
                 previous  <= weighted_clipped;
                 data      <= pair_sum[30:1];
                 drdy      <= (skip == 2'd0);

@@ -1,7 +1,7 @@
 // =============================================================================
-// hodec_ctrl_tb.sv     self-checking bench of the conversion control
+// hodec_ctrl_tb.sv     conversion control around the analog core model
 // =============================================================================
-`timescale 1ns / 100ps
+`timescale 1ns / 1ps
 
 module hodec_ctrl_tb;
 
@@ -11,10 +11,11 @@ module hodec_ctrl_tb;
     localparam real PERIOD  = 625.0;
     localparam int  SETTLE  = 8;       // chop periods before the first count
     localparam int  TIMEOUT = 2000000; // clocks
+    localparam real PF      = 1e-12;
 
     logic               clk = 1'b0;
     logic               rst_n;
-    logic               cmp = 1'b0;
+    logic               cmp;
     logic        [11:0] conv_len = 12'd4;
     logic               prst, ex, trp, trn, dmp, up, dn, stb, irst, drdy;
     logic signed [16:0] count;
@@ -39,6 +40,24 @@ module hodec_ctrl_tb;
         .drdy     (drdy)
     );
 
+    // Gain code 28 sets Cg to the 2.0 pF of the ideal transfer, where the
+    // typical part trims.
+    hodec_model model (
+        .prst        (prst),
+        .ex          (ex),
+        .trp         (trp),
+        .trn         (trn),
+        .dmp         (dmp),
+        .up          (up),
+        .dn          (dn),
+        .stb         (stb),
+        .irst        (irst),
+        .offset_sign (1'b0),
+        .offset_code (6'd0),
+        .gain_code   (6'd28),
+        .cmp         (cmp)
+    );
+
     always #(PERIOD / 2) clk = !clk;
 
     int failures        = 0;
@@ -48,29 +67,6 @@ module hodec_ctrl_tb;
         failures++;
         $display("FAIL at %t: %s", $realtime, message);
     endfunction
-
-    // -------------------------------------------------------------------------
-    // Loop model, in DAC steps of charge into the integrator input
-    // -------------------------------------------------------------------------
-    // The preamplifier output follows the excitation edge (positive in the half
-    // period where ex rises), the demodulator multiplies it by its tracking
-    // polarity, and the integrator output sits below VCM for positive charge.
-    real x      = 0.0;
-    real charge = 0.0;
-    real sample = 0.0;
-
-    always @(posedge clk or negedge clk) begin
-        if (irst)    charge = 0.0;
-        else if (up) charge = charge + 0.5;
-        else if (dn) charge = charge - 0.5;
-    end
-
-    always @(negedge trp) sample = ex ?  x : -x;
-    always @(negedge trn) sample = ex ? -x :  x;
-
-    always @(posedge dmp) if (!irst) charge = charge + sample;
-
-    always @(posedge stb) #1 cmp = (charge < 0.0);
 
     // -------------------------------------------------------------------------
     // Unknown outputs
@@ -205,11 +201,15 @@ module hodec_ctrl_tb;
     always @(negedge drdy) if (rst_n && $realtime - drdy_rise != PERIOD)
         fail("drdy is not one clock long");
 
+
     // -------------------------------------------------------------------------
     // Sequences
     // -------------------------------------------------------------------------
     int drdy_pulses = 0;
     always @(posedge drdy) drdy_pulses++;
+
+    int  number   = 0;
+    real previous = 0.0;
 
     task automatic apply_reset();
         @(negedge clk);
@@ -230,6 +230,8 @@ module hodec_ctrl_tb;
         #(2 * PERIOD);
         @(negedge clk);
         rst_n = 1'b1;
+        number = 0;
+        $display("restart after reset");
     endtask
 
     // Waits for the integrator reset to open, which starts conversion 1.
@@ -246,40 +248,44 @@ module hodec_ctrl_tb;
             fail($sformatf("conversion 1 starts after %0d clocks, not %0d", clocks, expected_clocks));
     endtask
 
-    // Waits for the end of one conversion of length chop periods and checks
-    // its count against the sum of x and its drdy.
-    real window_x = 0.0;
-
-    task automatic check_conversion(int number, int length, logic ready);
-        real expected, expected_data, input_x;
+    // Runs one conversion of length chop periods and prints its result. The
+    // sample tracked in the last half period is dumped in the next
+    // conversion, so the imbalance of the next one is set at its start.
+    task automatic convert(int length, logic ready, real next_imbalance);
+        real imbalance;
         int  pulses;
-        input_x       = x;
-        pulses        = drdy_pulses;
-        expected      = 2.0 * length * x;
-        expected_data = 6.0 * length * length * x;
-        repeat (16 * length) @(posedge clk);
+        imbalance = model.imbalance;
+        pulses    = drdy_pulses;
+        repeat (16 * length - 8) @(posedge clk);
+        #1 model.imbalance = next_imbalance;
+        repeat (8) @(posedge clk);
         @(negedge clk);
-        $display("conversion %0d length %0d count %0d expected %0.2f data %0d expected %0.1f error %0.2f drdy %0d",
-                 number, length, count, expected, data, expected_data, data - expected_data, drdy);
-        if ($itor(count) > expected + 2.0 || $itor(count) < expected - 2.0)
-            fail($sformatf("conversion %0d count %0d, expected %0.2f", number, count, expected));
-
-        // data to two decisions at the middle weight, where both of its
-        // windows saw the same input
-        if (ready && input_x == window_x
-                && ($itor(data) > expected_data + 12.0 * length || $itor(data) < expected_data - 12.0 * length))
-            fail($sformatf("conversion %0d data %0d, expected %0.1f", number, data, expected_data));
-        window_x = input_x;
+        number++;
+        $display("conversion %0d conv_len %0d imbalance %0.6e previous %0.6e count %0d data %0d drdy %0d",
+                 number, length, imbalance, previous, count, data, drdy);
+        previous = imbalance;
         if (drdy !== ready)
             fail($sformatf("conversion %0d drdy %0d, expected %0d", number, drdy, ready));
         if (drdy_pulses - pulses != (ready ? 1 : 0))
             fail($sformatf("conversion %0d gave %0d drdy pulses", number, drdy_pulses - pulses));
     endtask
 
+    real levels [$];
+
+    task automatic convert_levels(int length, int first_ready);
+        for (int i = 0; i < levels.size(); i++)
+            convert(length, i >= first_ready, levels[(i + 1 < levels.size()) ? i + 1 : i]);
+    endtask
+
     // -------------------------------------------------------------------------
     // Tests
     // -------------------------------------------------------------------------
-    real levels [3] = '{3.84, 0.0, -3.84};
+    real in_span [$] = '{0.4 * PF, 0.4 * PF, 0.4 * PF, 0.0, 0.0, -0.4 * PF, -0.4 * PF, 0.25 * PF, 0.25 * PF,
+                       -0.5 * PF, -0.5 * PF, 0.5 * PF, 0.5 * PF, -0.13 * PF, -0.13 * PF};
+    real beyond [$] = '{0.8 * PF, 0.8 * PF, 0.55 * PF, 0.55 * PF, 0.8 * PF, 0.8 * PF, 0.3 * PF, 0.3 * PF,
+                       0.3 * PF, -0.65 * PF, -0.65 * PF, -0.8 * PF, -0.8 * PF, 0.8 * PF, 0.8 * PF, -0.55 * PF,
+                       -0.8 * PF, -0.8 * PF, -0.2 * PF, -0.2 * PF, -0.2 * PF};
+    real longest [$] = '{0.5 * PF, 0.5 * PF, 0.8 * PF, 0.8 * PF, -0.8 * PF, -0.8 * PF, -0.5 * PF, -0.5 * PF};
 
     initial begin
         $timeformat(-9, 1, " ns", 0);
@@ -290,54 +296,41 @@ module hodec_ctrl_tb;
             fail("unknown output in reset at power-up");
         end
 
-        // three conversions at each level
-        foreach (levels[i]) begin
-            x        = levels[i];
-            conv_len = 12'd4;
-            apply_reset();
-            wait_start(16 * SETTLE);
-            check_conversion(1, 4, 1'b0);
-            check_conversion(2, 4, 1'b0);
-            check_conversion(3, 4, 1'b1);
-        end
-
-        // full scale at the longest conversion
-        x        = 4.8;
-        conv_len = 12'd4095;
+        // across the span
+        model.imbalance = in_span[0];
+        conv_len        = 12'd4;
         apply_reset();
         wait_start(16 * SETTLE);
-        check_conversion(1, 4095, 1'b0);
+        levels = in_span;
+        convert_levels(4, 2);
 
-        // The sample tracked in the last half period belongs to the next
-        // conversion, so x changes in it.
-        fork
-            begin
-                repeat (16 * 4095 - 4) @(posedge clk);
-                x = -4.8;
-            end
-        join_none
-        check_conversion(2, 4095, 1'b0);
-        check_conversion(3, 4095, 1'b1);
-        check_conversion(4, 4095, 1'b1);
+        // beyond the span and back, at the shortest conversion too
+        levels = beyond;
+        convert_levels(4, 0);
+        model.imbalance = beyond[0];
+        conv_len        = 12'd1;
+        apply_reset();
+        wait_start(16 * SETTLE);
+        convert_levels(1, 2);
 
         // change of conv_len, taken at the next boundary
-        x        = 2.5;
-        conv_len = 12'd4;
+        model.imbalance = 0.26 * PF;
+        conv_len        = 12'd4;
         apply_reset();
         wait_start(16 * SETTLE);
-        check_conversion(1, 4, 1'b0);
-        check_conversion(2, 4, 1'b0);
-        check_conversion(3, 4, 1'b1);
+        convert(4, 1'b0, 0.26 * PF);
+        convert(4, 1'b0, 0.26 * PF);
+        convert(4, 1'b1, 0.26 * PF);
         fork
             begin
                 repeat (20) @(posedge clk);
                 conv_len = 12'd6;
             end
         join_none
-        check_conversion(4, 4, 1'b1);
-        check_conversion(5, 6, 1'b0);
-        check_conversion(6, 6, 1'b0);
-        check_conversion(7, 6, 1'b1);
+        convert(4, 1'b1, 0.26 * PF);
+        convert(6, 1'b0, 0.26 * PF);
+        convert(6, 1'b0, 0.26 * PF);
+        convert(6, 1'b1, 0.26 * PF);
 
         // conv_len = 0 stops at the boundary and holds the integrator in reset
         fork
@@ -346,12 +339,14 @@ module hodec_ctrl_tb;
                 conv_len = 12'd0;
             end
         join_none
-        check_conversion(8, 6, 1'b1);
+        convert(6, 1'b1, -0.18 * PF);
         begin
-            logic signed [16:0] held;
+            logic signed [16:0] held_count;
+            logic signed [29:0] held_data;
             int pulses;
-            held   = count;
-            pulses = drdy_pulses;
+            held_count = count;
+            held_data  = data;
+            pulses     = drdy_pulses;
             repeat (2) @(posedge clk);
             #1;
             if (!irst) fail("integrator not reset after conv_len = 0");
@@ -359,25 +354,33 @@ module hodec_ctrl_tb;
                 @(posedge clk);
                 if (up || dn || !irst) fail("converting with conv_len = 0");
             end
-            if (count !== held || drdy_pulses != pulses) fail("count or drdy moved while stopped");
+            if (count !== held_count || data !== held_data || drdy_pulses != pulses)
+                fail("count, data or drdy moved while stopped");
         end
-        x        = -1.7;
         conv_len = 12'd3;
         wait_start(0);
-        check_conversion(9, 3, 1'b0);
-        check_conversion(10, 3, 1'b0);
-        check_conversion(11, 3, 1'b1);
-        check_conversion(12, 3, 1'b1);
+        $display("restart after stop");
+        convert(3, 1'b0, -0.18 * PF);
+        convert(3, 1'b0, -0.18 * PF);
+        convert(3, 1'b1, -0.18 * PF);
+        convert(3, 1'b1, -0.18 * PF);
 
         // reset in the middle of a conversion
         repeat (37) @(posedge clk);
         apply_reset();
         wait_start(16 * SETTLE);
-        check_conversion(1, 3, 1'b0);
+        convert(3, 1'b0, -0.18 * PF);
+
+        // longest conversion, at full scale and clipped
+        model.imbalance = longest[0];
+        conv_len        = 12'd4095;
+        apply_reset();
+        wait_start(16 * SETTLE);
+        levels = longest;
+        convert_levels(4095, 2);
 
         $display("unknown_outputs = %0d", unknown_outputs);
         $display("failures = %0d", failures);
-        if (failures > 0) $fatal(1, "hodec_ctrl_tb failed");
         $finish;
     end
 

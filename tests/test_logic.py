@@ -1,18 +1,130 @@
 # =============================================================================
-# test_logic.py        control logic testbench in Icarus
+# test_logic.py        logic bench judgement and its command
 # =============================================================================
-import re
 import subprocess
-from pathlib import Path
+import sys
 
-ROOT = Path(__file__).resolve().parent.parent
-TESTBENCH = ROOT / "build/rtl/hodec_ctrl_tb.vvp"
+import pytest
+
+from hodec import logic, transfer
+
+PF = 1e-12
 
 
-def test_control_testbench_passes():
-    assert TESTBENCH.exists(), "run make rtl first"
-    done = subprocess.run(["vvp", "-n", str(TESTBENCH)], capture_output=True, text=True, timeout=600)
-    failures = re.findall(r"(?m)^failures = (\d+)$", done.stdout)
-    unknown = re.findall(r"(?m)^unknown_outputs = (\d+)$", done.stdout)
-    assert failures and unknown, f"the testbench printed no verdict:\n{done.stdout[-2000:]}"
-    assert (failures[-1], unknown[-1], done.returncode) == ("0", "0", 0), done.stdout[-4000:]
+def line(number, conv_len, imbalance, previous, count, data, drdy):
+    return (f"conversion {number} conv_len {conv_len} imbalance {imbalance:.6e} previous {previous:.6e} "
+            f"count {count} data {data} drdy {drdy}")
+
+
+def bench_output(*lines, failures=0):
+    return "\n".join(["restart after reset", *lines, f"failures = {failures}"])
+
+
+# one conversion of each kind that the judgement must cover
+COVERING = [
+    line(1, 4, 0.4 * PF, 0.4 * PF, 31, 369, 1),
+    line(2, 4, 0.8 * PF, 0.4 * PF, 48, 500, 1),
+    line(3, 4, 0.8 * PF, 0.8 * PF, 48, 570, 1),
+    line(4, 4, 0.3 * PF, 0.8 * PF, 12, 400, 1),
+]
+
+
+def judged(*lines):
+    runs, _ = logic.parse(bench_output(*COVERING, *lines))
+    return logic.judge(runs)[0]
+
+
+# -----------------------------------------------------------------------------
+# Tolerances
+# -----------------------------------------------------------------------------
+def test_tolerances_at_four_chop_periods():
+    # 2 decisions plus 1% of 400 fF and 6 fF, at 76.8 counts a picofarad
+    assert logic.count_tolerance(0.4 * PF, 4) == pytest.approx(2 + 76.8 * 0.010, rel=0.01)
+    # 2 decisions at the middle weight of 24, plus 6 fF at 921.6 a picofarad
+    assert logic.data_tolerance(0.0, 4) == pytest.approx(48 + 921.6 * 0.006, rel=0.01)
+
+
+def test_ideal_words():
+    assert transfer.ideal_count(0.4 * PF, 4) == pytest.approx(30.72, rel=0.01)
+    assert transfer.ideal_data(0.5 * PF, 4095) == pytest.approx(6 * 4095**2 * 4.8, rel=0.01)
+
+
+# -----------------------------------------------------------------------------
+# Judgement
+# -----------------------------------------------------------------------------
+def test_covering_lines_pass():
+    assert judged() == []
+
+
+def test_count_off_by_a_factor_of_two_fails():
+    assert len(judged(line(5, 4, 0.2 * PF, 0.3 * PF, 31, 200, 0))) == 1
+
+
+def test_count_of_the_wrong_sign_fails():
+    assert len(judged(line(5, 4, -0.4 * PF, 0.3 * PF, 31, 0, 0))) == 1
+
+
+def test_data_is_judged_against_the_mean_of_both_windows():
+    # windows at 0.3 pF and 0.4 pF at conv_len 4: (276.5 + 368.6) / 2
+    assert judged(line(5, 4, 0.4 * PF, 0.3 * PF, 31, 323, 1)) == []
+    assert len(judged(line(5, 4, 0.4 * PF, 0.3 * PF, 31, 369 + 80, 1))) == 1
+
+
+def test_unflagged_data_is_not_judged():
+    assert judged(line(5, 4, 0.4 * PF, 0.3 * PF, 31, 0, 0)) == []
+
+
+def test_overload_short_of_full_scale_fails_in_both_signs():
+    assert len(judged(line(5, 4, 0.7 * PF, 0.8 * PF, 30, 560, 1))) == 1
+    assert len(judged(line(5, 4, -0.7 * PF, -0.8 * PF, -30, -560, 1))) == 1
+    assert judged(line(5, 4, -0.7 * PF, -0.8 * PF, -44, -560, 1)) == []
+
+
+def test_wrapped_data_fails():
+    assert len(judged(line(5, 4095, 0.8 * PF, 0.8 * PF, 49140, 536870911, 1),
+                      line(6, 4095, 0.8 * PF, 0.8 * PF, 49140, -536870911, 1))) == 1
+
+
+def test_second_conversion_after_overload_is_judged():
+    assert judged(line(5, 4, 0.3 * PF, 0.3 * PF, 23, 276, 1)) == []
+    assert len(judged(line(5, 4, 0.3 * PF, 0.3 * PF, 12, 276, 1))) == 1
+
+
+def test_uncovered_kind_fails():
+    runs, _ = logic.parse(bench_output(COVERING[0]))
+    with pytest.raises(logic.BenchError):
+        logic.judge(runs)
+
+
+# -----------------------------------------------------------------------------
+# Garbled or missing output
+# -----------------------------------------------------------------------------
+def test_garbled_conversion_line_fails():
+    with pytest.raises(logic.BenchError):
+        logic.parse(bench_output("conversion 1 conv_len 4 imbalance x count 3"))
+
+
+def test_missing_failures_line_fails():
+    with pytest.raises(logic.BenchError):
+        logic.parse("restart after reset\n" + COVERING[0])
+
+
+def test_no_conversion_fails():
+    with pytest.raises(logic.BenchError):
+        logic.parse(bench_output())
+
+
+# -----------------------------------------------------------------------------
+# Command
+# -----------------------------------------------------------------------------
+def test_missing_parameter_file_fails(tmp_path):
+    assert logic.main(["--params", str(tmp_path / "none.params"), "--folder", str(tmp_path)]) == 1
+
+
+def test_bench_command(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "hodec.logic", "--folder", str(tmp_path)],
+                          capture_output=True, text=True, timeout=900, cwd=logic.ROOT)
+    assert done.returncode == 0, done.stderr[-2000:]
+    figures = dict(part.split(" = ") for part in done.stdout.splitlines() if " = " in part)
+    assert figures.get("failures") == "0", done.stdout[-4000:]
+    assert figures.get("unknown_outputs") == "0", done.stdout[-4000:]
