@@ -934,6 +934,86 @@ to the bottom at ss_cold and eleven to the top at ff_hot, and the offset
 search at the low MIM corner ends at code 62 of 63, where 63 steps of 8.12 fF
 reach 511.5 fF.
 
+11. Real-number model
+=====================
+
+The model (model/hodec_model.sv) is real-number SystemVerilog with one module
+for each block: bridge and excitation, preamplifier with its gain and offset
+arrays, demodulator, slope DAC, integrator and comparator. It is driven by the
+control logic itself (rtl/hodec_ctrl.sv) and runs in Icarus. It carries the
+preamplifier's finite gain, compression, settling and reset residue, the
+integrator's finite gain, offset and output swing, the up and down DAC
+charges, the comparator's trip point and the noise of each block, drawn once
+a sample from a fixed seed. Its parameters come from block simulations at the
+same corner, which the model bench writes as a file of `name = value` lines
+in SI units.
+
+The noise of each block is an estimate from .noise and kT/C at the corner,
+because ngspice has no periodic noise analysis and its devices are silent in
+transient. The model's figures are therefore estimates of the noise, and not
+simulations of it.
+
+The sweeps below run the model outside CI. Each sweep first trims the model
+as the production trim does (section 10), with a 500 fF bridge imbalance, and
+then holds the codes. The inputs are given as dC from the trimmed zero. Each
+sweep is a make target, and its results are kept as CSV files in records/,
+which state the command, the parameter file, the codes and the seed that made
+them.
+
+.. list-table:: Model sweeps
+   :header-rows: 1
+
+   * - Target
+     - Parameters
+     - Inputs
+     - Record
+   * - sweep-inl
+     - tt
+     - 101 inputs across the span, one output each at conv_len = 1000
+     - records/model_inl.csv
+   * - sweep-resolution
+     - tt
+     - -400, 0 and +400 fF, 32 outputs each at conv_len = 100, 200, 500,
+       1000 and 2000
+     - records/model_resolution.csv, records/model_noise.csv
+   * - sweep-temperature
+     - tt at -20, 0, 25, 50 and 85 C (1.8 V)
+     - trim at 25 C, then 0 and +-500 fF, 4 outputs each at every
+       temperature
+     - records/model_temperature.csv
+
+11.1 Transfer and linearity
+---------------------------
+
+TBD(make sweep-inl)
+
+11.2 Noise and resolution
+-------------------------
+
+TBD(make sweep-resolution)
+
+11.3 Offset and gain over temperature
+-------------------------------------
+
+TBD(make sweep-temperature)
+
+12. Overload
+============
+
+An input beyond the span drives the integrator to its rail, because one
+sample can carry at most six decisions (x = 6 at dC = 0.625 pF). The counts
+and data words then stay at or beyond full scale and never fold back, and the
+converter recovers once the input returns inside the span.
+
+The overload run (`make overload`, hodec.overload through records/
+transistor.toml, so the drawn preamp_ota is simulated from its extracted
+layout and every other cell from its schematic) holds the bridge at 0.8 pF for
+three conversions of four chop periods after the settle. Inside the
+preamplifier reset at the start of the fourth conversion the bridge steps back
+to 0, and three more conversions follow. The results are listed below.
+
+TBD(make overload)
+
 13. Crossings
 =============
 

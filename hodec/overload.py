@@ -13,8 +13,8 @@ from .ngspice import ROOT, Setup, SimulationError, cpu_minutes
 OVERLOAD     = 0.8e-12
 RETURN       = 0.0
 CONV_LEN     = 4
-OVERLOADED   = 4
-RECOVERING   = 4
+OVERLOADED   = 3
+RECOVERING   = 3
 
 # Count error that an in-span conversion at tt is held to
 COUNT_TOLERANCE = 4

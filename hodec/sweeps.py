@@ -3,14 +3,13 @@
 # =============================================================================
 """Sweeps of the real-number model, written to records/ as CSV."""
 import argparse
-import math
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import model, search, transfer
+from . import measure, model, search, transfer
 from .ngspice import ROOT, cpu_minutes
 
 RECORDS     = ROOT / "records"
@@ -23,10 +22,10 @@ OFFSET_BITS = 6
 GAIN_BITS   = 6
 
 INL_POINTS         = 101
-RESOLUTION_LENGTHS = (100, 200, 500, 1000, 2000)
-RESOLUTION_OUTPUTS = 32
-TRIM_OUTPUTS       = 2
+RESOLUTION_LENGTHS  = (100, 200, 500, 1000, 2000)
+TRIM_OUTPUTS        = 2
 TEMPERATURE_OUTPUTS = 4
+JOBS                = 2
 
 # Corners of records/temperature.toml and their temperatures
 TEMPERATURES = {"tt_minus20": -20, "tt_0": 0, "tt_25": 25, "tt_50": 50, "tt_85": 85}
@@ -60,28 +59,24 @@ def gain_error_pct(low_words, high_words, conv_len):
     return 100 * (step / (data_per_farad(conv_len) * transfer.SPAN) - 1)
 
 
-def inl_pct(inputs, words):
-    """Deviation of each mean word from the best straight line, as a share of the span on that line."""
-    inputs = np.asarray(inputs, dtype=float)
-    words = np.asarray(words, dtype=float)
-    if inputs.size < 3 or inputs.size != words.size or not np.all(np.isfinite(words)):
-        raise SweepError("INL needs three or more finite words, one for each input")
-    slope, intercept = np.polyfit(inputs, words, 1)
-    span = slope * (inputs.max() - inputs.min())
-    if span <= 0:
+def inl_curve(points):
+    """Deviation of each (dc, data) point from the best straight line, as a share of the span.
+
+    The largest of them is the model bench's inl_pct.
+    """
+    slope, intercept = measure.best_line(points)
+    if slope <= 0:
         raise SweepError("the data word does not rise across the inputs")
-    return 100 * (words - (slope * inputs + intercept)) / span
+    dc, data = np.asarray(points, dtype=float).T
+    return 100 * (data - (slope * dc + intercept)) / slope / transfer.SPAN
 
 
-def resolution_bits(words, conv_len):
-    """log2 of the span over the rms deviation of the words, in farads of dC."""
+def noise_af(words, conv_len):
+    """Deviation of each word from their mean, in attofarads of dC on the ideal transfer."""
     words = np.asarray(words, dtype=float)
     if words.size < 2:
-        raise SweepError("resolution needs two or more words")
-    rms = float(np.std(words)) / data_per_farad(conv_len)
-    if rms == 0:
-        raise SweepError("the words do not move: is the noise switched off?")
-    return math.log2(transfer.SPAN / rms), rms
+        raise SweepError("noise needs two or more words")
+    return (words - words.mean()) / data_per_farad(conv_len) * 1e18
 
 
 # -----------------------------------------------------------------------------
@@ -90,21 +85,25 @@ def resolution_bits(words, conv_len):
 class Part:
     """One parameter file of the model with the codes it is run at."""
 
-    def __init__(self, params, folder, noise=True, seed=SEED):
+    def __init__(self, params, folder, noise=True, seed=SEED, jobs=JOBS):
         self.params = Path(params)
         if not self.params.exists():
             raise SweepError(f"{self.params} is missing")
         self.folder = Path(folder)
         self.noise = noise
         self.seed = seed
+        self.jobs = jobs
         self.offset_sign, self.offset_code, self.gain_code = 0, 0, 32
 
+    def codes(self):
+        return self.offset_sign, self.offset_code, self.gain_code
+
     def words(self, imbalances, outputs, conv_len=CONV_LEN):
-        """Data words {imbalance: [data, ...]} with the codes held."""
-        results = model.run(self.params, list(imbalances), conv_len=conv_len, conversions=outputs,
-                            offset_sign=self.offset_sign, offset_code=self.offset_code,
-                            gain_code=self.gain_code, seed=self.seed, noise=self.noise, folder=self.folder)
-        return {imbalance: [data for _, data in results[imbalance]] for imbalance in imbalances}
+        """Data words {imbalance: [data, ...]} with the codes held, in the order given."""
+        imbalances = list(imbalances)
+        results = model.run(self.params, imbalances, conv_len, outputs, self.codes(), self.seed, self.folder,
+                            noise=self.noise, jobs=self.jobs)
+        return {imbalance: [output.data for output in got] for imbalance, got in zip(imbalances, results)}
 
 
 def trim(part, outputs=TRIM_OUTPUTS):
@@ -150,34 +149,39 @@ def sweep_inl(work):
     trim(part)
     inputs = np.linspace(-transfer.SPAN / 2, transfer.SPAN / 2, INL_POINTS)
     words = part.words(BUILT_IN + inputs, 1)
-    means = [float(np.mean(words[BUILT_IN + dc])) for dc in inputs]
-    deviation = inl_pct(inputs, means)
-    rows = [(f"{dc * 1e15:.1f}", f"{word:.1f}", f"{transfer.ideal_data(dc, CONV_LEN):.1f}", f"{inl:.5f}")
-            for dc, word, inl in zip(inputs, means, deviation)]
+    points = [(dc, got[0]) for dc, got in zip(inputs, words.values())]
+    deviation = inl_curve(points)
+    rows = [(f"{dc * 1e15:.1f}", word, f"{transfer.ideal_data(dc, CONV_LEN):.1f}", f"{inl:.5f}")
+            for (dc, word), inl in zip(points, deviation)]
     write_records("model_inl.csv", "make sweep-inl", ("dc_ff", "data", "ideal_data", "inl_pct"), rows,
                   (f"{PARAMS.relative_to(ROOT)}, conv_len {CONV_LEN}, one output for each input",
                    codes_note(part)))
-    print(f"inl_pct = {float(np.max(np.abs(deviation))):.4f}")
+    print(f"inl_pct = {measure.inl_pct(points):.5f}")
 
 
 def sweep_resolution(work):
+    """Resolution as the model bench takes it, at three inputs across the span, for each length."""
     part = Part(PARAMS, work / "resolution")
     trim(part)
+    inputs = [BUILT_IN + dc for dc in model.STEP_POINTS]
     rows, noise_rows = [], []
     for length in RESOLUTION_LENGTHS:
-        words = part.words([BUILT_IN], RESOLUTION_OUTPUTS, conv_len=length)[BUILT_IN]
-        bits, rms = resolution_bits(words, length)
-        rows.append((length, len(words), f"{rms * 1e18:.2f}", f"{bits:.3f}"))
-        print(f"* conv_len {length}: rms {rms * 1e18:.2f} aF, {bits:.2f} bits")
+        words = part.words(inputs, measure.RESOLUTION_OUTPUTS, conv_len=length)
+        slope = data_per_farad(length)
+        bits = measure.resolution_bits(words, slope)
+        rms = transfer.SPAN / 2 ** bits
+        rows.append((length, measure.RESOLUTION_OUTPUTS, f"{rms * 1e18:.2f}", f"{bits:.3f}"))
+        print(f"* conv_len {length}: worst rms {rms * 1e18:.2f} aF, {bits:.2f} bits")
         if length == CONV_LEN:
-            mean = float(np.mean(words))
-            noise_rows = [(index, word, f"{(word - mean) / data_per_farad(length) * 1e18:.2f}")
-                          for index, word in enumerate(words)]
+            middle = words[inputs[1]]
+            noise_rows = [(index, word, f"{deviation:.2f}")
+                          for index, (word, deviation) in enumerate(zip(middle, noise_af(middle, length)))]
             print(f"resolution_bits = {bits:.3f}")
     write_records("model_resolution.csv", "make sweep-resolution",
                   ("conv_len", "outputs", "rms_af", "resolution_bits"), rows,
-                  (f"{PARAMS.relative_to(ROOT)}, {RESOLUTION_OUTPUTS} outputs at the trimmed zero for each length",
-                   codes_note(part)))
+                  (f"{PARAMS.relative_to(ROOT)}, worst of {len(inputs)} inputs "
+                   f"({', '.join(f'{dc * 1e15:+.0f}' for dc in model.STEP_POINTS)} fF from the trimmed zero), "
+                   "slope of the ideal transfer", codes_note(part)))
     write_records("model_noise.csv", "make sweep-resolution", ("output", "data", "noise_af"), noise_rows,
                   (f"{PARAMS.relative_to(ROOT)}, conv_len {CONV_LEN}, outputs at the trimmed zero",
                    codes_note(part)))

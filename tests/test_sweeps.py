@@ -32,33 +32,28 @@ def test_gain_error_keeps_its_sign_and_order():
         sweeps.gain_error_pct([], high, 1000)
 
 
-def test_inl_of_a_bowed_line():
+def test_inl_curve_of_a_bowed_line():
     inputs = np.linspace(-0.5e-12, 0.5e-12, 41)
-    # a parabola whose peak departs 0.04% of the span from the best line
+    # a parabola of 0.04% of the span at its peak, which the best line splits
     bow = 0.0004 * PER_PF * (1 - (2 * inputs / 1e-12) ** 2)
     words = PER_PF * 1e12 * inputs + bow
-    deviation = sweeps.inl_pct(inputs, words)
-    assert float(np.max(np.abs(deviation))) == pytest.approx(0.0267, abs=0.001)
-    assert np.argmax(deviation) == 20
-    # a falling transfer or too few points must fail
+    deviation = sweeps.inl_curve(list(zip(inputs, words)))
+    assert deviation[20] == pytest.approx(0.0140, abs=0.0005)
+    assert deviation[0] == deviation[-1] == pytest.approx(-0.0260, abs=0.0005)
+    assert float(np.max(np.abs(deviation))) == pytest.approx(sweeps.measure.inl_pct(list(zip(inputs, words))))
     with pytest.raises(sweeps.SweepError):
-        sweeps.inl_pct(inputs, -words)
-    with pytest.raises(sweeps.SweepError):
-        sweeps.inl_pct(inputs[:2], words[:2])
-    with pytest.raises(sweeps.SweepError):
-        sweeps.inl_pct(inputs, np.where(inputs > 0, np.nan, words))
+        sweeps.inl_curve(list(zip(inputs, -words)))
+    with pytest.raises(sweeps.measure.MeasureError):
+        sweeps.inl_curve([(0.0, 1.0)])
 
 
-def test_resolution_of_known_noise():
-    # words of +-x alternate, so the rms is x; 61 aF is 14 bits
-    step = 61.04e-18 * sweeps.data_per_farad(1000)
-    bits, rms = sweeps.resolution_bits([step, -step] * 16, 1000)
-    assert rms == pytest.approx(61.04e-18, rel=1e-3)
-    assert bits == pytest.approx(14.0, abs=0.01)
-    bits, _ = sweeps.resolution_bits([2 * step, -2 * step] * 16, 1000)
-    assert bits == pytest.approx(13.0, abs=0.01)
+def test_noise_is_the_spread_in_attofarads():
+    # words of +-x alternate around a mean of 1000, x being 61 aF
+    step = 61e-18 * sweeps.data_per_farad(1000)
+    noise = sweeps.noise_af([1000 + step, 1000 - step] * 4, 1000)
+    assert noise[0] == pytest.approx(61.0, rel=1e-6)
+    assert noise[1] == pytest.approx(-61.0, rel=1e-6)
+    # half the length has a quarter of the data per farad
+    assert sweeps.noise_af([step, -step], 500)[0] == pytest.approx(4 * 61.0, rel=1e-6)
     with pytest.raises(sweeps.SweepError):
-        sweeps.resolution_bits([5.0] * 8, 1000)
-    with pytest.raises(sweeps.SweepError):
-        sweeps.resolution_bits([5.0], 1000)
-
+        sweeps.noise_af([5.0], 1000)
