@@ -277,12 +277,19 @@ def ota_deck(setup):
 
 
 def comparator_deck(setup):
-    """The comparator bench up to its offset, which is all the model takes."""
+    """The comparator bench up to its coarse trip point.
+
+    The coarse ramp moves 1.5 mV a strobe, so the trip is found to within one
+    ramp step of the bench's offset_mv at a quarter of its run time. The
+    model needs no more, because the trip point only shifts the integrator's
+    operating point.
+    """
     text = (ROOT / "benches/comparator.sp").read_text()
-    cut = text.index("* Decisions at 1 mV")
+    cut = text.index("* Offset from a fine ramp")
     body = [line for line in text[:cut].splitlines() if not line.lower().startswith(".include")]
     title, rest = body[0], body[1:]
-    return "\n".join([title, *setup.includes(), *rest, 'echo "offset_mv = $offset_mv"', ".endc", ".end"]) + "\n"
+    return "\n".join([title, *setup.includes(), *rest, "let trip_mv = 1e3*$coarse",
+                      'echo "coarse_trip_mv = $&trip_mv"', ".endc", ".end"]) + "\n"
 
 
 # -----------------------------------------------------------------------------
@@ -382,7 +389,7 @@ class Blocks:
                                                  "integrator_open_gain", "integrator_gbw",
                                                  "integrator_swing_high", "integrator_swing_low"])
         slope = self.collect("slope", ["slope_up_current", "slope_down_current"])
-        comparator = self.collect("comparator", ["offset_mv"])
+        comparator = self.collect("comparator", ["coarse_trip_mv"])
 
         # preamplifier
         # bridge arms and pad load of the preamplifier decks, and the offset plates
@@ -437,5 +444,5 @@ class Blocks:
             "integrator_swing_high":         integrator["integrator_swing_high"],
             "integrator_noise":              dump_noise,
             "integrator_flicker":            flicker,
-            "comparator_offset":             comparator["offset_mv"] * 1e-3,
-        }, {"slope_up_current": slope["slope_up_current"], "slope_down_current": -slope["slope_down_current"]}
+            "comparator_offset":             comparator["coarse_trip_mv"] * 1e-3,
+        }, {"slope_up_current": abs(slope["slope_up_current"]), "slope_down_current": abs(slope["slope_down_current"])}

@@ -36,7 +36,7 @@ CONV_LEN     = 1000
 MID_CODES    = (0, 0, 32)          # offset sign, offset code, gain code
 STEP_POINTS  = (-400e-15, 0.0, 400e-15)
 INL_POINTS   = tuple(np.linspace(-transfer.SPAN / 2, transfer.SPAN / 2, measure.INL_INPUTS))
-DISCARD      = 2
+DISCARD      = 1
 JOBS         = 3
 MINUTES      = 20
 

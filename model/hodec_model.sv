@@ -21,24 +21,33 @@ module model_flicker #(parameter int STREAM = 0) (
     real    coefficient = 0.0;
     integer seed;
     real    state [POLES];
-    real    last_time;
+    real    decay [POLES];
+    real    drive [POLES];
+    real    last_time, last_interval;
 
     initial begin
         for (int k = 0; k < POLES; k++) state[k] = 0.0;
-        value     = 0.0;
-        last_time = 0.0;
+        value         = 0.0;
+        last_time     = 0.0;
+        last_interval = -1.0;
     end
 
+    // The steps come at a fixed interval, so the pole factors are computed
+    // only when it changes.
     always @(posedge step) begin
-        real interval, decay, sigma, corner;
+        real interval;
         interval = ($realtime - last_time) * 1e-9;
         last_time = $realtime;
+        if (interval != last_interval) begin
+            for (int k = 0; k < POLES; k++) begin
+                decay[k] = $exp(-2.0 * PI * 0.01 * (10.0 ** k) * interval);
+                drive[k] = $sqrt((1.0 - decay[k] * decay[k]) * coefficient * $ln(10.0)) * 1e-6;
+            end
+            last_interval = interval;
+        end
         value = 0.0;
         for (int k = 0; k < POLES; k++) begin
-            corner   = 0.01 * (10.0 ** k);
-            decay    = $exp(-2.0 * PI * corner * interval);
-            sigma    = $sqrt(coefficient * $ln(10.0));
-            state[k] = decay * state[k] + $sqrt(1.0 - decay * decay) * sigma * $dist_normal(seed, 0, 1000000) * 1e-6;
+            state[k] = decay[k] * state[k] + drive[k] * $dist_normal(seed, 0, 1000000);
             value    = value + state[k];
         end
     end
@@ -97,7 +106,7 @@ module model_preamp #(parameter int STREAM = 1) (
         edge_time = 0.0;
     end
 
-    function automatic real settled(input real now);
+    function real settled(input real now);
         return target + (start - target) * $exp(-(now - edge_time) * 1e-9 / track_tau);
     endfunction
 
@@ -245,7 +254,7 @@ module model_integrator #(parameter int STREAM = 4) (
         vint      = common_mode;
     end
 
-    task automatic settle_output;
+    task settle_output;
         real linear;
         linear = (capacitor * offset - charge) / (capacitor * (1.0 + 1.0 / open_gain) + node_cap / open_gain);
         clipped = 1'b0;
@@ -264,7 +273,7 @@ module model_integrator #(parameter int STREAM = 4) (
         vint = common_mode + output_swing;
     endtask
 
-    task automatic absorb_current;
+    task absorb_current;
         if (!irst) charge = charge + flow * ($realtime - flow_time) * 1e-9;
         flow_time = $realtime;
     endtask

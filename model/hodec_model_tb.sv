@@ -36,8 +36,10 @@ module hodec_model_tb;
     // Inputs
     // -------------------------------------------------------------------------
     // Each line of +inputs=FILE holds an imbalance in farads and the number
-    // of outputs to print for it. The first outputs after a change mix two
-    // imbalances, so +discard of them are skipped.
+    // of outputs to print for it. The first output after a change mixes two
+    // imbalances, so +discard of them are skipped. One is enough, because the
+    // triangular window gives the first decisions of a conversion almost no
+    // weight.
     string  path;
     integer file, length, sign, offset, gain, discard, outputs, index, lines;
     real    imbalance;
@@ -48,7 +50,7 @@ module hodec_model_tb;
         if (!$value$plusargs("offset_sign=%d", sign)) sign = 0;
         if (!$value$plusargs("offset_code=%d", offset)) offset = 0;
         if (!$value$plusargs("gain_code=%d", gain)) gain = 32;
-        if (!$value$plusargs("discard=%d", discard)) discard = 2;
+        if (!$value$plusargs("discard=%d", discard)) discard = 1;
         conv_len    = length[11:0];
         offset_sign = sign[0];
         offset_code = offset[5:0];

@@ -70,3 +70,13 @@ def test_garbled_output_line_fails():
         model.parse_outputs("model output 0 0.000000e+00 12 345\n", [(0.0, 1)])
     assert model.parse_outputs("model output 0 0.000000e+00 12 345\nmodel done 1\n", [(0.0, 1)]) == \
         [[model.Output(0.0, 12, 345)]]
+
+
+def test_overload_clips_and_recovers(folder):
+    # 0.8 pF asks for more than the six decisions of a sample, so the
+    # integrator clips; the outputs at zero after it must be back near zero.
+    conv_len = 20
+    results = model.run(TYPICAL, [8e-13, 0.0], conv_len, [2, 2], folder=folder, noise=False, jobs=1)
+    overload, recovered = results
+    assert all(output.count > transfer.ideal_count(5e-13, conv_len) for output in overload)
+    assert all(abs(output.count) <= 4 for output in recovered)
