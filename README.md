@@ -28,11 +28,18 @@ are in doc/.
 The table below holds the figures of the sign-off run of commit 584f587
 (`bash .ci/run` on a clean clone). The drawn preamplifier OTA is simulated
 from its extracted layout, and every other cell from its schematic with
-junction areas and estimated wire loads. The real-number model is not built
-yet. The margin is the distance of the worst corner from the limit.
+junction areas and estimated wire loads. The model rows come from the
+real-number model, whose noise is an estimate from .noise and kT/C, and the
+logic and flow rows from Icarus and the OpenROAD flow. A figure marked TBD is
+made by the run named in it. The margin is the distance of the worst corner
+from the limit.
 
 | Row | Limit | tt | ss_cold | ff_hot | Margin | Bench |
 |---|---|---|---|---|---|---|
+| resolution | at least 14 bits | TBD(sign-off) | TBD(sign-off) | TBD(sign-off) | | model |
+| resolution_stretch | at least 15 bits, printed only | TBD(sign-off) | TBD(sign-off) | TBD(sign-off) | | model |
+| inl | at most 0.05% | TBD(sign-off) | TBD(sign-off) | TBD(sign-off) | | model |
+| model_agreement | at most 1% | TBD(sign-off) | TBD(sign-off) | TBD(sign-off) | | model |
 | conversion_typical | at most 4 at tt | 2.77 | | | 1.23 | conversion |
 | conversion_order | at least 1 | 28 | 24 | 34 | 23 | conversion |
 | preamp_gain | at least 66 dB | 70.9 dB | 71.3 dB | 70.3 dB | 4.3 dB | ota_ac |
@@ -47,11 +54,16 @@ yet. The margin is the distance of the worst corner from the limit.
 | integrator_pm | at least 55 deg | 75.8 deg | 80.2 deg | 67.0 deg | 12.0 deg | integ_ac |
 | iref_overshoot | at most 10% | 0.54% | 0.32% | 0.85% | 9.2% | iref_step |
 | bias_startup | 0.5 to 2 | 0.99 | 0.78 | 1.32 | 0.28 | startup |
+| logic_bench | 0 failures | TBD(sign-off) | | | | logic |
+| logic_reset | 0 unknown outputs | TBD(sign-off) | | | | logic |
+| flow_violations | 0 | TBD(sign-off) | | | | flow |
+| flow_setup_slack | at least 0 ns | TBD(sign-off) | | | | flow |
+| flow_hold_slack | at least 0 ns | TBD(sign-off) | | | | flow |
 
 The drawn OTA's configuration ended SIGNOFF PASS, with no DRC error, an LVS
 match and both planted faults caught. The whole run ended SIGNOFF OPEN,
-because the model, the logic bench and the logic flow are not built yet. The
-conversion bench applies no trim. The supply current holds the analog core
+because the model, the logic bench and the logic flow were not built at that
+commit. The conversion bench applies no trim. The supply current holds the analog core
 and its phase buffers, not the control logic, which runs in d_cosim. Every
 row, cell and fault not built or not met yet is listed with its reason in
 signoff/pending, which CI prints.
