@@ -135,11 +135,13 @@ overload: all
 # -----------------------------------------------------------------------------
 # Model sweeps, recorded in records/
 # -----------------------------------------------------------------------------
+SWEEP_PARAMS ?= tests/cases/model_typical.params
+
 sweep-inl: all
-	$(PYTHON) -m hodec.sweeps inl
+	$(PYTHON) -m hodec.sweeps inl --params $(SWEEP_PARAMS)
 
 sweep-resolution: all
-	$(PYTHON) -m hodec.sweeps resolution
+	$(PYTHON) -m hodec.sweeps resolution --params $(SWEEP_PARAMS)
 
 # Parameter files at five temperatures, from block simulations at each. One
 # corner at a time, because each run starts two ngspice sessions.

@@ -97,7 +97,8 @@ def simulate(setup, conv_len=CONV_LEN, conversions=1, minutes=40, imbalances=IMB
     jobs = {}
     for imbalance in imbalances:
         name = f"dc{imbalance * 1e15:+.0f}fF"
-        jobs[imbalance] = start(deck(setup, imbalance, conv_len, conversions, extra), setup, name)
+        jobs[imbalance] = start(deck(setup, imbalance, conv_len, conversions, extra), setup, name,
+                                line_buffered=True)
     print(f"{len(jobs)} ngspice runs at {setup.corner} in {setup.folder}, {conversions} conversion(s) of "
           f"{conv_len} chop periods after the settle, {stop_time(conv_len, conversions) * 1e6:.0f} us each",
           flush=True)

@@ -83,14 +83,21 @@ class Setup:
         return [f'.include "{self.header}"', f'.include "{self.netlist}"', f'.include "{STDCELLS}"']
 
 
-def start(deck, setup, name):
+def start(deck, setup, name, line_buffered=False):
     """Write a deck and start ngspice on it in the background."""
     path = setup.folder / f"{name}.sp"
     path.write_text(deck)
     log = setup.folder / f"{name}.log"
+
+    # The co-simulated logic prints through the stdout of ngspice, which a
+    # file buffers until ngspice flushes it. Under signoff (norefvalue) that
+    # is at the end of the run, so each line is flushed on its own.
+    command = ["ngspice", "-b", path.name]
+    if line_buffered:
+        command = ["stdbuf", "-oL", *command]
     with open(log, "w") as out:
-        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=setup.folder, stdout=out,
-                                   stderr=subprocess.STDOUT, env=setup.environment)
+        process = subprocess.Popen(command, cwd=setup.folder, stdout=out, stderr=subprocess.STDOUT,
+                                   env=setup.environment)
     return process, log
 
 

@@ -139,13 +139,18 @@ def write_records(name, command, header, rows, notes=()):
     print(f"wrote {path.relative_to(ROOT)}")
 
 
+def shown(path):
+    path = Path(path).resolve()
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
 def codes_note(part):
     return (f"codes offset sign {part.offset_sign} code {part.offset_code}, gain code {part.gain_code}, "
             f"trimmed at {BUILT_IN * 1e15:.0f} fF, seed {part.seed}, noise {'on' if part.noise else 'off'}")
 
 
-def sweep_inl(work):
-    part = Part(PARAMS, work / "inl")
+def sweep_inl(work, params):
+    part = Part(params, work / "inl")
     trim(part)
     inputs = np.linspace(-transfer.SPAN / 2, transfer.SPAN / 2, INL_POINTS)
     words = part.words(BUILT_IN + inputs, 1)
@@ -153,15 +158,16 @@ def sweep_inl(work):
     deviation = inl_curve(points)
     rows = [(f"{dc * 1e15:.1f}", word, f"{transfer.ideal_data(dc, CONV_LEN):.1f}", f"{inl:.5f}")
             for (dc, word), inl in zip(points, deviation)]
-    write_records("model_inl.csv", "make sweep-inl", ("dc_ff", "data", "ideal_data", "inl_pct"), rows,
-                  (f"{PARAMS.relative_to(ROOT)}, conv_len {CONV_LEN}, one output for each input",
+    command = f"python3 -m hodec.sweeps inl --params {shown(params)}"
+    write_records("model_inl.csv", command, ("dc_ff", "data", "ideal_data", "inl_pct"), rows,
+                  (f"{shown(part.params)}, conv_len {CONV_LEN}, one output for each input",
                    codes_note(part)))
     print(f"inl_pct = {measure.inl_pct(points):.5f}")
 
 
-def sweep_resolution(work):
+def sweep_resolution(work, params):
     """Resolution as the model bench takes it, at three inputs across the span, for each length."""
-    part = Part(PARAMS, work / "resolution")
+    part = Part(params, work / "resolution")
     trim(part)
     inputs = [BUILT_IN + dc for dc in model.STEP_POINTS]
     rows, noise_rows = [], []
@@ -177,13 +183,14 @@ def sweep_resolution(work):
             noise_rows = [(index, word, f"{deviation:.2f}")
                           for index, (word, deviation) in enumerate(zip(middle, noise_af(middle, length)))]
             print(f"resolution_bits = {bits:.3f}")
-    write_records("model_resolution.csv", "make sweep-resolution",
+    command = f"python3 -m hodec.sweeps resolution --params {shown(params)}"
+    write_records("model_resolution.csv", command,
                   ("conv_len", "outputs", "rms_af", "resolution_bits"), rows,
-                  (f"{PARAMS.relative_to(ROOT)}, worst of {len(inputs)} inputs "
+                  (f"{shown(part.params)}, worst of {len(inputs)} inputs "
                    f"({', '.join(f'{dc * 1e15:+.0f}' for dc in model.STEP_POINTS)} fF from the trimmed zero), "
                    "slope of the ideal transfer", codes_note(part)))
-    write_records("model_noise.csv", "make sweep-resolution", ("output", "data", "noise_af"), noise_rows,
-                  (f"{PARAMS.relative_to(ROOT)}, conv_len {CONV_LEN}, outputs at the trimmed zero",
+    write_records("model_noise.csv", command, ("output", "data", "noise_af"), noise_rows,
+                  (f"{shown(part.params)}, conv_len {CONV_LEN}, outputs at the trimmed zero",
                    codes_note(part)))
 
 
@@ -194,7 +201,7 @@ def params_of(corner):
     return found[0]
 
 
-def sweep_temperature(work):
+def sweep_temperature(work, params=None):
     trimmed = Part(params_of(TRIM_CORNER), work / "temperature" / TRIM_CORNER)
     offset_residue, gain_residue = trim(trimmed)
     print(f"* trimmed at 25 C: offset {offset_residue:+.3f}%, gain {gain_residue:+.3f}%, {codes_note(trimmed)}")
@@ -223,9 +230,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("sweep", choices=list(SWEEPS))
     parser.add_argument("--folder", default=str(WORK))
+    parser.add_argument("--params", default=str(PARAMS), help="parameter file of the inl and resolution sweeps")
     args = parser.parse_args(argv)
     try:
-        SWEEPS[args.sweep](Path(args.folder))
+        SWEEPS[args.sweep](Path(args.folder), Path(args.params))
     except (SweepError, search.SearchError, model.ModelError) as error:
         print(f"sweep {args.sweep} failed: {error}", file=sys.stderr)
         return 1
