@@ -1013,14 +1013,94 @@ sample can carry at most six decisions (x = 6 at dC = 0.625 pF). The counts
 and data words then stay at or beyond full scale and never fold back, and the
 converter recovers once the input returns inside the span.
 
-The overload run (`make overload`, hodec.overload through records/
-transistor.toml, so the drawn preamp_ota is simulated from its extracted
-layout and every other cell from its schematic) holds the bridge at 0.8 pF for
-three conversions of four chop periods after the settle. Inside the
-preamplifier reset at the start of the fourth conversion the bridge steps back
-to 0, and three more conversions follow. The results are listed below.
+The overload run (`make overload` on commit 4bf9d3a, one ngspice run at tt
+through records/transistor.toml, extracted preamp_ota and every other cell as
+schematic) holds the bridge at 0.8 pF through the settle and three
+conversions of four chop periods. Inside the preamplifier reset at the start
+of the fourth conversion the bridge steps back to 0, and three more
+conversions follow. At conv_len = 4 full scale (dC = 0.5 pF) is a count of
+38.5 and a data word of 462, and a conversion holds at most 48 decisions. The
+conversions are listed below.
 
-TBD(make overload)
+.. list-table:: Conversions of the overload run (schematic, OTA extracted)
+   :header-rows: 1
+
+   * - Conversion
+     - dC
+     - Polarity
+     - count
+     - data
+     - drdy
+   * - 1
+     - 0.8 pF
+     - +1
+     - +48
+     - +288
+     - 0
+   * - 2
+     - 0.8 pF
+     - -1
+     - +48
+     - +561
+     - 0
+   * - 3
+     - 0.8 pF
+     - +1
+     - +48
+     - +551
+     - 1
+   * - 4
+     - 0
+     - -1
+     - -48
+     - +270
+     - 1
+   * - 5
+     - 0
+     - +1
+     - 0
+     - -8
+     - 1
+   * - 6
+     - 0
+     - -1
+     - 0
+     - 0
+     - 1
+
+Every conversion at 0.8 pF counts +48, and the data word is 551 once drdy is
+asserted, so neither folds back. The data words of the first two conversions
+average with the cleared word of the settle, and drdy is low for them. The
+first conversion after the return starts with the integrator at its rail.
+Its decisions bring the integrator back, and because the conversion before
+it ended saturated its count is given as full scale in its own sign, which is
+-48 (section 7). From the second conversion after the return the count is 0.
+The data word of the second conversion is -8 (0.87% of span), because it
+averages in the first conversion's weighted sum of -16, and from the third it
+is 0. The bench prints the figures below.
+
+.. list-table:: Overload figures
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Least count at 0.8 pF above full scale (overload_margin)
+     - 9.54
+   * - Counts at 0.8 pF of the wrong sign (overload_wrong_sign)
+     - 0
+   * - Least ready data word at 0.8 pF above full scale (overload_data_margin)
+     - 89
+   * - Conversions after the return with a count error above 4
+       (recovery_conversions)
+     - 1
+   * - Worst count error from the second conversion after the return
+       (recovered_error)
+     - 0
+   * - Worst data error from the second conversion after the return, share
+       of span (recovered_data_error_pct)
+     - 0.867%
+   * - Processor time
+     - 16.5 min
 
 13. Crossings
 =============

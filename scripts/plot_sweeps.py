@@ -24,7 +24,8 @@ def table(name):
     path = RECORDS / name
     if not path.exists():
         sys.exit(f"{path} is missing: run its sweep first")
-    data = np.genfromtxt(path, delimiter=",", names=True, comments="#")
+    lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
+    data = np.genfromtxt(lines, delimiter=",", names=True)
     if data.size == 0:
         sys.exit(f"{path} holds no rows")
     return np.atleast_1d(data)
