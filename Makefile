@@ -135,7 +135,9 @@ overload: all
 # -----------------------------------------------------------------------------
 # Model sweeps, recorded in records/
 # -----------------------------------------------------------------------------
-SWEEP_PARAMS ?= tests/cases/model_typical.params
+# The 25 C file of sweep-params is made at tt, 1.8 V and 25 C, so every sweep
+# shares one set of block simulations. Run sweep-params first.
+SWEEP_PARAMS ?= build/records/temperature/spec/model_params/tt_25/model.params
 
 sweep-inl: all
 	$(PYTHON) -m hodec.sweeps inl --params $(SWEEP_PARAMS)

@@ -13,7 +13,7 @@ from . import measure, model, search, transfer
 from .ngspice import ROOT, cpu_minutes
 
 RECORDS     = ROOT / "records"
-PARAMS      = ROOT / "tests/cases/model_typical.params"
+PARAMS      = ROOT / "build/records/temperature/spec/model_params/tt_25/model.params"
 WORK        = ROOT / "build/sweeps"
 SEED        = 1
 BUILT_IN    = 500e-15      # bridge imbalance that the trim cancels
