@@ -961,12 +961,18 @@ because ngspice has no periodic noise analysis and its devices are silent in
 transient. The model's figures are therefore estimates of the noise, and not
 simulations of it.
 
-The sweeps below run the model outside CI. Each sweep first trims the model
-as the production trim does (section 10), with a 500 fF bridge imbalance, and
-then holds the codes. The inputs are given as dC from the trimmed zero. Each
+The sweeps below run the model outside CI, with its noise on and a fixed
+seed. Each sweep first trims the model as the production trim does (section
+10), with a 500 fF bridge imbalance, and then holds the codes. The inputs are
+given as dC from the trimmed zero. The parameter files come from
+`make sweep-params`, which runs the model bench's block simulations
+(`python3 -m hodec.model --params-only`, extracted preamp_ota and every other
+cell as schematic) at tt and 1.8 V at five temperatures. The inl and
+resolution sweeps use its 25 C file, which is made at the tt corner. Each
 sweep is a make target, and its results are kept as CSV files in records/,
 which state the command, the parameter file, the codes and the seed that made
-them.
+them. The records of this release were made on commit 445a846, with the
+parameter files of the model at commit e7c679d.
 
 .. list-table:: Model sweeps
    :header-rows: 1
@@ -993,17 +999,125 @@ them.
 11.1 Transfer and linearity
 ---------------------------
 
-TBD(make sweep-inl)
+The trim at 25 C ends at offset sign 0, offset code 53 and gain code 27, the
+same offset code as the transistor trim at tt and one gain code below it. The
+data word over 101 inputs across the span is shown below with its deviation
+from the best straight line. The largest deviation is 0.0077% of span against
+the limit of 0.05%, and it is mostly the noise of the single output taken at
+each input.
+
+.. figure:: model_transfer.png
+   :width: 90%
+
+   Data word of the model at tt against dC (left) and its deviation from the
+   best straight line (right), from records/model_inl.csv, drawn by
+   scripts/plot_sweeps.py (`make plots`).
 
 11.2 Noise and resolution
 -------------------------
 
-TBD(make sweep-resolution)
+The resolution is formed by the model bench's own measure, as log2 of the
+span over the rms noise of 32 data words, worst of -400, 0 and +400 fF, with
+quantization included and the slope of the ideal transfer. The results at
+each conversion length are listed below.
+
+.. list-table:: Resolution of the model at tt against conversion length
+   :header-rows: 1
+
+   * - conv_len
+     - Output rate
+     - Worst rms noise
+     - Resolution
+   * - 100
+     - 1 kHz
+     - 88.2 aF
+     - 13.47 bits
+   * - 200
+     - 500 Hz
+     - 58.3 aF
+     - 14.07 bits
+   * - 500
+     - 200 Hz
+     - 35.1 aF
+     - 14.80 bits
+   * - 1000
+     - 100 Hz
+     - 28.5 aF
+     - 15.10 bits
+   * - 2000
+     - 50 Hz
+     - 21.5 aF
+     - 15.51 bits
+
+At 100 Hz the model resolves 15.10 bits at tt in this sweep, which meets the
+stretch row of 15 bits. The noise grows with the input, from 17.3 aF rms at
+the trimmed zero to 28.5 aF at the worse end.
+
+.. figure:: model_noise.png
+   :width: 90%
+
+   Output noise of 32 data words at the trimmed zero and conv_len = 1000
+   (left) and the resolution against conversion length (right), from
+   records/model_noise.csv and records/model_resolution.csv, drawn by
+   scripts/plot_sweeps.py (`make plots`).
 
 11.3 Offset and gain over temperature
 -------------------------------------
 
-TBD(make sweep-temperature)
+The model was trimmed at 25 C with the parameter file made at 25 C, which
+left a residue of -0.155% of offset and +0.364% of gain error. The codes were
+then held, and at each temperature the model was run with the parameter file
+made at that temperature, with four outputs at 0 and +-500 fF. The results
+are listed below.
+
+.. list-table:: Offset and gain error of the model after trim, tt and 1.8 V
+   :header-rows: 1
+
+   * - Temperature
+     - Offset
+     - Gain error
+   * - -20 C
+     - -0.161%
+     - +0.533%
+   * - 0 C
+     - -0.160%
+     - +0.420%
+   * - 25 C
+     - -0.160%
+     - +0.361%
+   * - 50 C
+     - -0.160%
+     - +0.250%
+   * - 85 C
+     - -0.162%
+     - +0.123%
+
+The offset moves by less than 0.003% of span over the range. The gain error
+falls by 0.41% of span from -20 to 85 C and stays 0.47% inside the limit of
+1% at -20 C.
+
+.. figure:: model_temperature.png
+   :width: 90%
+
+   Offset (left) and gain error (right) of the model after trim at 25 C, from
+   records/model_temperature.csv, drawn by scripts/plot_sweeps.py (`make
+   plots`).
+
+The processor time of the sweeps is listed below.
+
+.. list-table:: Processor time of the model sweeps
+   :header-rows: 1
+
+   * - Target
+     - Processor time
+   * - sweep-params, five temperatures
+     - 17.7 min (3.2 to 4.0 min each)
+   * - sweep-inl
+     - 3.5 min
+   * - sweep-resolution
+     - 4.6 min
+   * - sweep-temperature, after sweep-params
+     - 1.6 min
 
 12. Overload
 ============
