@@ -529,10 +529,10 @@ make target.
        (section 12)
    * - trim-ranges
      - trim with four mismatch samples at ss_cold and at ff_hot (section 10)
-   * - sweep-inl, sweep-resolution, sweep-temperature
-     - the model's transfer over 101 inputs, its resolution against
-       conversion length, and its offset and gain after trim from -20 to
-       85 C (section 11)
+   * - sweep-params, sweep-inl, sweep-resolution, sweep-temperature
+     - the parameter files at five temperatures, the model's transfer over
+       101 inputs, its resolution against conversion length, and its offset
+       and gain after trim from -20 to 85 C (section 11)
    * - plots
      - the plots of section 11 from the recorded sweeps
    * - crossings, crossings-trim
@@ -1407,6 +1407,16 @@ includes.
 The reference loop settles from rest in about 41 us, and the preamplifier
 CMFB with a time constant of about 9 us. The settle of 8 chop periods
 (80 us) after reset covers both.
+
+After an overload the first conversion inside the span reads full scale in
+its own sign (-48 at dC = 0 in the overload run, section 12), because the
+count of a conversion that follows a saturated one is given as full scale.
+The count is right from the second conversion after the return, and the
+data word, which averages two conversions, from the third.
+
+The overload run, the model sweeps and the parameter files over temperature
+were run at tt only, and the sweeps over temperature hold tt and 1.8 V. The
+model's figures at ss_cold and ff_hot come from the model bench alone.
 
 The whole-circuit runs are long (section 8). The sign-off of both
 configurations took 21 minutes of wall time on 8 cores.

@@ -129,7 +129,7 @@ def main(argv=None):
     if args.conversions < 1:
         parser.error("--conversions takes 1 or more")
 
-    setup = Setup(Path(args.folder), args.corner)
+    setup = Setup(Path(args.folder).resolve(), args.corner)
     try:
         results = run(setup, args.conv_len, args.conversions)
         counts = [{imbalance: measure.count_of(entries, number) for imbalance, entries in results.items()}

@@ -103,7 +103,7 @@ def main(argv=None):
     total = OVERLOADED + RECOVERING
     print(f"overload at {OVERLOAD * 1e15:.0f} fF for {OVERLOADED} conversions of {CONV_LEN} chop periods, "
           f"then {RETURN * 1e15:.0f} fF for {RECOVERING}", flush=True)
-    setup = Setup(Path(args.folder), args.corner)
+    setup = Setup(Path(args.folder).resolve(), args.corner)
     try:
         logs = conversion.simulate(setup, CONV_LEN, total, minutes=40, imbalances=(RETURN,),
                                    extra=bridge_step(CONV_LEN, OVERLOADED))
