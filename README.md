@@ -86,15 +86,17 @@ preamp_ota layout and the control logic) and runs one transistor-level
 conversion of four chop periods at tt at dC = -400, 0 and +400 fF, three
 ngspice runs side by side. It prints each conversion as it ends and, every
 30 s, how far each run has simulated, then the counts and the figures
-count_error and order_margin. The runs take about three minutes of wall time.
+count_error and order_margin. The runs take about five minutes of wall time
+and 13 minutes of processor time.
+
 `bash .ci/run` is what CI runs. It installs pytest and NumPy, checks that the
 tools are there and calls `make check`, which runs the unit tests and the
 sign-off of both configurations in signoff/.
 
 The longer runs recorded in the datasheet are make targets outside CI:
 `conversions`, `overload`, `trim-ranges`, `crossings`, `crossings-trim` and
-`comparator` on transistors, and `sweep-inl`, `sweep-resolution` and
-`sweep-temperature` on the model. Their results are kept in records/ and the
-datasheet. `make plots` redraws the datasheet's plots in doc/ from those
+`comparator` on transistors, and `sweep-params` followed by `sweep-inl`,
+`sweep-resolution` and `sweep-temperature` on the model. Their results are
+kept in records/ and the datasheet. `make plots` redraws the datasheet's plots in doc/ from those
 records and needs matplotlib (`python3 -m pip install matplotlib`), which CI
 does not install.
