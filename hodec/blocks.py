@@ -270,10 +270,12 @@ def slope_deck(setup, folder, lines, current):
 
 
 def ota_deck(setup):
-    """The ota_ac bench as it stands, for the loop crossovers in tracking and reset."""
-    lines = (ROOT / "benches/ota_ac.sp").read_text().splitlines()
+    """The ota_ac bench up to its common-mode loop, for the differential loop
+    crossovers in tracking and in reset."""
+    text = (ROOT / "benches/ota_ac.sp").read_text()
+    lines = text[:text.index("* Common-mode loop")].splitlines()
     body = [line for line in lines[1:] if not line.lower().startswith(".include")]
-    return "\n".join([lines[0], *setup.includes(), *body]) + "\n"
+    return "\n".join([lines[0], *setup.includes(), *body, ".endc", ".end"]) + "\n"
 
 
 def comparator_deck(setup):

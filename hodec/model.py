@@ -238,9 +238,9 @@ def block_parameters(setup):
     return values, checks, steps
 
 
-def header_lines(setup):
-    return [f"HODEC model parameters at corner {setup.corner} ({setup.vdd:g} V, {setup.temp:g} C), "
-            f"written by python3 -m hodec.model --params-only",
+def header_lines(setup, params_only):
+    command = "python3 -m hodec.model" + (" --params-only" if params_only else "")
+    return [f"HODEC model parameters at corner {setup.corner} ({setup.vdd:g} V, {setup.temp:g} C), written by {command}",
             "Block simulations at the corner. The noise entries are estimates from .noise and kT/C,",
             "because ngspice has no periodic noise analysis. SI units."]
 
@@ -256,7 +256,8 @@ def main(argv=None):
     setup = Setup(Path(args.folder).resolve(), args.corner)
     try:
         values, checks, transistors = block_parameters(setup)
-        path = write_parameters(setup.folder / "model.params", values, header_lines(setup))
+        print(f"* cpu_min of the block and front-end runs {cpu_minutes():.2f}")
+        path = write_parameters(setup.folder / "model.params", values, header_lines(setup, args.params_only))
         print(f"* parameter file {path}")
         print("* the model noise is an estimate from .noise and kT/C at the corner, because ngspice has no "
               "periodic noise analysis")

@@ -11,11 +11,15 @@
 // -----------------------------------------------------------------------------
 // A sum of first-order processes, one pole a decade from 0.01 Hz to 100 kHz,
 // each of variance K ln 10, approximates S(f) = K / f between the poles.
+// Poles below 2 kHz move little in a step, so they are drawn every eighth
+// step only, which saves most of the run time of the noise.
 module model_flicker #(parameter int STREAM = 0) (
     input  logic step,
     output real  value
 );
     localparam int  POLES = 8;
+    localparam int  SLOW  = 6;     // poles at 0.01 Hz to 1 kHz
+    localparam int  EVERY = 8;
     localparam real PI    = 3.14159265358979;
 
     real    coefficient = 0.0;
@@ -23,30 +27,44 @@ module model_flicker #(parameter int STREAM = 0) (
     real    state [POLES];
     real    decay [POLES];
     real    drive [POLES];
-    real    last_time, last_interval;
+    real    last_time, last_interval, slow_sum;
+    int     count;
 
     initial begin
         for (int k = 0; k < POLES; k++) state[k] = 0.0;
         value         = 0.0;
+        slow_sum      = 0.0;
         last_time     = 0.0;
         last_interval = -1.0;
+        count         = 0;
     end
 
     // The steps come at a fixed interval, so the pole factors are computed
     // only when it changes.
     always @(posedge step) begin
-        real interval;
+        real interval, span;
         interval = ($realtime - last_time) * 1e-9;
         last_time = $realtime;
         if (interval != last_interval) begin
             for (int k = 0; k < POLES; k++) begin
-                decay[k] = $exp(-2.0 * PI * 0.01 * (10.0 ** k) * interval);
+                span     = (k < SLOW) ? EVERY * interval : interval;
+                decay[k] = $exp(-2.0 * PI * 0.01 * (10.0 ** k) * span);
                 drive[k] = $sqrt((1.0 - decay[k] * decay[k]) * coefficient * $ln(10.0)) * 1e-6;
             end
             last_interval = interval;
         end
-        value = 0.0;
-        for (int k = 0; k < POLES; k++) begin
+
+        if (count % EVERY == 0) begin
+            slow_sum = 0.0;
+            for (int k = 0; k < SLOW; k++) begin
+                state[k] = decay[k] * state[k] + drive[k] * $dist_normal(seed, 0, 1000000);
+                slow_sum = slow_sum + state[k];
+            end
+        end
+        count = count + 1;
+
+        value = slow_sum;
+        for (int k = SLOW; k < POLES; k++) begin
             state[k] = decay[k] * state[k] + drive[k] * $dist_normal(seed, 0, 1000000);
             value    = value + state[k];
         end

@@ -80,3 +80,14 @@ def test_overload_clips_and_recovers(folder):
     overload, recovered = results
     assert all(output.count > transfer.ideal_count(5e-13, conv_len) for output in overload)
     assert all(abs(output.count) <= 4 for output in recovered)
+
+
+def test_offset_code_cancels_the_imbalance(folder):
+    step = model.read_parameters(TYPICAL)["offset_step"]
+    code = round(5e-13 / step)
+    residue = 5e-13 - code * step
+    conv_len = 20
+    cancelled, doubled = model.run(TYPICAL, [5e-13, -5e-13], conv_len, 1, codes=(0, code, 32), folder=folder,
+                                   noise=False)
+    assert abs(cancelled[0].count - transfer.ideal_count(residue, conv_len)) <= 4
+    assert doubled[0].count < transfer.ideal_count(-5e-13, conv_len)
