@@ -286,7 +286,7 @@ def main(argv=None):
 
     for dc in STEP_POINTS:
         print(f"* dC {dc * 1e15:+5.0f} fF  S model {model_steps[dc]:+8.4f}  transistors {transistors[dc]:+8.4f}")
-    print(f"resolution_bits = {resolution:.3f}")
+    print(f"resolution_bits = {resolution:.4f}")
     print(f"inl_pct = {inl:.5f}")
     print(f"step_error_pct = {step_error:.4f}")
     print(f"cpu_min = {cpu_minutes():.2f}")

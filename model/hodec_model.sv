@@ -13,7 +13,7 @@
 // each of variance K ln 10, approximates S(f) = K / f between the poles.
 // Poles below 2 kHz move little in a step, so they are drawn every eighth
 // step only, which saves most of the run time of the noise.
-module model_flicker #(parameter int STREAM = 0) (
+module model_flicker (
     input  logic step,
     output real  value
 );
@@ -93,7 +93,7 @@ endmodule
 // -----------------------------------------------------------------------------
 // Preamplifier with its gain arrays
 // -----------------------------------------------------------------------------
-module model_preamp #(parameter int STREAM = 1) (
+module model_preamp (
     input  logic       prst,
     input  logic       ex,
     input  logic       trp,
@@ -164,7 +164,7 @@ endmodule
 // -----------------------------------------------------------------------------
 // The sample is taken 1 ps after the end of tracking, so that the preamplifier
 // output of the same edge is already updated.
-module model_demod #(parameter int STREAM = 2) (
+module model_demod (
     input  logic trp,
     input  logic trn,
     input  real  vod,
@@ -193,7 +193,7 @@ endmodule
 // Current into VX while up (integrator falls) and out of VX while dn. The
 // white current noise of a pulse is drawn as a constant over it, scaled by
 // the strobe period measured on stb.
-module model_slope_dac #(parameter int STREAM = 3) (
+module model_slope_dac (
     input  logic up,
     input  logic dn,
     input  logic dmp,
@@ -203,14 +203,13 @@ module model_slope_dac #(parameter int STREAM = 3) (
     real up_current     = 0.0;   // A
     real down_current   = 0.0;   // A
     real noise_density  = 0.0;   // A^2/Hz, white, each source
-    real flicker        = 0.0;   // A^2, K of K/f, each source
     integer seed;
 
     real period, strobe_time, sigma;
     real up_flicker, down_flicker;
 
-    model_flicker #(.STREAM(STREAM + 10)) up_source   (.step(dmp), .value(up_flicker));
-    model_flicker #(.STREAM(STREAM + 20)) down_source (.step(dmp), .value(down_flicker));
+    model_flicker up_source   (.step(dmp), .value(up_flicker));
+    model_flicker down_source (.step(dmp), .value(down_flicker));
 
     initial begin
         current     = 0.0;
@@ -240,7 +239,7 @@ endmodule
 // charge is what entered VX since the reset. The output follows
 // u = (Cint Vos - q) / (Cint (1 + 1/A) + Cx / A) until it clips, after which
 // the excess charge lifts VX, so the dumps shrink and nothing is lost.
-module model_integrator #(parameter int STREAM = 4) (
+module model_integrator (
     input  logic irst,
     input  logic dmp,
     input  logic stb,
@@ -257,13 +256,12 @@ module model_integrator #(parameter int STREAM = 4) (
     real swing_low      = 0.0;   // V
     real swing_high     = 1.8;   // V
     real noise          = 0.0;   // V rms at the input, sampled in a dump
-    real flicker        = 0.0;   // V^2, K of K/f at the input
     integer seed;
 
     real charge, flow, flow_time, output_swing, input_error, flicker_value, share;
     logic clipped;
 
-    model_flicker #(.STREAM(STREAM + 10)) input_flicker (.step(dmp), .value(flicker_value));
+    model_flicker input_flicker (.step(dmp), .value(flicker_value));
 
     initial begin
         charge    = 0.0;
@@ -454,7 +452,6 @@ module hodec_model (
             15: slope_dac.down_current       = number;
             16: slope_dac.noise_density      = number;
             17: begin
-                    slope_dac.flicker                    = number;
                     slope_dac.up_source.coefficient      = number;
                     slope_dac.down_source.coefficient    = number;
                 end
@@ -465,10 +462,7 @@ module hodec_model (
             22: integrator.swing_low         = number;
             23: integrator.swing_high        = number;
             24: integrator.noise             = number;
-            25: begin
-                    integrator.flicker                   = number;
-                    integrator.input_flicker.coefficient = number;
-                end
+            25: integrator.input_flicker.coefficient = number;
             26: comparator.offset            = number;
             27: begin
                     integrator.common_mode   = number;
