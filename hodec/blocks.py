@@ -147,9 +147,8 @@ def preamp_deck(setup, folder):
         "op",
         "let vos = v(ap)-v(an)",
         'echo "preamp_offset = $&vos"',
-        "ac dec 40 1 1g",
-        "let adm = abs((v(ap)-v(an))/(v(inp)-v(inn)))",
-        "meas ac gain find adm at=1",
+        "ac lin 1 1 1",
+        "let gain = abs((v(ap)-v(an))/(v(inp)-v(inn)))",
         'echo "preamp_open_gain = $&gain"',
         # .noise needs the sparse solver, not KLU.
         f"noise v(ap,an) vnoise dec 20 {NOISE_LOW_HZ:g} 1g",
@@ -159,9 +158,8 @@ def preamp_deck(setup, folder):
         "op",
         "let swing = (v(ap)-v(an))/2",
         'echo "preamp_swing = $&swing"',
-        "ac dec 40 1 1g",
-        "let adm = abs((v(ap)-v(an))/(v(inp)-v(inn)))",
-        "meas ac gain_swing find adm at=1",
+        "ac lin 1 1 1",
+        "let gain_swing = abs((v(ap)-v(an))/(v(inp)-v(inn)))",
         'echo "preamp_open_gain_swing = $&gain_swing"',
         ".endc",
         ".end",
@@ -275,6 +273,9 @@ def ota_deck(setup):
     text = (ROOT / "benches/ota_ac.sp").read_text()
     lines = text[:text.index("* Common-mode loop")].splitlines()
     body = [line for line in lines[1:] if not line.lower().startswith(".include")]
+    # Ten points a decade find the crossovers to about 1%, enough for time
+    # constants whose residues are far below the span, at a quarter of the cost.
+    body = [line.replace("ac dec 40 1 1g", "ac dec 10 1 1g") for line in body]
     return "\n".join([lines[0], *setup.includes(), *body, ".endc", ".end"]) + "\n"
 
 

@@ -267,11 +267,13 @@ def main(argv=None):
             print(f"cpu_min = {cpu_minutes():.2f}")
             return 0
 
-        # INL points, then the resolution points, which also give the model's S
-        entries = [(dc, 1) for dc in INL_POINTS] + [(dc, measure.RESOLUTION_OUTPUTS) for dc in STEP_POINTS]
+        # INL inputs, then the resolution inputs, whose first outputs also serve as INL points
+        inl_only = [dc for dc in INL_POINTS
+                    if not any(math.isclose(dc, point, abs_tol=1e-18) for point in STEP_POINTS)]
+        entries = [(dc, 1) for dc in inl_only] + [(dc, measure.RESOLUTION_OUTPUTS) for dc in STEP_POINTS]
         outputs = run(path, [dc for dc, _ in entries], CONV_LEN, [count for _, count in entries],
                       MID_CODES, args.seed, setup.folder / "model")
-        inl_points = [(dc, got[0].data) for (dc, count), got in zip(entries, outputs) if count == 1]
+        inl_points = sorted((dc, got[0].data) for (dc, _), got in zip(entries, outputs))
         noise_runs = {dc: got for (dc, count), got in zip(entries, outputs) if count > 1}
 
         slope, _ = measure.best_line(inl_points)
