@@ -49,3 +49,8 @@ set_load 0.010 [all_outputs]
 
 set_output_delay -clock clk -max [expr {0.2 * $period}] [concat $phases $words]
 set_output_delay -clock clk -min 0.0                    [concat $phases $words]
+
+# The strobe carries clk, so the timer finds no data path to it. Its budget
+# keeps the port constrained and is met by the clock network delay.
+set_output_delay -clock clk -max [expr {0.2 * $period}] [get_ports stb]
+set_output_delay -clock clk -min 0.0                    [get_ports stb]
