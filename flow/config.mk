@@ -17,9 +17,9 @@ export SYNTH_HDL_FRONTEND = slang
 # -----------------------------------------------------------------------------
 # The margin keeps the edge pins on met3 clear of the via stacks of the
 # outer met4 straps, which broke metal spacing with the default of 1 um.
-export CORE_UTILIZATION   = 40
+export CORE_UTILIZATION   = 25
 export CORE_MARGIN        = 10
-export PLACE_DENSITY      = 0.60
+export PLACE_DENSITY      = 0.45
 
 # -----------------------------------------------------------------------------
 # Timing corners

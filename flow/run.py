@@ -62,7 +62,10 @@ def worst(slacks, side):
 def corner_power(text):
     """{corner: W} from the report_power sections of the flow's final report."""
     power = {}
-    for corner, table in re.findall(r"(?ms)^Corner: (\w+)\n(.*?)(?=^Corner: |^=====|\Z)", text):
+    section = text.split("report_power", 1)
+    if len(section) != 2:
+        raise FlowError("no report_power section")
+    for corner, table in re.findall(r"(?ms)^Corner: (\w+)\n(.*?)(?=^Corner: |^=====|\Z)", section[1]):
         total = re.search(r"(?m)^Total\s+\S+\s+\S+\s+\S+\s+(\S+)", table)
         if not total:
             raise FlowError(f"no total power at {corner}")

@@ -71,7 +71,7 @@ def test_missing_or_garbled_slack_fails():
 
 
 def test_power_of_each_corner():
-    power = run.corner_power(POWER)
+    power = run.corner_power("Corner: fast\nStartpoint: cmp (input port clocked by stb)\n" + POWER)
     assert power["slow"] == pytest.approx(18.8e-6)
     assert power["fast"] == pytest.approx(28.2e-6)
 
