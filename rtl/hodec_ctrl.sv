@@ -35,6 +35,7 @@ module hodec_ctrl (
 
     localparam logic        [11:0] SETTLE_PERIODS = 12'd8;
     localparam logic signed [29:0] DATA_MAX       = 30'sh1fff_ffff;   // 2^29 - 1
+    localparam logic        [4:0]  RUN_LIMIT      = 5'd24;            // decisions one way
 
     // -------------------------------------------------------------------------
     // Rising-edge state
@@ -51,8 +52,8 @@ module hodec_ctrl (
     logic        [14:0] weight;           // window weight of the next decision
     logic signed [30:0] weighted;         // weighted sum over the conversion
     logic signed [29:0] previous;         // clipped weighted sum, last conversion
-    logic               all_up, all_dn;   // this half period so far, one way
-    logic               last_up, last_dn; // the half period before, one way
+    logic        [4:0]  run;              // decisions one way in a row, held at the limit
+    logic               run_up;           // direction of that run
     logic               railed;           // the last conversion ended saturated
 
     logic p_reset, p_dump, p_trp, p_trn, p_irst, n_reset, n_dump, n_trp, n_trn, n_irst;
@@ -96,9 +97,11 @@ module hodec_ctrl (
 
     // A conversion that starts with the integrator at its rail spends its
     // first decisions bringing it back, so its count can fall short of full
-    // scale. After a conversion whose last two half periods saturate, the
-    // count is clipped to 12 L in its own sign.
-    assign saturated    = (last_up && all_up && up) || (last_dn && all_dn && dn);
+    // scale. A conversion that ends in a run of 24 decisions one way (four
+    // whole samples, which no input inside the span fills) leaves the
+    // integrator railed, and the count after it is clipped to 12 L in its
+    // own sign.
+    assign saturated    = (up == run_up) && (run >= RUN_LIMIT - 5'd1);
     assign full_count   = $signed({2'b00, length, 3'b000}) + $signed({3'b000, length, 2'b00});
     assign count_signed = negative ? -total : total;
 
@@ -134,10 +137,8 @@ module hodec_ctrl (
             weight         <= 15'd0;
             weighted       <= 31'sd0;
             previous       <= 30'sd0;
-            all_up         <= 1'b1;
-            all_dn         <= 1'b1;
-            last_up        <= 1'b0;
-            last_dn        <= 1'b0;
+            run            <= 5'd0;
+            run_up         <= 1'b0;
             railed         <= 1'b0;
             data           <= 30'sd0;
         end else begin
@@ -161,16 +162,12 @@ module hodec_ctrl (
             if (mode == RUN && (up || dn)) begin
                 weighted <= weighted_total;
                 weight   <= rising ? weight + 15'd1 : weight - 15'd1;
-                all_up   <= all_up && up;
-                all_dn   <= all_dn && dn;
+                run_up   <= up;
+                if (up != run_up)          run <= 5'd1;
+                else if (run != RUN_LIMIT) run <= run + 5'd1;
             end
 
-            if (half_end) begin
-                last_up <= all_up && up;
-                last_dn <= all_dn && dn;
-                all_up  <= 1'b1;
-                all_dn  <= 1'b1;
-            end
+            if (mode != RUN) run <= 5'd0;
 
             if (mode_next == SETTLE)             railed <= 1'b0;
             else if (mode == RUN && phase_end)   railed <= saturated;

@@ -304,14 +304,16 @@ module hodec_ctrl_tb;
         levels = in_span;
         convert_levels(4, 2);
 
-        // beyond the span and back, at the shortest conversion too
+        // beyond the span and back, at the shortest conversions too
         levels = beyond;
         convert_levels(4, 0);
-        model.imbalance = beyond[0];
-        conv_len        = 12'd1;
-        apply_reset();
-        wait_start(16 * SETTLE);
-        convert_levels(1, 2);
+        for (int length = 1; length <= 2; length++) begin
+            model.imbalance = beyond[0];
+            conv_len        = length;
+            apply_reset();
+            wait_start(16 * SETTLE);
+            convert_levels(length, 2);
+        end
 
         // change of conv_len, taken at the next boundary
         model.imbalance = 0.26 * PF;
