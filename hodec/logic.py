@@ -160,6 +160,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--params", type=Path, default=PARAMS, help="model parameter file")
     parser.add_argument("--folder", type=Path, default=None, help="work folder")
+    parser.add_argument("--seed", type=int, default=SEED, help="model noise seed")
     args = parser.parse_args(argv)
 
     folder = args.folder or Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/logic"))
@@ -171,7 +172,7 @@ def main(argv=None):
         if not params.exists():
             raise BenchError(f"{params} is missing")
         text = compile_and_run(folder, "logic", [RTL, MODEL, BENCH],
-                               [f"+model_params={params}", f"+model_seed={SEED}"])
+                               [f"+model_params={params}", f"+model_seed={args.seed}"])
         runs, figures = parse(text)
         failures, covered = judge(runs)
 
