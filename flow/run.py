@@ -26,9 +26,16 @@ class FlowError(Exception):
 # -----------------------------------------------------------------------------
 # Report parsers
 # -----------------------------------------------------------------------------
-def drc_violations(text):
-    """Violations in the detailed router's DRC report."""
-    return len(re.findall(r"(?m)^\s*violation type:", text))
+def drc_violations(report, log):
+    """Violations in the detailed router's DRC report, which must agree with
+    the count of its last iteration in the log. An empty report is clean."""
+    listed = len(re.findall(r"(?m)^\s*violation type:", report))
+    counted = re.findall(r"(?m)^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.", log)
+    if not counted:
+        raise FlowError("the routing log holds no violation count")
+    if int(counted[-1]) != listed:
+        raise FlowError(f"the DRC report lists {listed} violations, the router counted {counted[-1]}")
+    return listed
 
 
 def antenna_violations(text):
@@ -154,8 +161,9 @@ def main():
 
         reports = work / "reports" / DESIGN
         results = work / "results" / DESIGN
-        drc = drc_violations(read_report(reports / "5_route_drc.rpt"))
-        antenna = antenna_violations(read_report(work / "logs" / DESIGN / "5_2_route.log"))
+        route_log = read_report(work / "logs" / DESIGN / "5_2_route.log")
+        drc = drc_violations(read_report(reports / "5_route_drc.rpt"), route_log)
+        antenna = antenna_violations(route_log)
         power = corner_power(read_report(reports / "6_finish.rpt"))
         slacks = time_corners(work, results, flow_home)
     except (FlowError, OSError) as error:

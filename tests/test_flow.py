@@ -30,10 +30,20 @@ Total                  2.20e-05   6.25e-06   1.76e-08   2.82e-05 100.0%
 """
 
 
+ROUTED = "[INFO DRT-0199]   Number of violations = 647.\n[INFO DRT-0199]   Number of violations = {}.\n"
+
+
 def test_drc_count():
     text = "violation type: Metal Spacing\n\tsrcs: net:a\nviolation type: Short\n\tsrcs: net:b\n"
-    assert run.drc_violations(text) == 2
-    assert run.drc_violations("") == 0
+    assert run.drc_violations(text, ROUTED.format(2)) == 2
+    assert run.drc_violations("", ROUTED.format(0)) == 0
+
+
+def test_drc_report_that_disagrees_with_the_router_fails():
+    with pytest.raises(run.FlowError):
+        run.drc_violations("", ROUTED.format(3))
+    with pytest.raises(run.FlowError):
+        run.drc_violations("", "")
 
 
 def test_antenna_count_takes_the_last_check():
