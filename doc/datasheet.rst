@@ -412,11 +412,11 @@ held in reset and nothing is counted, while the front end keeps running.
 
 An input beyond the span drives the integrator to its rail (section 12). The
 next conversion then spends its first decisions bringing the integrator back,
-so its plain count could fall short of full scale. When the last two half
-periods of a conversion carry six decisions of one sign each, the count of the
-following conversion is therefore given as 12 L in its own sign. data is not
-clipped this way and follows the weighted decisions, which are zero at the
-start of a conversion.
+so its plain count could fall short of full scale. When a conversion ends in a
+run of 24 decisions of one sign (four whole samples, which no input inside
+the span fills), the count of the following conversion is therefore given as
+12 L in its own sign. data is not clipped this way. It follows the weighted
+decisions, whose weights are small at the start of a conversion.
 
 8. Verification
 ===============
