@@ -83,7 +83,7 @@ clipped at +-(2^29 - 1) and never wrap. The weights sum to 36 L^2, which only
 passes 2^29 in overload at conv_len of 3862 or more.
 
 The ideal outputs at the ends and the middle of the span are listed below for
-conv_len = 1000 (100 Hz).
+conv_len = 1000 (100 Hz), with x = 9.615 per pF from the nominal values.
 
 .. list-table:: Ideal outputs at conv_len = 1000
    :header-rows: 1
@@ -93,20 +93,20 @@ conv_len = 1000 (100 Hz).
      - count
      - data
    * - -0.5 pF
-     - -4.8
-     - -9600
-     - -28 800 000
+     - -4.808
+     - -9615
+     - -28 846 154
    * - 0
      - 0
      - 0
      - 0
    * - +0.5 pF
-     - +4.8
-     - +9600
-     - +28 800 000
+     - +4.808
+     - +9615
+     - +28 846 154
 
-One data step is 1/57 600 000 of the span at conv_len = 1000, so the data word
-leaves the resolution to the noise of the front end.
+One data step is about 1/57 700 000 of the span at conv_len = 1000, so the
+data word leaves the resolution to the noise of the front end.
 
 3. Pins
 =======
@@ -405,7 +405,8 @@ periods, while the front end and the SC clocks run. Conversions then follow
 one another with alternating polarity. The dump of a half period carries the
 sample tracked in the half period before, so the tracking polarity turns one
 half period ahead of the counting sign. count and data are updated at the end
-of every conversion, and drdy stays low for the first two conversions after reset or
+of every conversion, and drdy stays low for the first two conversions after
+reset or
 after a change of conv_len, which is taken at a conversion boundary. With
 conv_len = 0 the running conversion ends normally, then the integrator is
 held in reset and nothing is counted, while the front end keeps running.
@@ -525,7 +526,7 @@ make target.
      - three conversions of four chop periods at tt at each imbalance
        (section 9)
    * - overload
-     - four conversions at 0.8 pF and four back inside the span, at tt
+     - three conversions at 0.8 pF and three back inside the span, at tt
        (section 12)
    * - trim-ranges
      - trim with four mismatch samples at ss_cold and at ff_hot (section 10)
