@@ -772,6 +772,11 @@ The logic and flow rows run once, at the tt entry, because Icarus has no
 process corner and the flow script times its own slow and fast corners. The
 supply current and the count error are judged at tt only.
 
+The stretch row of 15 bits is printed and gates nothing. Outside sign-off,
+the resolution sweep of section 11 gives the model 15.10 bits at tt and
+conv_len = 1000 with the trimmed codes, against 14 bits for the binding row
+and 15 bits for the stretch row.
+
 The counts behind conversion_typical and conversion_order are listed below.
 
 .. list-table:: Counts of the conversion bench (schematic, OTA extracted)

@@ -19,8 +19,8 @@ RECOVERING   = 3
 # Count error that an in-span conversion at tt is held to
 COUNT_TOLERANCE = 4
 
-# drdy stays low for the first two conversions after reset, so their data
-# words hold a conversion from before the settle.
+# drdy stays low for the first two conversions after reset, and the first
+# data word averages with the word cleared by the reset.
 READY_AFTER = 2
 
 # The bridge steps back inside the reset of the preamplifier feedback

@@ -3,7 +3,6 @@
 # =============================================================================
 """Sweeps of the real-number model, written to records/ as CSV."""
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -12,25 +11,24 @@ import numpy as np
 from . import measure, model, search, transfer
 from .ngspice import ROOT, cpu_minutes
 
-RECORDS     = ROOT / "records"
-PARAMS      = ROOT / "build/records/temperature/spec/model_params/tt_25/model.params"
-WORK        = ROOT / "build/sweeps"
-SEED        = 1
-BUILT_IN    = 500e-15      # bridge imbalance that the trim cancels
-CONV_LEN    = 1000         # 100 Hz
-OFFSET_BITS = 6
-GAIN_BITS   = 6
-
-INL_POINTS         = 101
-RESOLUTION_LENGTHS  = (100, 200, 500, 1000, 2000)
-TRIM_OUTPUTS        = 2
-TEMPERATURE_OUTPUTS = 4
-JOBS                = 2
-
 # Corners of records/temperature.toml and their temperatures
 TEMPERATURES = {"tt_minus20": -20, "tt_0": 0, "tt_25": 25, "tt_50": 50, "tt_85": 85}
 TRIM_CORNER  = "tt_25"
 PARAMS_RUN   = ROOT / "build/records/temperature/spec/model_params"
+
+RECORDS             = ROOT / "records"
+PARAMS              = PARAMS_RUN / TRIM_CORNER / "model.params"
+WORK                = ROOT / "build/sweeps"
+SEED                = 1
+BUILT_IN            = 500e-15      # bridge imbalance that the trim cancels
+CONV_LEN            = 1000         # 100 Hz
+OFFSET_BITS         = 6
+GAIN_BITS           = 6
+INL_POINTS          = 101
+RESOLUTION_LENGTHS  = (100, 200, 500, 1000, 2000)
+TRIM_OUTPUTS        = 2
+TEMPERATURE_OUTPUTS = 4
+JOBS                = 2
 
 
 class SweepError(RuntimeError):
