@@ -964,8 +964,7 @@ in SI units.
 
 The noise of each block is an estimate from .noise and kT/C at the corner,
 because ngspice has no periodic noise analysis and its devices are silent in
-transient. The model's figures are therefore estimates of the noise, and not
-simulations of it.
+transient. The noise figures of the model are therefore estimates.
 
 The sweeps below run the model outside CI, with its noise on and a fixed
 seed. Each sweep first trims the model as the production trim does (section
@@ -974,11 +973,11 @@ given as dC from the trimmed zero. The parameter files come from
 `make sweep-params`, which runs the model bench's block simulations
 (`python3 -m hodec.model --params-only`, extracted preamp_ota and every other
 cell as schematic) at tt and 1.8 V at five temperatures. The inl and
-resolution sweeps use its 25 C file, which is made at the tt corner. Each
-sweep is a make target, and its results are kept as CSV files in records/,
-which state the command, the parameter file, the codes and the seed that made
-them. The records of this release were made on commit 445a846, with the
-parameter files of the model at commit e7c679d.
+resolution sweeps use its 25 C file, which holds the conditions of the tt
+corner. Each sweep is a make target, and its results are kept as CSV files in
+records/, which state the command, the parameter file, the codes and the seed
+that made them. The records of this release were made on commit 960d449 and committed
+with their generator in 7c7abf9.
 
 .. list-table:: Model sweeps
    :header-rows: 1
@@ -1008,7 +1007,7 @@ parameter files of the model at commit e7c679d.
 The trim at 25 C ends at offset sign 0, offset code 53 and gain code 27, the
 same offset code as the transistor trim at tt and one gain code below it. The
 data word over 101 inputs across the span is shown below with its deviation
-from the best straight line. The largest deviation is 0.0077% of span against
+from the best straight line. The largest deviation is 0.0081% of span against
 the limit of 0.05%, and it is mostly the noise of the single output taken at
 each input.
 
@@ -1117,13 +1116,13 @@ The processor time of the sweeps is listed below.
    * - Target
      - Processor time
    * - sweep-params, five temperatures
-     - 17.7 min (3.2 to 4.0 min each)
+     - 17.2 min (3.3 to 3.6 min each)
    * - sweep-inl
      - 3.5 min
    * - sweep-resolution
-     - 4.6 min
+     - 5.5 min
    * - sweep-temperature, after sweep-params
-     - 1.6 min
+     - 1.8 min
 
 12. Overload
 ============
@@ -1133,7 +1132,7 @@ sample can carry at most six decisions (x = 6 at dC = 0.625 pF). The counts
 and data words then stay at or beyond full scale and never fold back, and the
 converter recovers once the input returns inside the span.
 
-The overload run (`make overload` on commit 4bf9d3a, one ngspice run at tt
+The overload run (`make overload` on commit 960d449, one ngspice run at tt
 through records/transistor.toml, extracted preamp_ota and every other cell as
 schematic) holds the bridge at 0.8 pF through the settle and three
 conversions of four chop periods. Inside the preamplifier reset at the start
@@ -1220,7 +1219,7 @@ is 0. The bench prints the figures below.
        of span (recovered_data_error_pct)
      - 0.867%
    * - Processor time
-     - 16.5 min
+     - 17.4 min
 
 13. Crossings
 =============
