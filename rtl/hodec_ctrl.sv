@@ -35,22 +35,26 @@ module hodec_ctrl (
 
     localparam logic        [11:0] SETTLE_PERIODS = 12'd8;
     localparam logic signed [29:0] DATA_MAX       = 30'sh1fff_ffff;   // 2^29 - 1
+    localparam logic        [4:0]  RUN_LIMIT      = 5'd24;            // decisions one way
 
     // -------------------------------------------------------------------------
     // Rising-edge state
     // -------------------------------------------------------------------------
-    logic        [2:0]  slot;           // clock k within the half period
-    logic               half;           // second half of the chop period
-    logic        [11:0] periods;        // chop periods done in this mode
+    logic        [2:0]  slot;             // clock k within the half period
+    logic               half;             // second half of the chop period
+    logic        [11:0] periods;          // chop periods done in this mode
     mode_t              mode;
-    logic        [11:0] length;         // conv_len taken at the boundary
-    logic               negative;       // polarity of the counted conversion
-    logic               track_negative; // polarity of the sample being tracked
-    logic signed [16:0] sum;            // dn minus up over the conversion
-    logic        [1:0]  skip;           // conversions left before drdy
-    logic        [14:0] weight;         // window weight of the next decision
-    logic signed [30:0] weighted;       // weighted sum over the conversion
-    logic signed [29:0] previous;       // clipped weighted sum, last conversion
+    logic        [11:0] length;           // conv_len taken at the boundary
+    logic               negative;         // polarity of the counted conversion
+    logic               track_negative;   // polarity of the sample being tracked
+    logic signed [16:0] sum;              // dn minus up over the conversion
+    logic        [1:0]  skip;             // conversions left before drdy
+    logic        [14:0] weight;           // window weight of the next decision
+    logic signed [30:0] weighted;         // weighted sum over the conversion
+    logic signed [29:0] previous;         // clipped weighted sum, last conversion
+    logic        [4:0]  run;              // decisions one way in a row, held at the limit
+    logic               run_up;           // direction of that run
+    logic               railed;           // the last conversion ended saturated
 
     logic p_reset, p_dump, p_trp, p_trn, p_irst, n_reset, n_dump, n_trp, n_trn, n_irst;
 
@@ -63,6 +67,8 @@ module hodec_ctrl (
     logic signed [16:0] decision, total;
     logic signed [30:0] weighted_total, weighted_signed, pair_sum;
     logic signed [29:0] weighted_clipped;
+    logic signed [16:0] count_signed, full_count;
+    logic               saturated;
 
     assign end_index      = (mode == RUN) ? length - 12'd1 : SETTLE_PERIODS - 12'd1;
     assign last_index     = (periods == end_index);
@@ -88,6 +94,16 @@ module hodec_ctrl (
                             : weighted_signed[29:0];
 
     assign pair_sum = $signed({previous[29], previous}) + $signed({weighted_clipped[29], weighted_clipped});
+
+    // A conversion that starts with the integrator at its rail spends its
+    // first decisions bringing it back, so its count can fall short of full
+    // scale. A conversion that ends in a run of 24 decisions one way (four
+    // whole samples, which no input inside the span fills) leaves the
+    // integrator railed, and the count after it is clipped to 12 L in its
+    // own sign.
+    assign saturated    = (up == run_up) && (run >= RUN_LIMIT - 5'd1);
+    assign full_count   = $signed({2'b00, length, 3'b000}) + $signed({3'b000, length, 2'b00});
+    assign count_signed = negative ? -total : total;
 
     // conv_len = 0 ends the running conversion at its boundary and holds the
     // integrator in reset. A nonzero value restarts at a chop period boundary
@@ -121,6 +137,9 @@ module hodec_ctrl (
             weight         <= 15'd0;
             weighted       <= 31'sd0;
             previous       <= 30'sd0;
+            run            <= 5'd0;
+            run_up         <= 1'b0;
+            railed         <= 1'b0;
             data           <= 30'sd0;
         end else begin
             slot      <= slot + 3'd1;
@@ -143,10 +162,19 @@ module hodec_ctrl (
             if (mode == RUN && (up || dn)) begin
                 weighted <= weighted_total;
                 weight   <= rising ? weight + 15'd1 : weight - 15'd1;
+                run_up   <= up;
+                if (up != run_up)          run <= 5'd1;
+                else if (run != RUN_LIMIT) run <= run + 5'd1;
             end
 
+            if (mode != RUN) run <= 5'd0;
+
+            if (mode_next == SETTLE)             railed <= 1'b0;
+            else if (mode == RUN && phase_end)   railed <= saturated;
+
             if (mode == RUN && phase_end) begin
-                count     <= negative ? -total : total;
+                if (railed) count <= (count_signed < 0) ? -full_count : full_count;
+                else        count <= count_signed;
                 previous  <= weighted_clipped;
                 data      <= pair_sum[30:1];
                 drdy      <= (skip == 2'd0);
