@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, transfer
-from .ngspice import ROOT, STDCELLS, SimulationError, finish, start
+from .ngspice import ROOT, SimulationError, finish, start
 
 BOLTZMANN     = 1.380649e-23
 KELVIN        = 273.15
@@ -24,6 +24,9 @@ NOISE_LOW_HZ  = 10e3         # below this the reset and the demodulator remove p
 FLICKER_HZ    = 10.0
 WHITE_HZ      = 1e6          # integrator input, white above its flicker corner
 MINUTES       = 10
+BENCH_LOAD    = 7.6e-12      # bridge arms and pad on each input, as in ota_ac
+OFFSET_PLATES = 63
+VX_WIRE       = 30e-15       # wire load estimate on VX in the core
 
 
 # -----------------------------------------------------------------------------
@@ -94,7 +97,7 @@ def capacitor_deck(setup, sizes):
     return "\n".join(lines) + "\n"
 
 
-def preamp_deck(setup, folder):
+def preamp_deck(setup):
     """The preamplifier with its gain arrays at g = 32, offset array at code 0
     and demodulator load, closed as in the ota_ac bench."""
     return "\n".join([
@@ -360,7 +363,7 @@ class Blocks:
     def start(self, slope_current):
         decks = {
             "capacitors": capacitor_deck(self.setup, list(self.sizes.values())),
-            "preamp": preamp_deck(self.setup, self.folder),
+            "preamp": preamp_deck(self.setup),
             "ota": ota_deck(self.setup),
             "integrator": integrator_deck(self.setup, self.folder),
             "slope": slope_deck(self.setup, self.folder, self.slope, slope_current),
@@ -394,9 +397,8 @@ class Blocks:
         slope = self.collect("slope", ["slope_up_current", "slope_down_current"])
         comparator = self.collect("comparator", ["coarse_trip_mv"])
 
-        # preamplifier
-        # bridge arms and pad load of the preamplifier decks, and the offset plates
-        input_cap = 4e-12 + 3.6e-12 + 63 * plate
+        # preamplifier, loaded by the ota_ac bridge arms and pads and the offset plates
+        input_cap = BENCH_LOAD + OFFSET_PLATES * plate
         gain_mid = (self.gain_units + 32) * unit
         track_tau = 1 / (2 * math.pi * min(ota["ugf_track_ph1"], ota["ugf_track_ph0"]))
         reset_tau = 1 / (2 * math.pi * ota["ugf_reset"])
@@ -406,7 +408,7 @@ class Blocks:
         compression = 1 - preamp["preamp_open_gain_swing"] / preamp["preamp_open_gain"]
 
         # integrator
-        node_cap = integrator["integrator_gate_capacitance"] + 30e-15
+        node_cap = integrator["integrator_gate_capacitance"] + VX_WIRE
         share = cint / (cint + cs + node_cap)
         frequency, density = spectrum(self.folder / "integrator_noise.txt")
         white, flicker = split_flicker(frequency, density, WHITE_HZ)
