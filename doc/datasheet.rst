@@ -1128,7 +1128,7 @@ The processor time of the sweeps is listed below.
 ============
 
 An input beyond the span drives the integrator to its rail, because one
-sample can carry at most six decisions (x = 6 at dC = 0.625 pF). The counts
+sample can carry at most six decisions (x = 6 at dC of about 0.62 pF). The counts
 and data words then stay at or beyond full scale and never fold back, and the
 converter recovers once the input returns inside the span.
 
@@ -1188,8 +1188,8 @@ conversions are listed below.
      - 1
 
 Every conversion at 0.8 pF counts +48, and the data word is 551 once drdy is
-asserted, so neither folds back. The data words of the first two conversions
-average with the cleared word of the settle, and drdy is low for them. The
+asserted, so neither folds back. The data word of the first conversion
+averages with the word cleared at reset, and drdy is low for the first two. The
 first conversion after the return starts with the integrator at its rail.
 Its decisions bring the integrator back, and because the conversion before
 it ended saturated its count is given as full scale in its own sign, which is
