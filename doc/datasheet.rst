@@ -1008,8 +1008,9 @@ The trim at 25 C ends at offset sign 0, offset code 53 and gain code 27, the
 same offset code as the transistor trim at tt and one gain code below it. The
 data word over 101 inputs across the span is shown below with its deviation
 from the best straight line. The largest deviation is 0.0081% of span against
-the limit of 0.05%, and it is mostly the noise of the single output taken at
-each input.
+the limit of 0.05%. One output is taken at each input, and its rms noise of
+17 to 28 aF is 0.0017 to 0.0028% of span (section 11.2), so the deviation is
+mostly that noise.
 
 .. figure:: model_transfer.png
    :width: 90%
