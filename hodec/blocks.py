@@ -27,6 +27,8 @@ MINUTES       = 10
 BENCH_LOAD    = 7.6e-12      # bridge arms and pad on each input, as in ota_ac
 OFFSET_PLATES = 63
 VX_WIRE       = 30e-15       # wire load estimate on VX in the core
+DAC_STOP      = 80e-6        # reference loop settled from rest, 41 us at tt
+DAC_FROM      = 70e-6        # sixteen clocks, a whole number of loop ripple periods
 
 
 # -----------------------------------------------------------------------------
@@ -270,6 +272,56 @@ def slope_deck(setup, folder, lines, current):
     ]) + "\n"
 
 
+def dac_deck(setup):
+    """The running reference loop of slope_dac, with the up source steered
+    into VX and the down source steered to VCM, so that both currents are
+    read in one run. The integrator holds VX in reset, as in iref_step."""
+    return "\n".join([
+        "model slope currents of the running reference loop",
+        *setup.includes(),
+        f".param tclk={transfer.CLOCK_PERIOD:g}",
+        "vdd vdd 0 {vdd}",
+        "vrefs refsrc 0 0.9",
+        "rref refsrc vref 1k",
+        "vcms cmsrc 0 0.9",
+        "rcm cmsrc cmsns 1k",
+        "vcmsns cmsns vcm 0",
+        "ibdac vdd ibd 2u",
+        "rbdac vdd ibd 10meg",
+        "ibint vdd ibi 2u",
+        "rbint vdd ibi 10meg",
+        "vcka ckasrc 0 pulse(0 {vdd} 5n 1n 1n {tclk/2-12n} {tclk})",
+        "vckab ckabsrc 0 pulse({vdd} 0 5n 1n 1n {tclk/2-12n} {tclk})",
+        "vckb ckbsrc 0 pulse(0 {vdd} {tclk/2+5n} 1n 1n {tclk/2-12n} {tclk})",
+        "vckbb ckbbsrc 0 pulse({vdd} 0 {tclk/2+5n} 1n 1n {tclk/2-12n} {tclk})",
+        "rcka ckasrc cka 1k",
+        "rckab ckabsrc ckab 1k",
+        "rckb ckbsrc ckb 1k",
+        "rckbb ckbbsrc ckbb 1k",
+        "vup up 0 {vdd}",
+        "vupb upb 0 0",
+        "vdn dn 0 0",
+        "vdnb dnb 0 {vdd}",
+        "vrst rst 0 {vdd}",
+        "vrstb rstb 0 0",
+        "xdac vref vxd vcm up upb dn dnb cka ckab ckb ckbb ibd vdd 0 slope_dac",
+        "vxsns vxd vx 0",
+        f"cvx vx 0 {VX_WIRE:g}",
+        "xint vx vint vcm ibi rst rstb vdd 0 integrator",
+        "ccmp vint 0 50f",
+        ".control",
+        "set num_threads=1",
+        "save i(vxsns) i(vcmsns)",
+        f"tran 2n {DAC_STOP * 1e6:g}u 0 20n",
+        f"meas tran slope_up_running avg i(vxsns) from={DAC_FROM * 1e6:g}u to={DAC_STOP * 1e6:g}u",
+        f"meas tran slope_down_running avg i(vcmsns) from={DAC_FROM * 1e6:g}u to={DAC_STOP * 1e6:g}u",
+        'echo "slope_up_running = $&slope_up_running"',
+        'echo "slope_down_running = $&slope_down_running"',
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
 def ota_deck(setup):
     """The ota_ac bench up to its common-mode loop, for the differential loop
     crossovers in tracking and in reset."""
@@ -367,6 +419,7 @@ class Blocks:
             "ota": ota_deck(self.setup),
             "integrator": integrator_deck(self.setup, self.folder),
             "slope": slope_deck(self.setup, self.folder, self.slope, slope_current),
+            "dac": dac_deck(self.setup),
         }
         # one at a time, beside the comparator and the front-end session
         for name, deck in decks.items():
@@ -383,8 +436,8 @@ class Blocks:
             raise SimulationError(f"the {name} deck was not run")
         return figures(self.texts[name], names)
 
-    def parameters(self, dac_up, dac_down):
-        """Parameter entries from the finished decks and the DAC steps (V) of the front-end run."""
+    def parameters(self):
+        """Parameter entries from the finished decks."""
         kelvin = self.setup.temp + KELVIN
         caps = self.collect("capacitors", [f"capacitor_{index}" for index in range(len(self.sizes))])
         cs, cint, unit, plate = (caps[f"capacitor_{index}"] for index in range(4))
@@ -395,6 +448,7 @@ class Blocks:
                                                  "integrator_open_gain", "integrator_gbw",
                                                  "integrator_swing_high", "integrator_swing_low"])
         slope = self.collect("slope", ["slope_up_current", "slope_down_current"])
+        dac = self.collect("dac", ["slope_up_running", "slope_down_running"])
         comparator = self.collect("comparator", ["coarse_trip_mv"])
 
         # preamplifier, loaded by the ota_ac bridge arms and pads and the offset plates
@@ -419,7 +473,6 @@ class Blocks:
         up_white, up_flicker = split_flicker(*spectrum(self.folder / "slope_up_noise.txt"), pulse_hz)
         down_white, down_flicker = split_flicker(*spectrum(self.folder / "slope_down_noise.txt"), pulse_hz)
         mirror = 1 + 1 / transfer.MIRROR
-        period = transfer.CLOCK_PERIOD
 
         return {
             "vref":                          transfer.VREF,
@@ -437,8 +490,8 @@ class Blocks:
             "preamp_reset_noise":            math.sqrt(2 * BOLTZMANN * kelvin * input_cap) / gain_mid,
             "demod_capacitor":               cs,
             "demod_noise":                   math.sqrt(2 * BOLTZMANN * kelvin / cs),
-            "dac_up_current":                dac_up * cint / period,
-            "dac_down_current":              dac_down * cint / period,
+            "dac_up_current":                abs(dac["slope_up_running"]),
+            "dac_down_current":              abs(dac["slope_down_running"]),
             "dac_noise_density":             mirror * max(up_white, down_white),
             "dac_flicker":                   mirror * max(up_flicker, down_flicker),
             "integrator_capacitor":          cint,

@@ -234,7 +234,10 @@ def block_parameters(setup):
         worker.join()
     if failures:
         raise failures[0]
-    values, checks = characterized.parameters(up, down)
+    values, checks = characterized.parameters()
+    cint = values["integrator_capacitor"]
+    checks["front_up_current"] = up * cint / transfer.CLOCK_PERIOD
+    checks["front_down_current"] = down * cint / transfer.CLOCK_PERIOD
     return values, checks, steps
 
 
@@ -262,7 +265,11 @@ def main(argv=None):
         print("* the model noise is an estimate from .noise and kT/C at the corner, because ngspice has no "
               "periodic noise analysis")
         for name, value in checks.items():
-            print(f"* {name} {value * 1e9:.2f} nA at the nominal gate bias of the noise deck")
+            where = ("from the front-end DAC steps, Cint over one clock" if name.startswith("front")
+                     else "at the nominal gate bias of the noise deck")
+            print(f"* {name} {value * 1e9:.2f} nA {where}")
+        print(f"* dac_up_current {values['dac_up_current'] * 1e9:.2f} nA and dac_down_current "
+              f"{values['dac_down_current'] * 1e9:.2f} nA from the running reference loop")
         if args.params_only:
             print(f"cpu_min = {cpu_minutes():.2f}")
             return 0
