@@ -142,7 +142,7 @@ cases below were found and repaired. Each names the run that covers it.
      - Offset plates of 5.05 um give 8.12 fF at cap low (63 steps of
        511.5 fF) and half a step of 0.547% at cap high.
      - trim at every corner and at the passive crossings (HODEC datasheet
-       sections 10 and 11)
+       sections 10 and 13)
    * - The table above named the conversion bench for the second
        conversion, but that bench simulates only the first.
      - Leaves a fix without a covering run
@@ -154,4 +154,4 @@ cases below were found and repaired. Each names the run that covers it.
      - Leaves a block unmeasured at the crossings
      - A comparator bench prints offset_mv, decision_ns and kickback_mv.
      - `make comparator` and `make crossings` (HODEC datasheet sections 5
-       and 11)
+       and 13)

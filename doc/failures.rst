@@ -253,3 +253,113 @@ With time steps of 2 ns the comparator bench gave one wrong decision in
 twelve at 1 mV of overdrive, because the kickback transient of about 1 ns was
 integrated differently from strobe to strobe. The decision runs use steps of
 0.1 ns and the fine ramp 0.5 ns, and every decision is then right.
+
+31. Model parameter file crashed Icarus
+=======================================
+
+Comparing a packed vector read by $sscanf with a string returned by a
+function made vvp crash before its first statement, and Icarus 13 refused
+unpacked array parameters and `inside`. The loader names its entries with a
+function that returns a packed vector and sets them in a case statement.
+
+32. Preamplifier bandwidth read from the closed loop
+====================================================
+
+The ratio of Vod to the input difference, taken inside the closed loop,
+flattens above 100 kHz from the feed-through of Cg, so a GBW formed from it
+came out 16 times too high. The model's tracking and reset time constants are
+taken from the loop crossovers of the ota_ac bench.
+
+33. Noise analysis without an AC source
+=======================================
+
+.noise stopped with "Noise input source has no AC value", because the
+preamplifier deck named the VCM source as its input. Each noise deck has its
+own small AC source for that role, and the spectra are read from the plot
+before the totals.
+
+34. Slope-current noise rising above 100 kHz
+============================================
+
+The internal nodes of the five-device source stacks make the output noise
+density grow with frequency, so a white floor taken at 1 MHz was too high. The
+white density is taken at the pulse rate of 800 kHz, and the flicker
+coefficient from what the 10 Hz density holds above the floor.
+
+35. Model bench over its processor budget
+=========================================
+
+The first complete model runs took 4.7 to 5.5 processor minutes. The
+comparator's fine ramp cost 80 s for one parameter, and the flicker sources
+drew every pole at every half period at about 2.5 us a draw. The model takes
+the comparator's coarse trip, which lies within one 1.5 mV ramp step of
+offset_mv, draws the poles below 2 kHz every eighth step, and takes three of
+its INL points from the resolution runs.
+
+36. Model slope currents taken from the run they were compared with
+===================================================================
+
+The first model bench set its up and down slope currents from the DAC steps
+of the front-end run whose integrator steps it was then compared with. The
+model step in DAC steps was then a ratio of two transistor figures, and the
+agreement row could not see an error of the slope DAC. The currents now come
+from a block deck of the running reference loop of slope_dac (149.35 and
+149.38 nA at tt, against 149.93 and 149.96 nA from the front-end steps), and
+step_error_pct at tt moved from 0.117 to 0.075%.
+
+37. Count folded back after an overload
+=======================================
+
+A conversion of the opposite polarity that starts with the integrator at its
+rail spends its first decisions bringing it back, and these count with the
+wrong sign. At conv_len 4, 550 fF after 800 fF gave a count of 30 against a
+full scale of 38.5. A conversion that ends in a run of 24 decisions one way
+(four whole samples, which no input inside the span fills; the longest run
+inside the span in the model was 17) now flags the next one, whose count is
+clipped to 12 L in its own sign. A first detector of 12 decisions flagged
+full-scale conversions inside the span and was replaced. The data word did not
+fold back, because its window weights the first decisions near zero.
+
+38. Routing stuck on metal spacing at the core edge
+===================================================
+
+With the default core margin of 1 um, the met3 pins at the core edge sat next
+to the via stacks of the outer met4 straps, and detailed routing looped with
+12 spacing violations. The core margin is 10 um.
+
+39. Forwarded strobe without a constraint
+=========================================
+
+stb carries the clock, so the timer reported one output without a delay and
+one unconstrained endpoint. stb is a generated clock on its output port with
+the output budget of the other outputs, and cmp is timed from it.
+
+40. Unknown-output test counting known outputs
+==============================================
+
+Icarus 13 returned true for `$isunknown` of a concatenation of the outputs
+with every bit known, so the first reset test counted about a million
+unknown outputs. The test compares the reduction XOR of the outputs with
+1'bx.
+
+41. Conversion lines held back under sign-off
+=============================================
+
+The co-simulated logic prints through the standard output of ngspice, which a
+file buffers. ngspice flushes it with its reference-value lines, which
+sign-off turns off, so no conversion line appeared until the run ended. The
+conversion benches run ngspice under `stdbuf -oL`.
+
+42. Conversion line with the data word read as garbled
+======================================================
+
+The conversion line of the co-simulated logic gained the data word, which
+the line pattern of the conversion measure did not allow, so every conversion
+read as garbled. The pattern takes an optional data field.
+
+43. Relative run folders broke the includes
+===========================================
+
+The model, conversion and overload benches wrote include paths relative to a
+run folder that ngspice then entered, so no include was found. Each bench
+makes its folder absolute, and so does the trim bench.

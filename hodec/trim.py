@@ -341,7 +341,7 @@ def main(argv=None):
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build/trim")))
     args = parser.parse_args(argv)
 
-    setup = Setup(Path(args.folder), args.corner)
+    setup = Setup(Path(args.folder).resolve(), args.corner)
     session = Session(setup.folder / "trim.log", setup.init_lines())
     try:
         found = trim(SearchFront(session, setup, search_header(setup)))
