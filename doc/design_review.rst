@@ -155,3 +155,41 @@ cases below were found and repaired. Each names the run that covers it.
      - A comparator bench prints offset_mv, decision_ns and kickback_mv.
      - `make comparator` and `make crossings` (HODEC datasheet sections 5
        and 13)
+
+4. Review of the data word, the model and the overload
+======================================================
+
+The data word, the overload behaviour and the model bench changed the plan
+of the control logic and of verification, so they were worked through the
+same way, with the logic bench, the model bench and one transistor overload
+run. The cases found are listed below.
+
+.. list-table:: Cases of the review of the data word and the model
+   :header-rows: 1
+   :widths: 28 10 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The weights of one conversion add up to 36 L^2, which passes 2^29 at
+       conv_len = 3862. An overload at conv_len = 4095 would wrap the 30-bit
+       data word to the opposite sign.
+     - Wrong output under overload
+     - The weighted sum and the data word are clipped at +-(2^29 - 1).
+     - logic bench, overload at conv_len = 4095
+   * - After an overload, a conversion of the opposite polarity starts with
+       the integrator at its rail, and its count fell short of full scale
+       (30 against 38.5 at conv_len = 4).
+     - Count folds back under overload
+     - A conversion that ends in 24 decisions one way flags the next, whose
+       count is clipped to 12 L in its own sign.
+     - logic bench, and `make overload` on transistors (HODEC datasheet
+       section 12)
+   * - The model took its slope currents from the DAC steps of the
+       front-end run that its integrator step is compared with, so the
+       agreement row could not see an error of the slope DAC.
+     - Leaves the slope DAC out of the model's agreement row
+     - The model takes the slope currents from a block deck of the running
+       reference loop.
+     - model bench, row model_agreement at every corner
