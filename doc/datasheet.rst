@@ -464,9 +464,9 @@ ota_ac on the extracted cell. The benches are listed below.
      - offset_pct, gain_error_pct, the codes, and the residues at 25 C with
        their drift to the corner
    * - model
-     - command (hodec.model), block simulations at the corner, the
-       real-number model in Icarus, and a front-end step run at three
-       imbalances
+     - command (hodec.model), block simulations at the corner (among them
+       the running reference loop for the slope currents), the real-number
+       model in Icarus, and a front-end step run at three imbalances
      - resolution_bits, inl_pct, step_error_pct
    * - logic
      - command, self-checking bench of the control logic around the model,
@@ -513,6 +513,14 @@ must turn a passing check into a failing one.
      - the gate of CMFB switch M35 wired to the CKA bus instead of CKB in
        the layout
      - LVS (preamp_ota.toml)
+   * - demod_narrow_sample_cap
+     - the demodulator's flying capacitor drawn 2.221 um wide instead of
+       22.21 um, so Cs is about 0.1 pF
+     - resolution row (hodec.toml), through the model's kT/C estimate
+   * - logic_tracking_at_boundary
+     - the tracking polarity of the control logic turned at the conversion
+       boundary with the counting polarity, not half a period ahead
+     - logic_bench row (hodec.toml)
 
 The runs below are kept outside CI and recorded in this datasheet. Each is a
 make target.
@@ -544,11 +552,11 @@ make target.
    * - layout, layout-image
      - the preamp_ota GDS from its Magic script, and its picture (section 6)
 
-The processor time of each bench in the sign-off run of commit 584f587 on
-8 cores (`bash .ci/run` on a clean clone, 21 minutes of wall time and 152
-minutes of processor time in all) is listed below. The command benches print
-their own processor time. The deck benches were timed with the same netlists
-in separate `signoff sim` runs.
+The processor time of the sign-off run of commit c91775d on 8 cores (`bash
+.ci/run` on a clean clone, 28.5 minutes of wall time) is listed below. The
+command benches print their own processor time, and the flow's time is the sum
+of the CPU times in its step logs. The deck benches were timed in the sign-off
+run of commit 584f587 with the same netlists, in separate `signoff sim` runs.
 
 .. list-table:: Processor time of one sign-off run
    :header-rows: 1
@@ -558,10 +566,22 @@ in separate `signoff sim` runs.
      - Processor time
    * - conversion
      - 3 corners, three imbalances each
-     - 75.3 min
+     - 71.0 min
    * - trim
      - 3 corners and 4 samples at 85 C
-     - 70.6 min
+     - 75.3 min
+   * - model
+     - 3 corners
+     - 17.5 min (5.5 to 6.2 min each)
+   * - model, planted fault
+     - 3 corners
+     - 11.4 min
+   * - flow
+     - once
+     - 10.3 min (13.4 min of wall time)
+   * - logic
+     - once, and once with the planted fault
+     - about 1 min
    * - supply
      - tt
      - 2.0 min
@@ -579,8 +599,13 @@ in separate `signoff sim` runs.
      - under 1 min
 
 The sign-off run gives 12 workers to the 8 cores, so a trim run took about
-10 minutes of processor time there, against about 7 minutes in the runs of
-`make trim-ranges` (section 10).
+11 minutes of processor time there, against about 7 minutes in the runs of
+`make trim-ranges` (section 10). The block simulations of a model run took
+3.3 to 4.4 minutes alone (`make model-params` and `make sweep-params`), and a
+whole model run at tt took 5.7 minutes outside sign-off (`make model`, commit
+742b05e), so the model bench is over the 5 minutes that the architecture
+budgets for it. The sign-off run stays under 30 minutes with about 1.5
+minutes to spare.
 
 9. Results
 ==========
@@ -591,10 +616,9 @@ made it. The source is the real-number model, the schematic, or the extracted
 layout. In signoff/hodec.toml the drawn preamp_ota is simulated from its
 extracted layout and every other cell from its schematic with junction areas
 and estimated wire loads, which the table gives as "schematic, OTA
-extracted". The sign-off run of commit 584f587 (`bash .ci/run` on a clean
-clone) ended SIGNOFF PASS for preamp_ota and SIGNOFF OPEN for hodec, with
-every row that was built met. A figure marked TBD is made by the run named in
-it.
+extracted". The sign-off run of commit c91775d (`bash .ci/run` on a clean
+clone) ended SIGNOFF PASS for both configurations, with every row met and
+every planted fault caught.
 
 .. list-table:: Rows of the specification
    :header-rows: 1
@@ -608,174 +632,221 @@ it.
      - Run
    * - resolution
      - at least 14 bits
-     - TBD(sign-off, bench model)
-     - TBD(sign-off, bench model)
-     - TBD(sign-off, bench model)
+     - 15.22 bits
+     - 15.01 bits
+     - 15.50 bits
      - model
-     - TBD(sign-off commit)
+     - sign-off, c91775d
    * - resolution_stretch (printed, gates nothing)
      - at least 15 bits
-     - TBD(sign-off, bench model)
-     - TBD(sign-off, bench model)
-     - TBD(sign-off, bench model)
+     - 15.22 bits
+     - 15.01 bits
+     - 15.50 bits
      - model
-     - TBD(sign-off commit)
+     - sign-off, c91775d
    * - inl
      - at most 0.05% of span
-     - TBD(sign-off, bench model)
-     - TBD(sign-off, bench model)
-     - TBD(sign-off, bench model)
+     - 0.0044%
+     - 0.0053%
+     - 0.0048%
      - model
-     - TBD(sign-off commit)
+     - sign-off, c91775d
    * - model_agreement
      - at most 1% of span
-     - TBD(sign-off, bench model)
-     - TBD(sign-off, bench model)
-     - TBD(sign-off, bench model)
+     - 0.075%
+     - 0.024%
+     - 0.096%
      - model against schematic, OTA extracted
-     - TBD(sign-off commit)
+     - sign-off, c91775d
    * - preamp_gain
      - at least 66 dB
      - 70.9 dB
      - 71.3 dB
      - 70.3 dB
      - schematic, OTA extracted
-     - sign-off, 584f587
+     - sign-off, c91775d
    * - preamp_pm
      - at least 55 deg
      - 88.6 deg
      - 88.5 deg
      - 88.5 deg
      - schematic, OTA extracted
-     - sign-off, 584f587
+     - sign-off, c91775d
    * - preamp_cm_pm
      - at least 55 deg
      - 81.9 deg
      - 82.0 deg
      - 81.7 deg
      - schematic, OTA extracted
-     - sign-off, 584f587
+     - sign-off, c91775d
    * - preamp_pm_extracted
      - at least 55 deg
      - 88.6 deg
      - 88.5 deg
      - 88.5 deg
      - extracted, drawn cell alone
-     - sign-off, 584f587
+     - sign-off, c91775d
    * - offset
      - at most 0.6% of span
      - 0.19%
      - 0.38%
      - 0.33%
      - schematic, OTA extracted
-     - sign-off, 584f587
+     - sign-off, c91775d
    * - offset_mismatch (4 samples, tt, measured at 85 C)
      - at most 0.6% of span
      - 0.24% worst
      -
      -
      - schematic, OTA extracted
-     - sign-off, 584f587
+     - sign-off, c91775d
    * - gain_error
      - at most 1% of span
      - 0.16%
      - 0.64%
      - 0.45%
      - schematic, OTA extracted
-     - sign-off, 584f587
+     - sign-off, c91775d
    * - gain_mismatch (4 samples, tt, measured at 85 C)
      - at most 1% of span
      - 0.31% worst
      -
      -
      - schematic, OTA extracted
-     - sign-off, 584f587
+     - sign-off, c91775d
    * - supply_current
      - at most 300 uA at tt
      - 71.2 uA
      -
      -
      - schematic, OTA extracted
-     - sign-off, 584f587
+     - sign-off, c91775d
    * - conversion_typical (count error)
      - at most 4 at tt
      - 2.77
      -
      -
      - schematic, OTA extracted
-     - sign-off, 584f587
+     - sign-off, c91775d
    * - conversion_order
      - at least 1
      - 28
      - 24
      - 34
      - schematic, OTA extracted
-     - sign-off, 584f587
+     - sign-off, c91775d
    * - integrator_pm
      - at least 55 deg
      - 75.8 deg
      - 80.2 deg
      - 67.0 deg
      - schematic
-     - sign-off, 584f587
+     - sign-off, c91775d
    * - iref_overshoot
      - at most 10%
      - 0.54%
      - 0.32%
      - 0.85%
      - schematic
-     - sign-off, 584f587
+     - sign-off, c91775d
    * - bias_startup
      - 0.5 to 2
      - 0.99
      - 0.78
      - 1.32
      - schematic
-     - sign-off, 584f587
+     - sign-off, c91775d
    * - logic_bench (failures)
      - 0
-     - TBD(sign-off, bench logic)
+     - 0
      -
      -
      - control logic around the model, Icarus
-     - TBD(sign-off commit)
+     - sign-off, c91775d
    * - logic_reset (unknown outputs)
      - 0
-     - TBD(sign-off, bench logic)
+     - 0
      -
      -
      - control logic, Icarus
-     - TBD(sign-off commit)
+     - sign-off, c91775d
    * - flow_violations
      - 0
-     - TBD(sign-off, bench flow)
+     - 0 (DRC 0, antenna 0)
      -
      -
      - routed control logic, slow and fast corners
-     - TBD(sign-off commit)
+     - sign-off, c91775d
    * - flow_setup_slack
      - at least 0 ns
-     - TBD(sign-off, bench flow)
+     - 183.68 ns at slow (186.12 ns at fast)
      -
      -
      - routed control logic, worst of slow and fast with a 5% derate
-     - TBD(sign-off commit)
+     - sign-off, c91775d
    * - flow_hold_slack
      - at least 0 ns
-     - TBD(sign-off, bench flow)
+     - 0.097 ns at fast (0.732 ns at slow)
      -
      -
      - routed control logic, worst of slow and fast with a 5% derate
-     - TBD(sign-off commit)
+     - sign-off, c91775d
 
 The logic and flow rows run once, at the tt entry, because Icarus has no
 process corner and the flow script times its own slow and fast corners. The
 supply current and the count error are judged at tt only.
 
-The stretch row of 15 bits is printed and gates nothing. Outside sign-off,
-the resolution sweep of section 11 gives the model 15.10 bits at tt and
-conv_len = 1000 with the trimmed codes, against 14 bits for the binding row
-and 15 bits for the stretch row.
+The stretch row of 15 bits is printed and gates nothing. It was met at every
+corner of this run, by 0.01 bits at ss_cold. The resolution is formed from 32
+outputs at each input, so it moves with the noise seed, and runs of the model
+bench with other seeds during design gave 14.7 to 15.2 bits. Outside
+sign-off, the resolution sweep of section 11 gives the model 15.05 bits at tt
+and conv_len = 1000 with the trimmed codes.
+
+The integrator steps behind model_agreement are listed below, in DAC steps
+per chop period at offset code 0 and gain code 32. The model takes its slope
+currents from the running reference loop (149.35 nA at tt, 166.70 nA at
+ss_cold and 132.23 nA at ff_hot for the up source), and its step lies within
+0.21% of the transistors' at every corner and imbalance.
+
+.. list-table:: Integrator step per chop period, model and transistors (sign-off run)
+   :header-rows: 1
+
+   * - dC
+     - tt model
+     - tt transistors
+     - ss_cold model
+     - ss_cold transistors
+     - ff_hot model
+     - ff_hot transistors
+   * - -400 fF
+     - -7.4504
+     - -7.4359
+     - -6.3028
+     - -6.2986
+     - -8.9282
+     - -8.9098
+   * - 0
+     - -0.0001
+     - +0.0000
+     - +0.0001
+     - -0.0001
+     - -0.0001
+     - +0.0000
+   * - +400 fF
+     - +7.4504
+     - +7.4440
+     - +6.3029
+     - +6.3074
+     - +8.9282
+     - +8.9243
+
+The flow's own power estimate for the routed control logic is 19.9 uW at the
+slow corner (1.60 V) and 29.9 uW at the fast one (1.95 V), from OpenSTA's
+default switching activity. As a supply current this is at most about 15 uA,
+which brings the estimate for the whole macro at tt to about 86 uA against
+the limit of 300 uA. The supply row itself holds the analog core and its
+phase buffers only (71.2 uA).
 
 The counts behind conversion_typical and conversion_order are listed below.
 
@@ -976,8 +1047,8 @@ cell as schematic) at tt and 1.8 V at five temperatures. The inl and
 resolution sweeps use its 25 C file, which holds the conditions of the tt
 corner. Each sweep is a make target, and its results are kept as CSV files in
 records/, which state the command, the parameter file, the codes and the seed
-that made them. The records of this release were made on commit 960d449 and committed
-with their generator in 7c7abf9.
+that made them. The records of this release were made with the model and
+bench of commit 742b05e, and committed with their generator in c91775d.
 
 .. list-table:: Model sweeps
    :header-rows: 1
@@ -1004,12 +1075,12 @@ with their generator in 7c7abf9.
 11.1 Transfer and linearity
 ---------------------------
 
-The trim at 25 C ends at offset sign 0, offset code 53 and gain code 27, the
-same offset code as the transistor trim at tt and one gain code below it. The
+The trim at 25 C ends at offset sign 0, offset code 53 and gain code 28, the
+same codes as the transistor trim at tt. The
 data word over 101 inputs across the span is shown below with its deviation
-from the best straight line. The largest deviation is 0.0081% of span against
+from the best straight line. The largest deviation is 0.0050% of span against
 the limit of 0.05%. One output is taken at each input, and its rms noise of
-17 to 28 aF is 0.0017 to 0.0028% of span (section 11.2), so the deviation is
+14 to 30 aF is 0.0014 to 0.0030% of span (section 11.2), so the deviation is
 mostly that noise.
 
 .. figure:: model_transfer.png
@@ -1036,28 +1107,28 @@ each conversion length are listed below.
      - Resolution
    * - 100
      - 1 kHz
-     - 88.2 aF
-     - 13.47 bits
+     - 80.2 aF
+     - 13.61 bits
    * - 200
      - 500 Hz
-     - 58.3 aF
-     - 14.07 bits
+     - 51.6 aF
+     - 14.24 bits
    * - 500
      - 200 Hz
-     - 35.1 aF
-     - 14.80 bits
+     - 33.0 aF
+     - 14.89 bits
    * - 1000
      - 100 Hz
-     - 28.5 aF
-     - 15.10 bits
+     - 29.6 aF
+     - 15.05 bits
    * - 2000
      - 50 Hz
-     - 21.5 aF
-     - 15.51 bits
+     - 22.8 aF
+     - 15.42 bits
 
-At 100 Hz the model resolves 15.10 bits at tt in this sweep, which meets the
-stretch row of 15 bits. The noise grows with the input, from 17.3 aF rms at
-the trimmed zero to 28.5 aF at the worse end.
+At 100 Hz the model resolves 15.05 bits at tt in this sweep, which meets the
+stretch row of 15 bits with little room. The noise grows with the input, from
+14.0 aF rms at the trimmed zero to 29.6 aF at the worse end.
 
 .. figure:: model_noise.png
    :width: 90%
@@ -1071,7 +1142,7 @@ the trimmed zero to 28.5 aF at the worse end.
 -------------------------------------
 
 The model was trimmed at 25 C with the parameter file made at 25 C, which
-left a residue of -0.155% of offset and +0.364% of gain error. The codes were
+left a residue of -0.155% of offset and -0.050% of gain error. The codes were
 then held, and at each temperature the model was run with the parameter file
 made at that temperature, with four outputs at 0 and +-500 fF. The results
 are listed below.
@@ -1083,24 +1154,24 @@ are listed below.
      - Offset
      - Gain error
    * - -20 C
-     - -0.161%
-     - +0.533%
+     - -0.160%
+     - +0.075%
    * - 0 C
-     - -0.160%
-     - +0.420%
+     - -0.161%
+     - +0.009%
    * - 25 C
-     - -0.160%
-     - +0.361%
+     - -0.159%
+     - -0.054%
    * - 50 C
      - -0.160%
-     - +0.250%
+     - -0.143%
    * - 85 C
-     - -0.162%
-     - +0.123%
+     - -0.161%
+     - -0.246%
 
 The offset moves by less than 0.003% of span over the range. The gain error
-falls by 0.41% of span from -20 to 85 C and stays 0.47% inside the limit of
-1% at -20 C.
+falls by 0.32% of span from -20 to 85 C and stays 0.75% inside the limit of
+1% at 85 C.
 
 .. figure:: model_temperature.png
    :width: 90%
@@ -1117,13 +1188,13 @@ The processor time of the sweeps is listed below.
    * - Target
      - Processor time
    * - sweep-params, five temperatures
-     - 17.2 min (3.3 to 3.6 min each)
+     - 19.4 min (3.3 to 4.4 min each)
    * - sweep-inl
-     - 3.5 min
+     - 2.3 min
    * - sweep-resolution
-     - 5.5 min
+     - 3.5 min
    * - sweep-temperature, after sweep-params
-     - 1.8 min
+     - 1.4 min
 
 12. Overload
 ============
@@ -1424,5 +1495,18 @@ The overload run, the model sweeps and the parameter files over temperature
 were run at tt only, and the sweeps over temperature hold tt and 1.8 V. The
 model's figures at ss_cold and ff_hot come from the model bench alone.
 
+The model leaves out the comparator's noise, the injection of the dump
+switches, the edges of the DAC steering, mismatch and the kT/C of the offset
+drive. Its integrator swing is an estimate from a DC sweep of the open-loop
+integrator (about 0 to 1.79 V at tt). Its slope-current noise comes from a
+deck of the source stacks with their cascodes held on, scaled by 1 + 1/N for
+the reference side of the mirror, without the loop amplifier.
+
+The resolution at 100 Hz meets the binding 14 bits with about 1 bit to spare,
+but the stretch row of 15 bits only by 0.01 to 0.5 bits in the sign-off run,
+and other noise seeds have given 14.7 bits. The architecture's noise budget
+estimated 16.5 bits.
+
 The whole-circuit runs are long (section 8). The sign-off of both
-configurations took 21 minutes of wall time on 8 cores.
+configurations took 28.5 minutes of wall time on 8 cores, against the aim of
+30 minutes.

@@ -25,21 +25,20 @@ are in doc/.
 
 ## Results
 
-The table below holds the figures of the sign-off run of commit 584f587
-(`bash .ci/run` on a clean clone). The drawn preamplifier OTA is simulated
+The table below holds the figures of the sign-off run of commit c91775d
+(`bash .ci/run` on a clean clone, 28.5 minutes on 8 cores). The drawn preamplifier OTA is simulated
 from its extracted layout, and every other cell from its schematic with
 junction areas and estimated wire loads. The model rows come from the
 real-number model, whose noise is an estimate from .noise and kT/C, and the
-logic and flow rows from Icarus and the OpenROAD flow. A figure marked TBD is
-made by the run named in it. The margin is the distance of the worst corner
-from the limit.
+logic and flow rows from Icarus and the OpenROAD flow. The margin is the
+distance of the worst corner from the limit.
 
 | Row | Limit | tt | ss_cold | ff_hot | Margin | Bench |
 |---|---|---|---|---|---|---|
-| resolution | at least 14 bits | TBD(sign-off) | TBD(sign-off) | TBD(sign-off) | | model |
-| resolution_stretch | at least 15 bits, printed only | TBD(sign-off) | TBD(sign-off) | TBD(sign-off) | | model |
-| inl | at most 0.05% | TBD(sign-off) | TBD(sign-off) | TBD(sign-off) | | model |
-| model_agreement | at most 1% | TBD(sign-off) | TBD(sign-off) | TBD(sign-off) | | model |
+| resolution | at least 14 bits | 15.22 | 15.01 | 15.50 | 1.01 bits | model |
+| resolution_stretch | at least 15 bits, printed only | 15.22 | 15.01 | 15.50 | 0.01 bits | model |
+| inl | at most 0.05% | 0.0044% | 0.0053% | 0.0048% | 0.045% | model |
+| model_agreement | at most 1% | 0.075% | 0.024% | 0.096% | 0.90% | model |
 | conversion_typical | at most 4 at tt | 2.77 | | | 1.23 | conversion |
 | conversion_order | at least 1 | 28 | 24 | 34 | 23 | conversion |
 | preamp_gain | at least 66 dB | 70.9 dB | 71.3 dB | 70.3 dB | 4.3 dB | ota_ac |
@@ -54,25 +53,32 @@ from the limit.
 | integrator_pm | at least 55 deg | 75.8 deg | 80.2 deg | 67.0 deg | 12.0 deg | integ_ac |
 | iref_overshoot | at most 10% | 0.54% | 0.32% | 0.85% | 9.2% | iref_step |
 | bias_startup | 0.5 to 2 | 0.99 | 0.78 | 1.32 | 0.28 | startup |
-| logic_bench | 0 failures | TBD(sign-off) | | | | logic |
-| logic_reset | 0 unknown outputs | TBD(sign-off) | | | | logic |
-| flow_violations | 0 | TBD(sign-off) | | | | flow |
-| flow_setup_slack | at least 0 ns | TBD(sign-off) | | | | flow |
-| flow_hold_slack | at least 0 ns | TBD(sign-off) | | | | flow |
+| logic_bench | 0 failures | 0 | | | | logic |
+| logic_reset | 0 unknown outputs | 0 | | | | logic |
+| flow_violations | 0 | 0 | | | | flow |
+| flow_setup_slack | at least 0 ns | 183.7 ns (slow) | | | 183.7 ns | flow |
+| flow_hold_slack | at least 0 ns | 0.097 ns (fast) | | | 0.097 ns | flow |
 
-The drawn OTA's configuration ended SIGNOFF PASS, with no DRC error, an LVS
-match and both planted faults caught. The whole run ended SIGNOFF OPEN,
-because the model, the logic bench and the logic flow were not built at that
-commit. The conversion bench applies no trim. The supply current holds the analog core
-and its phase buffers, not the control logic, which runs in d_cosim. Every
-row, cell and fault not built or not met yet is listed with its reason in
-signoff/pending, which CI prints.
+Both configurations ended SIGNOFF PASS. The drawn OTA's configuration has
+no DRC error and an LVS match, and its planted layout fault was caught by
+LVS. The three planted faults of the whole macro were caught by the rows
+preamp_gain, resolution and logic_bench. The stretch row of 15 bits was met at
+every corner in this run, by 0.01 bits at ss_cold, and other noise seeds of
+the model have given 14.7 to 15.2 bits, so it is not a guaranteed figure.
+
+The conversion bench applies no trim. The supply current holds the analog
+core and its phase buffers, not the control logic, which runs in d_cosim.
+The flow's own power estimate for the routed logic is 19.9 uW at the slow
+corner and 29.9 uW at the fast one, about 15 uA more at most. The one item
+still open, the slope-current spread over mismatch against its design aim, is
+listed with its reason in signoff/pending, which CI prints.
 
 ## Set-up
 
 HODEC needs the SKY130 PDK under `PDK_ROOT`, xschem, Magic, netgen,
-KLayout, ngspice 45 with d_cosim, Icarus Verilog 13, Python 3.11 with NumPy
-and pytest, and the `signoff` command, which judges every bench against the
+KLayout, ngspice 45 with d_cosim, Icarus Verilog 13, OpenROAD and Yosys with
+OpenROAD-flow-scripts under `FLOW_HOME`, Python 3.11 with NumPy and pytest,
+and the `signoff` command, which judges every bench against the
 specification's limits. Only a `signoff run` whose last line is
 `SIGNOFF PASS` is signed off.
 
