@@ -83,11 +83,12 @@ def read_parameters(path):
 # Runs
 # -----------------------------------------------------------------------------
 def compile_model(folder):
-    """Compile the model, the control logic and the driver into folder once."""
+    """Compile the model, the control logic and the driver into folder, unless it holds a newer image."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / "hodec_model.vvp"
-    if not image.exists():
+    # A kept folder must not run an image older than its sources.
+    if not image.exists() or image.stat().st_mtime < max(source.stat().st_mtime for source in SOURCES):
         done = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, SOURCES)],
                               capture_output=True, text=True)
         if done.returncode != 0 or not image.exists():

@@ -201,7 +201,6 @@ module hodec_ctrl_tb;
     always @(negedge drdy) if (rst_n && $realtime - drdy_rise != PERIOD)
         fail("drdy is not one clock long");
 
-
     // -------------------------------------------------------------------------
     // Sequences
     // -------------------------------------------------------------------------
