@@ -40,8 +40,8 @@ estimated wire loads of the core.
 
 One sample carries x = Q / q = 2 dC Cs N / (Cg Cr) decisions, where
 q = Is Tclk is the charge of one decision. The nominal values below give
-x = 9.6 per pF of dC at Cg = 2.0 pF, which the gain trim sets near code 29
-at tt.
+x = 9.6 per pF of dC at Cg = 2.0 pF, which is gain code 28, where the trim
+ends at tt.
 
 .. list-table:: Nominal transfer values
    :header-rows: 1
@@ -414,9 +414,11 @@ held in reset and nothing is counted, while the front end keeps running.
 An input beyond the span drives the integrator to its rail (section 12). The
 next conversion then spends its first decisions bringing the integrator back,
 so its plain count could fall short of full scale. When a conversion ends in a
-run of 24 decisions of one sign (four whole samples, which no input inside
-the span fills), the count of the following conversion is therefore given as
-12 L in its own sign. data is not clipped this way. It follows the weighted
+run of 24 decisions of one sign (four whole samples), the count of the
+following conversion is therefore given as 12 L in its own sign. The longest
+run inside the span was 17, in model runs at tt with inputs at the ends
+of the span and conv_len = 40, which were not kept. This margin has not been
+checked on transistors. data is not clipped this way. It follows the weighted
 decisions, whose weights are small at the start of a conversion.
 
 8. Verification
@@ -797,9 +799,10 @@ process corner and the flow script times its own slow and fast corners. The
 supply current and the count error are judged at tt only.
 
 The stretch row of 15 bits is printed and gates nothing. It was met at every
-corner of this run, by 0.01 bits at ss_cold. The resolution is formed from 32
-outputs at each input, so it moves with the noise seed, and runs of the model
-bench with other seeds during design gave 14.7 to 15.2 bits. Outside
+corner of this run, by 0.01 bits at ss_cold. The resolution is formed from
+the rms of 32 outputs at each input, which carries a sampling spread of about
+13% (one sigma), or about 0.18 bits. Earlier versions of the model bench gave
+14.7 to 15.2 bits during design, in runs that were not kept. Outside
 sign-off, the resolution sweep of section 11 gives the model 15.05 bits at tt
 and conv_len = 1000 with the trimmed codes.
 
@@ -1498,13 +1501,14 @@ model's figures at ss_cold and ff_hot come from the model bench alone.
 The model leaves out the comparator's noise, the injection of the dump
 switches, the edges of the DAC steering, mismatch and the kT/C of the offset
 drive. Its integrator swing is an estimate from a DC sweep of the open-loop
-integrator (about 0 to 1.79 V at tt). Its slope-current noise comes from a
+integrator (about 0 to 1.79 V at tt, schematic, in the parameter file of
+`make model-params` on commit 742b05e). Its slope-current noise comes from a
 deck of the source stacks with their cascodes held on, scaled by 1 + 1/N for
 the reference side of the mirror, without the loop amplifier.
 
 The resolution at 100 Hz meets the binding 14 bits with about 1 bit to spare,
 but the stretch row of 15 bits only by 0.01 to 0.5 bits in the sign-off run,
-and other noise seeds have given 14.7 bits. The architecture's noise budget
+and earlier versions of the model bench gave as little as 14.7 bits. The architecture's noise budget
 estimated 16.5 bits.
 
 The whole-circuit runs are long (section 8). The sign-off of both

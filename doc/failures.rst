@@ -314,8 +314,8 @@ A conversion of the opposite polarity that starts with the integrator at its
 rail spends its first decisions bringing it back, and these count with the
 wrong sign. At conv_len 4, 550 fF after 800 fF gave a count of 30 against a
 full scale of 38.5. A conversion that ends in a run of 24 decisions one way
-(four whole samples, which no input inside the span fills; the longest run
-inside the span in the model was 17) now flags the next one, whose count is
+(four whole samples; the longest run inside the span was 17 in model runs at
+tt that were not kept) now flags the next one, whose count is
 clipped to 12 L in its own sign. A first detector of 12 decisions flagged
 full-scale conversions inside the span and was replaced. The data word did not
 fold back, because its window weights the first decisions near zero.

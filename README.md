@@ -63,8 +63,9 @@ Both configurations ended SIGNOFF PASS. The drawn OTA's configuration has
 no DRC error and an LVS match, and its planted layout fault was caught by
 LVS. The three planted faults of the whole macro were caught by the rows
 preamp_gain, resolution and logic_bench. The stretch row of 15 bits was met at
-every corner in this run, by 0.01 bits at ss_cold, and other noise seeds of
-the model have given 14.7 to 15.2 bits, so it is not a guaranteed figure.
+every corner in this run, but by only 0.01 bits at ss_cold, which is less
+than the sampling spread of a resolution taken from 32 outputs (about 0.18
+bits), so it is not a guaranteed figure.
 
 The conversion bench applies no trim. The supply current holds the analog
 core and its phase buffers, not the control logic, which runs in d_cosim.
@@ -90,10 +91,12 @@ bash .ci/run
 `make convert` builds everything it needs (the leaf-cell netlists, the
 preamp_ota layout and the control logic) and runs one transistor-level
 conversion of four chop periods at tt at dC = -400, 0 and +400 fF, three
-ngspice runs side by side. It prints each conversion as it ends and, every
-30 s, how far each run has simulated, then the counts and the figures
-count_error and order_margin. The runs take about five minutes of wall time
-and 13 minutes of processor time.
+ngspice runs side by side with every cell as schematic (sign-off simulates
+the extracted OTA). It prints each conversion as it ends and, every 30 s, how
+far each run has simulated, then the counts and the figures count_error and
+order_margin. On commit 1361a49 it printed counts of -28, +2 and +30
+(count_error 2.769, order_margin 28) after 6 minutes of wall time and 17.6
+minutes of processor time.
 
 `bash .ci/run` is what CI runs. It installs pytest and NumPy, checks that the
 tools are there and calls `make check`, which runs the unit tests and the
