@@ -606,8 +606,11 @@ The sign-off run gives 12 workers to the 8 cores, so a trim run took about
 3.3 to 4.4 minutes alone (`make model-params` and `make sweep-params`), and a
 whole model run at tt took 5.7 minutes outside sign-off (`make model`, commit
 742b05e), so the model bench is over the 5 minutes that the architecture
-budgets for it. The sign-off run stays under 30 minutes with about 1.5
-minutes to spare.
+budgets for it. The same work took 34.6 minutes of wall time in the
+sign-off run of commit 44b43d9, where every command bench printed about 25%
+more processor time than in the run above (conversion 29.1 to 31.6 minutes a
+corner, trim 12.7 to 14.4, model 6.8 to 7.0), so the aim of 30 minutes is not
+held with margin.
 
 9. Results
 ==========
@@ -1512,5 +1515,6 @@ and earlier versions of the model bench gave as little as 14.7 bits. The archite
 estimated 16.5 bits.
 
 The whole-circuit runs are long (section 8). The sign-off of both
-configurations took 28.5 minutes of wall time on 8 cores, against the aim of
+configurations took 28.5 and 34.6 minutes of wall time on 8 cores in two
+runs of the same benches (commits c91775d and 44b43d9), against the aim of
 30 minutes.

@@ -26,7 +26,9 @@ are in doc/.
 ## Results
 
 The table below holds the figures of the sign-off run of commit c91775d
-(`bash .ci/run` on a clean clone, 28.5 minutes on 8 cores). The drawn preamplifier OTA is simulated
+(`bash .ci/run` on a clean clone, 28.5 minutes on 8 cores). The run of commit
+44b43d9 gave the same figures in 34.6 minutes, so CI does not hold its aim of
+30 minutes with margin (signoff/pending). The drawn preamplifier OTA is simulated
 from its extracted layout, and every other cell from its schematic with
 junction areas and estimated wire loads. The model rows come from the
 real-number model, whose noise is an estimate from .noise and kT/C, and the
