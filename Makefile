@@ -14,11 +14,11 @@ COSIM       = build/rtl/hodec_cosim.vvp
 TESTBENCH   = build/rtl/hodec_ctrl_tb.vvp
 RESET_TEST  = build/rtl/hodec_reset_tb.vvp
 
-.PHONY: all netlist rtl logic flow layout layout-image test convert signoff pending check clean
+.PHONY: all netlist rtl logic flow layout extracted layout-image test convert signoff pending check clean
 .PHONY: comparator crossings crossings-trim conversions trim-ranges overload model model-params
 .PHONY: sweep-params sweep-inl sweep-resolution sweep-temperature plots
 
-all: netlist rtl layout
+all: netlist rtl layout extracted
 
 # -----------------------------------------------------------------------------
 # Leaf-cell netlists
@@ -45,6 +45,15 @@ build/layout/preamp_ota.gds: layout/preamp_ota.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/preamp_ota.tcl < /dev/null > build/layout/preamp_ota.log 2>&1 \
 	    || { tail -20 build/layout/preamp_ota.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/preamp_ota.log; exit 1; }
+
+# Magic's extraction as signoff makes it, with the parallel fingers of each
+# device folded into one instance for the whole-circuit benches. It is kept
+# out of the layout target, whose planted layout fault must reach LVS.
+extracted: build/extracted/preamp_ota.merged.spice
+
+build/extracted/preamp_ota.merged.spice: build/layout/preamp_ota.gds build/xschem/preamp_ota.spice hodec/merge.py
+	signoff extract signoff/preamp_ota.toml preamp_ota
+	$(PYTHON) -m hodec.merge build/extracted/preamp_ota.spice $@
 
 # committed picture, remade on request only
 layout-image: build/layout/preamp_ota.gds
