@@ -174,10 +174,16 @@ pending:
 
 # More workers than cores, because the trim sessions would otherwise hold
 # every worker while the conversion runs wait.
-check: test
+# signoff takes one worker a core of the machine. The unit tests run beside
+# the short configuration of the drawn block, then the whole macro alone.
+check: all
 	@$(MAKE) --no-print-directory pending
-	signoff run -j 8 signoff/preamp_ota.toml
-	signoff run -j 12 signoff/hodec.toml
+	@mkdir -p build/check
+	@$(PYTHON) -m pytest -q tests > build/check/test.log 2>&1; echo $$? > build/check/test.status & \
+	signoff run signoff/preamp_ota.toml; drawn=$$?; wait; \
+	echo "---- unit tests"; cat build/check/test.log; \
+	test $$drawn -eq 0 -a "$$(cat build/check/test.status)" = 0
+	signoff run signoff/hodec.toml
 
 clean:
 	rm -rf build

@@ -265,5 +265,6 @@ echo "rises_timed = $&rises"
 echo "falls_timed = $&falls"
 echo "kickback_mv = $&kickback_mv"
 echo "kickback_residue_mv = $&kickback_residue_mv"
+rusage time
 .endc
 .end

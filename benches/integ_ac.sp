@@ -39,5 +39,6 @@ meas ac ugf_hz when loop_db=0
 meas ac phase_deg find loop_deg at=ugf_hz
 let pm_deg = 180 + phase_deg
 echo "pm_deg = $&pm_deg"
+rusage time
 .endc
 .end

@@ -84,5 +84,6 @@ let iup_na = 1e9*before
 echo "iup_na = $&iup_na"
 echo "overshoot_pct = $&overshoot_pct"
 echo "iref_settle_us = $&iref_settle_us"
+rusage time
 .endc
 .end

@@ -200,5 +200,6 @@ Icmn    0       an      dc 0 ac {icm}
   echo "pm_reset_deg = $pm_reset"
   echo "pm_deg = $&pm"
   echo "cm_pm_deg = $cm_pm"
+rusage time
 .endc
 .end

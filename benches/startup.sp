@@ -34,5 +34,6 @@ let idd_ua      = -isupply * 1e6
 echo "ibias_ratio = $&ibias_ratio"
 echo "t_start_us = $&t_start_us"
 echo "idd_ua = $&idd_ua"
+rusage time
 .endc
 .end

@@ -19,10 +19,15 @@ supply HODEC supply current with the clock running
 * reference loop and the CMFB have settled and every SC clock runs.
 .param conv_len=4
 .option abstol=1e-10 vntol=1e-5 chgtol=1e-13 klu
-.tran 20n 42u 0 50n
-.save i(vdd_src) i(vref_src)
-.meas tran idd_avg  avg i(vdd_src)  from=32u to=42u
-.meas tran iref_avg avg i(vref_src) from=32u to=42u
-.meas tran idd_ua   param='-idd_avg*1e6'
-.meas tran iref_ua  param='-iref_avg*1e6'
+.control
+save i(vdd_src) i(vref_src)
+tran 20n 42u 0 50n
+meas tran idd_avg  avg i(vdd_src)  from=32u to=42u
+meas tran iref_avg avg i(vref_src) from=32u to=42u
+let idd_ua  = -idd_avg * 1e6
+let iref_ua = -iref_avg * 1e6
+echo "idd_ua = $&idd_ua"
+echo "iref_ua = $&iref_ua"
+rusage time
+.endc
 .end

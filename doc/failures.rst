@@ -363,3 +363,12 @@ read as garbled. The pattern takes an optional data field.
 The model, conversion and overload benches wrote include paths relative to a
 run folder that ngspice then entered, so no include was found. Each bench
 makes its folder absolute, and so does the trim bench.
+
+44. Supply deck simulated twice
+===============================
+
+The supply deck kept its .tran and .meas lines and gained a .control block
+with `run` and `rusage time`, for its processor time. ngspice in batch mode
+then ran the transient twice, and the second run failed because the
+co-simulated logic cannot be started again in one process. The deck now runs
+its transient and measures from .control alone.

@@ -215,15 +215,24 @@ def transistor_steps(setup):
     return steps, up, down
 
 
-def block_parameters(setup):
-    """Block decks in a second thread while the front end runs here, then the parameter entries."""
+def block_parameters(setup, after=None):
+    """Block decks and then after(values) in a second thread while the front end runs here.
+
+    The model runs need the block parameters only, so they start as soon as
+    the parameter file is written, beside the front-end session. Returns the
+    parameter entries, the current checks, S of the transistors and what
+    after returned.
+    """
     characterized = blocks.Blocks(setup)
     characterized.start_comparator()
-    failures = []
+    found, failures = {}, []
 
     def run_blocks():
         try:
             characterized.start(transfer.VREF * transfer.CLOCK_HZ * transfer.CR / transfer.MIRROR)
+            found["values"], found["checks"] = characterized.parameters()
+            if after:
+                found["after"] = after(found["values"])
         except Exception as error:
             failures.append(error)
 
@@ -235,11 +244,11 @@ def block_parameters(setup):
         worker.join()
     if failures:
         raise failures[0]
-    values, checks = characterized.parameters()
+    values, checks = found["values"], found["checks"]
     cint = values["integrator_capacitor"]
     checks["front_up_current"] = up * cint / transfer.CLOCK_PERIOD
     checks["front_down_current"] = down * cint / transfer.CLOCK_PERIOD
-    return values, checks, steps
+    return values, checks, steps, found.get("after")
 
 
 def header_lines(setup, params_only):
@@ -258,10 +267,21 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     setup = Setup(Path(args.folder).resolve(), args.corner)
+    path = setup.folder / "model.params"
+
+    # INL inputs, then the resolution inputs, whose first outputs also serve as INL points
+    inl_only = [dc for dc in INL_POINTS if not any(math.isclose(dc, point, abs_tol=1e-18) for point in STEP_POINTS)]
+    entries = [(dc, 1) for dc in inl_only] + [(dc, measure.RESOLUTION_OUTPUTS) for dc in STEP_POINTS]
+
+    def convert(values):
+        write_parameters(path, values, header_lines(setup, args.params_only))
+        if args.params_only:
+            return None
+        return run(path, [dc for dc, _ in entries], CONV_LEN, [count for _, count in entries], MID_CODES, args.seed,
+                   setup.folder / "model")
+
     try:
-        values, checks, transistors = block_parameters(setup)
-        print(f"* cpu_min of the block and front-end runs {cpu_minutes():.2f}")
-        path = write_parameters(setup.folder / "model.params", values, header_lines(setup, args.params_only))
+        values, checks, transistors, outputs = block_parameters(setup, convert)
         print(f"* parameter file {path}")
         print("* the model noise is an estimate from .noise and kT/C at the corner, because ngspice has no "
               "periodic noise analysis")
@@ -275,12 +295,6 @@ def main(argv=None):
             print(f"cpu_min = {cpu_minutes():.2f}")
             return 0
 
-        # INL inputs, then the resolution inputs, whose first outputs also serve as INL points
-        inl_only = [dc for dc in INL_POINTS
-                    if not any(math.isclose(dc, point, abs_tol=1e-18) for point in STEP_POINTS)]
-        entries = [(dc, 1) for dc in inl_only] + [(dc, measure.RESOLUTION_OUTPUTS) for dc in STEP_POINTS]
-        outputs = run(path, [dc for dc, _ in entries], CONV_LEN, [count for _, count in entries],
-                      MID_CODES, args.seed, setup.folder / "model")
         inl_points = sorted((dc, got[0].data) for (dc, _), got in zip(entries, outputs))
         noise_runs = {dc: got for (dc, count), got in zip(entries, outputs) if count > 1}
 
