@@ -430,7 +430,15 @@ configurations are signed off in CI. signoff/hodec.toml holds every row of the
 specification, with the extracted preamp_ota and every other cell as
 schematic. signoff/preamp_ota.toml holds the drawn OTA alone, with DRC in
 KLayout's deck and Magic's full rules, LVS, capacitance extraction and
-ota_ac on the extracted cell. The benches are listed below.
+ota_ac on the extracted cell, where the gain and phase-margin limits of the
+specification are held again. In signoff/hodec.toml the extracted OTA is
+simulated with the parallel fingers of each device folded into one instance
+(`make extracted`, hodec/merge.py). The devices, their junction areas and
+perimeters, their mismatch (the kit scales it with mult) and the wiring
+capacitance are those of Magic's extraction, and a whole-circuit run takes
+13% less processor time. Each deck bench ends with `rusage time`, and
+hodec/cputime.py prints its processor time as cpu_min, as the command
+benches do. The benches are listed below.
 
 .. list-table:: Benches
    :header-rows: 1
@@ -510,7 +518,7 @@ must turn a passing check into a failing one.
    * - ota_short_cascode_bias
      - the NMOS cascode bias device M25 drawn 1 um long instead of 10 um,
        in the schematic and the layout alike
-     - preamp_gain row (hodec.toml), on the extracted OTA
+     - preamp_gain_extracted row (preamp_ota.toml), on the extracted OTA
    * - layout_swapped_clock
      - the gate of CMFB switch M35 wired to the CKA bus instead of CKB in
        the layout

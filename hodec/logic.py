@@ -12,6 +12,7 @@ from collections import namedtuple
 from pathlib import Path
 
 from . import transfer
+from .ngspice import cpu_minutes
 
 ROOT   = Path(__file__).resolve().parent.parent
 PARAMS = ROOT / "tests/cases/model_typical.params"
@@ -192,6 +193,7 @@ def main(argv=None):
     print("checked " + ", ".join(f"{kind} {number}" for kind, number in covered.items()))
     print(f"failures = {figures['failures'] + len(failures)}")
     print(f"unknown_outputs = {unknown[0]}")
+    print(f"cpu_min = {cpu_minutes():.2f}")
     return 0
 
 
