@@ -18,6 +18,10 @@ SDC     = FLOW / "constraint.sdc"
 CORNERS = ("slow", "fast")
 DESIGN  = "sky130hd/hodec_ctrl/base"
 
+# Pin access and detailed routing hold most of the run. Pin access alone took
+# 1.7 times as long on one thread for 15% less processor time, so use two.
+THREADS = 2
+
 
 class FlowError(Exception):
     pass
@@ -151,10 +155,15 @@ def main():
     work = (Path(signoff_dir) / "orfs" if signoff_dir else ROOT / "build/flow").resolve()
     work.mkdir(parents=True, exist_ok=True)
 
+    # Stop at the final report, which writes the routed database, its parasitics
+    # and the power report. Nothing here reads the merged GDS that KLayout
+    # streams after it.
+    target = work / "logs" / DESIGN / "6_report.log"
+
     try:
         with open(work / "flow.log", "w") as log:
             done = subprocess.run(["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
-                                   "NUM_CORES=2"], stdout=log, stderr=subprocess.STDOUT)
+                                   f"NUM_CORES={THREADS}", str(target)], stdout=log, stderr=subprocess.STDOUT)
         if done.returncode != 0:
             tail = (work / "flow.log").read_text()[-3000:]
             raise FlowError(f"ORFS stopped (exit {done.returncode}):\n{tail}")
