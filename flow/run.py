@@ -7,6 +7,7 @@ routed design at its slow and fast corners, and prints violations,
 setup_slack_ns, hold_slack_ns and the flow's power estimate."""
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -188,6 +189,8 @@ def main():
     print(f"hold_slack_ns = {worst(slacks, 'hold'):.3f}")
     for corner in CORNERS:
         print(f"flow_power_{corner}_uw = {power[corner] * 1e6:.2f}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_min = {(children.ru_utime + children.ru_stime) / 60:.2f}")
     return 0
 
 
