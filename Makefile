@@ -90,7 +90,7 @@ flow:
 test: all
 	$(PYTHON) -m pytest -q tests
 
-# one transistor-level conversion at tt, three imbalances
+# transistor-level conversions at tt, three imbalances in one run
 convert: all
 	$(PYTHON) -m hodec.conversion --corner tt
 

@@ -3,16 +3,23 @@
 # =============================================================================
 """Whole circuit with the control logic in d_cosim, at three imbalances.
 
-Each imbalance is one ngspice run: reset, the settle of 8 chop periods, then
-conv_len chop periods for each conversion. The three runs go in parallel.
-The figures are those of the first conversion; with --conversions the counts
-of the later ones are printed and judged too.
+The bench is one ngspice run: reset, the settle of 8 chop periods, then five
+conversions of conv_len chop periods. Conversions 1, 3 and 5 (polarity +1)
+are judged at -400, 0 and +400 fF. Conversions 2 and 4 are changeovers: the
+bridge moves to the next imbalance inside the preamplifier reset that opens
+their last half period, so every sample of the next judged conversion is
+tracked on the new bridge.
+
+With --conversions N each imbalance is a run of its own instead, with its own
+settle and N conversions, and all N are printed and judged.
 """
 import argparse
+import math
 import os
 import re
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 from . import measure, transfer
@@ -23,9 +30,23 @@ CONV_LEN   = 4
 RESET_END  = 2e-6
 COSIM      = ROOT / "build/rtl/hodec_cosim.vvp"
 
+C0         = 2e-12
+
 POLL_SECONDS     = 2
 PROGRESS_SECONDS = 30
 REFERENCE        = re.compile(r"Reference value\s*:\s*([-+0-9.eE]+)")
+
+
+def bench_minutes():
+    """Time budget of the bench in signoff/hodec.toml."""
+    with open(ROOT / "signoff/hodec.toml", "rb") as file:
+        benches = tomllib.load(file)["bench"]
+    return next(bench["minutes"] for bench in benches if bench["name"] == "conversion")
+
+
+# The ngspice run is given up a little before signoff gives up the bench, so
+# that the log names the run that ran over.
+RUN_MINUTES = bench_minutes() - 5
 
 
 def stop_time(conv_len, conversions):
@@ -33,6 +54,59 @@ def stop_time(conv_len, conversions):
     return RESET_END + chops * transfer.CHOP_PERIOD * transfer.CLOCK_PERIOD + 2e-6
 
 
+# -----------------------------------------------------------------------------
+# Clock arithmetic
+# -----------------------------------------------------------------------------
+def first_slot(reset_end=RESET_END):
+    """Start of slot 0 of the settle, one clock before the first rising edge after rst_n.
+
+    The environment's clock rises at (n + 0.5) tclk.
+    """
+    tclk = transfer.CLOCK_PERIOD
+    edge = math.floor(reset_end / tclk - 0.5) + 1
+    return (edge - 0.5) * tclk
+
+
+def half_start(half, reset_end=RESET_END):
+    """Rising edge that opens half period number half, counted from the settle's first."""
+    return first_slot(reset_end) + half * transfer.HALF_PERIOD * transfer.CLOCK_PERIOD
+
+
+def reset_pulse(half, reset_end=RESET_END):
+    """PRST of a half period after the first: from the falling edge inside slot 0 to the rising edge that ends slot 1.
+
+    p_reset is set at the edges that open slots 0 and 1, and n_reset follows
+    half a clock later.
+    """
+    if half < 1:
+        raise ValueError(f"half period {half}: the reset of the first follows rst_n")
+    start = half_start(half, reset_end)
+    return start + transfer.CLOCK_PERIOD / 2, start + 2 * transfer.CLOCK_PERIOD
+
+
+def last_half(conversion, conv_len):
+    """Index of the last half period of a conversion (1 is the first after the settle)."""
+    if conversion < 1:
+        raise ValueError(f"conversion {conversion}: the first after the settle is 1")
+    return 2 * (transfer.SETTLE_CHOPS + conversion * conv_len) - 1
+
+
+def change_time(conversion, conv_len=CONV_LEN, reset_end=RESET_END):
+    """Time of the bridge change during a conversion, inside the PRST that opens its last half period.
+
+    The dump of a half period carries the sample tracked in the one before, so
+    a change here leaves the last sample of this conversion on the old bridge
+    and every sample of the next on the new one. It lies 0.3 clocks after the
+    reset closes, as in the trim. The run stops at its first time point past
+    it, at most one maximum step (50 ns) later, still well inside the reset.
+    """
+    start, _ = reset_pulse(last_half(conversion, conv_len), reset_end)
+    return start + 0.3 * transfer.CLOCK_PERIOD
+
+
+# -----------------------------------------------------------------------------
+# Decks and runs
+# -----------------------------------------------------------------------------
 def harness(setup):
     """The bench circuit with the logic's image linked into the run folder."""
     if not COSIM.exists():
@@ -44,9 +118,9 @@ def harness(setup):
     return text.replace("$ROOT/build/rtl/hodec_cosim.vvp", "./hodec_cosim.vvp")
 
 
-def deck(setup, imbalance, conv_len, conversions, extra=()):
+def deck(setup, imbalance, conv_len, conversions, extra=(), control=("run",), title=None):
     return "\n".join([
-        f"conversion at dC = {imbalance * 1e15:g} fF",
+        title or f"conversion at dC = {imbalance * 1e15:g} fF",
         *setup.includes(),
         f'.include "{ROOT / "spice/hodec_core.spice"}"',
         f'.include "{ROOT / "benches/environment.spice"}"',
@@ -56,7 +130,7 @@ def deck(setup, imbalance, conv_len, conversions, extra=()):
         LONG_RUN_OPTIONS,
         f".tran 20n {stop_time(conv_len, conversions):g} 0 50n",
         ".save v(xcore.vint) v(xcore.vx) v(CMP)",
-        ".control", "run", ".endc",
+        ".control", *control, ".endc",
         ".end",
     ]) + "\n"
 
@@ -92,26 +166,117 @@ def follow(jobs, stop, conversions, minutes):
     return False
 
 
+def wait(jobs, stop, conversions, minutes):
+    """Follow the runs {label: (process, log)} and return their logs {label: text}."""
+    try:
+        ended = follow(jobs, stop, conversions, minutes)
+        return {name: finish(process, log, minutes if ended else 0) for name, (process, log) in jobs.items()}
+    finally:
+        for process, _ in jobs.values():
+            if process.poll() is None:
+                process.kill()
+
+
 def simulate(setup, conv_len=CONV_LEN, conversions=1, minutes=40, imbalances=IMBALANCES, extra=()):
     """Run one ngspice process per imbalance and return the logs {imbalance: text}."""
     jobs = {}
     for imbalance in imbalances:
         name = f"dc{imbalance * 1e15:+.0f}fF"
-        jobs[imbalance] = start(deck(setup, imbalance, conv_len, conversions, extra), setup, name,
-                                line_buffered=True)
+        jobs[label(imbalance)] = start(deck(setup, imbalance, conv_len, conversions, extra), setup, name,
+                                       line_buffered=True)
     print(f"{len(jobs)} ngspice runs at {setup.corner} in {setup.folder}, {conversions} conversion(s) of "
           f"{conv_len} chop periods after the settle, {stop_time(conv_len, conversions) * 1e6:.0f} us each",
           flush=True)
-    try:
-        ended = follow({label(imbalance): job for imbalance, job in jobs.items()},
-                       stop_time(conv_len, conversions), conversions, minutes)
-        logs = {imbalance: finish(process, log, minutes if ended else 0)
-                for imbalance, (process, log) in jobs.items()}
-    finally:
-        for process, _ in jobs.values():
-            if process.poll() is None:
-                process.kill()
-    return logs
+    logs = wait(jobs, stop_time(conv_len, conversions), conversions, minutes)
+    return {imbalance: logs[label(imbalance)] for imbalance in imbalances}
+
+
+# -----------------------------------------------------------------------------
+# Imbalances in turn, one settle
+# -----------------------------------------------------------------------------
+def judged(index):
+    """Number of the conversion judged at the imbalance of the given index."""
+    return 2 * index + 1
+
+
+def bridge(imbalance):
+    """alter commands that set the four bridge capacitors to an imbalance."""
+    sense, reference = C0 + imbalance / 2, C0 - imbalance / 2
+    return [f"alter csense_p {sense:.6g}", f"alter csense_n {sense:.6g}",
+            f"alter cref_p {reference:.6g}", f"alter cref_n {reference:.6g}"]
+
+
+def sequence_control(imbalances, conv_len):
+    """Control lines that stop in each changeover and step the bridge to the next imbalance.
+
+    A stop stays armed once met, so it is deleted before the next is set.
+    ngspice reports the first stop with the text that the failed dynamic gmin
+    stepping of the operating point left ("Too many iterations without
+    convergence") and the later ones as "pause requested"; each is the stop.
+    """
+    lines = []
+    for index, imbalance in enumerate(imbalances[1:], start=1):
+        changeover = judged(index) - 1
+        lines += [f"stop when time > {change_time(changeover, conv_len):.7g}",
+                  "run" if index == 1 else "resume",
+                  "delete all",
+                  *bridge(imbalance),
+                  "let changed = time[length(time) - 1]",
+                  f"echo bridge at {imbalance * 1e15:+.0f} fF from $&changed s"]
+    return [*lines, "resume"]
+
+
+def simulate_sequence(setup, conv_len=CONV_LEN, imbalances=IMBALANCES, minutes=RUN_MINUTES):
+    """One ngspice run through the imbalances in turn; returns its log."""
+    conversions = judged(len(imbalances) - 1)
+    names = ", ".join(f"{imbalance * 1e15:+.0f}" for imbalance in imbalances)
+    text = deck(setup, imbalances[0], conv_len, conversions, control=sequence_control(imbalances, conv_len),
+                title=f"conversions at dC = {names} fF in turn")
+    name = f"dC {names} fF"
+    job = start(text, setup, "sequence", line_buffered=True)
+    stop = stop_time(conv_len, conversions)
+    print(f"one ngspice run at {setup.corner} in {setup.folder}: settle, then {conversions} conversions of "
+          f"{conv_len} chop periods at dC = {names} fF in turn, {stop * 1e6:.0f} us", flush=True)
+    return wait({name: job}, stop, conversions, minutes)[name]
+
+
+def sequence_counts(text, conv_len=CONV_LEN, imbalances=IMBALANCES):
+    """Counts {imbalance: count} of the judged conversions, and the changeover counts.
+
+    Each judged conversion must be of polarity +1 and each changeover of -1,
+    and each changeover must end in the half period after its bridge change.
+    """
+    entries = measure.conversion_counts(text)
+    conversions = judged(len(imbalances) - 1)
+    measure.count_of(entries, conversions)
+    for number, polarity, _, stamp in entries[:conversions]:
+        wanted = 1 if number % 2 else -1
+        if polarity != wanted:
+            raise measure.MeasureError(f"conversion {number} is of polarity {polarity:+d}, not {wanted:+d}")
+        if number % 2 == 0:
+            lead = stamp * 1e-9 - change_time(number, conv_len)
+            if not 0 < lead < transfer.HALF_PERIOD * transfer.CLOCK_PERIOD:
+                raise measure.MeasureError(f"conversion {number} ended {lead * 1e9:.0f} ns after its bridge change, "
+                                           f"not within its last half period")
+    counts = {imbalance: measure.count_of(entries, judged(index)) for index, imbalance in enumerate(imbalances)}
+    changeovers = [measure.count_of(entries, number) for number in range(2, conversions, 2)]
+    return counts, changeovers
+
+
+# -----------------------------------------------------------------------------
+# Figures
+# -----------------------------------------------------------------------------
+def show(counts, conv_len):
+    """Print the rows' figures of one set of counts {imbalance: count} per conversion."""
+    for imbalance in IMBALANCES:
+        ideal = transfer.ideal_count(imbalance, conv_len)
+        found = "  ".join(f"{each[imbalance]:+4d}" for each in counts)
+        print(f"* dC {imbalance * 1e15:+5.0f} fF  ideal {ideal:+7.2f}  count {found}")
+    print(f"count_error = {measure.count_error(counts[0], conv_len):.3f}")
+    print(f"order_margin = {measure.order_margin(counts[0])}")
+    for number, each in enumerate(counts[1:], start=2):
+        print(f"count_error_{number} = {measure.count_error(each, conv_len):.3f}")
+        print(f"order_margin_{number} = {measure.order_margin(each)}")
 
 
 def run(setup, conv_len=CONV_LEN, conversions=1, minutes=40):
@@ -124,29 +289,28 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build/conversion")))
     parser.add_argument("--conv-len", type=int, default=CONV_LEN)
-    parser.add_argument("--conversions", type=int, default=1)
+    parser.add_argument("--conversions", type=int)
     args = parser.parse_args(argv)
-    if args.conversions < 1:
+    if args.conversions is not None and args.conversions < 1:
         parser.error("--conversions takes 1 or more")
 
     setup = Setup(Path(args.folder).resolve(), args.corner)
     try:
-        results = run(setup, args.conv_len, args.conversions)
-        counts = [{imbalance: measure.count_of(entries, number) for imbalance, entries in results.items()}
-                  for number in range(1, args.conversions + 1)]
+        if args.conversions is None:
+            counts, changeovers = sequence_counts(simulate_sequence(setup, args.conv_len), args.conv_len)
+            counts = [counts]
+        else:
+            results = run(setup, args.conv_len, args.conversions)
+            counts = [{imbalance: measure.count_of(entries, number) for imbalance, entries in results.items()}
+                      for number in range(1, args.conversions + 1)]
     except (SimulationError, measure.MeasureError) as error:
         print(f"conversion failed: {error}", file=sys.stderr)
         return 1
 
-    for imbalance in IMBALANCES:
-        ideal = transfer.ideal_count(imbalance, args.conv_len)
-        found = "  ".join(f"{each[imbalance]:+4d}" for each in counts)
-        print(f"* dC {imbalance * 1e15:+5.0f} fF  ideal {ideal:+7.2f}  count {found}")
-    print(f"count_error = {measure.count_error(counts[0], args.conv_len):.3f}")
-    print(f"order_margin = {measure.order_margin(counts[0])}")
-    for number, each in enumerate(counts[1:], start=2):
-        print(f"count_error_{number} = {measure.count_error(each, args.conv_len):.3f}")
-        print(f"order_margin_{number} = {measure.order_margin(each)}")
+    if args.conversions is None:
+        print(f"* judged conversions 1, 3, 5 (polarity +1); changeovers 2, 4 (polarity -1) count "
+              f"{'  '.join(f'{count:+d}' for count in changeovers)}")
+    show(counts, args.conv_len)
     print(f"cpu_min = {cpu_minutes():.2f}")
     return 0
 

@@ -1,0 +1,118 @@
+# =============================================================================
+# test_conversion.py   bridge change time and judged conversions of one run
+# =============================================================================
+import pytest
+
+from hodec import conversion, measure, overload, transfer
+
+T        = transfer.CLOCK_PERIOD
+MAX_STEP = 50e-9
+
+
+def inside(when, pulse):
+    """The change and the time point that the stop lands on, both inside the pulse."""
+    return pulse[0] < when and when + MAX_STEP < pulse[1]
+
+
+def stamp(number, conv_len=conversion.CONV_LEN):
+    """End of a conversion as printed by the logic, in whole ns."""
+    return round((overload.boundary(number, conv_len) + T / 2) * 1e9)
+
+
+def log(polarities, stamps, counts):
+    return "".join(f"hodec conversion {number} polarity {polarity:+d} count {count} data 0 drdy 0 at {when} ns\n"
+                   for number, (polarity, when, count) in enumerate(zip(polarities, stamps, counts), start=1))
+
+
+# -----------------------------------------------------------------------------
+# Clock arithmetic
+# -----------------------------------------------------------------------------
+def test_first_slot_is_one_clock_before_the_first_edge_after_reset():
+    # rst_n is released at 3.2 clocks, and the first rising edge is at 3.5
+    assert conversion.first_slot() == pytest.approx(2.5 * T)
+    assert conversion.first_slot() == pytest.approx(overload.FIRST_SLOT)
+
+
+def test_reset_pulse_of_the_first_settle_half_period():
+    # A run at tt showed PRST crossing mid-supply at 11.003 and 12.503 clocks.
+    start, end = conversion.reset_pulse(1)
+    assert start == pytest.approx(11.0 * T)
+    assert end == pytest.approx(12.5 * T)
+
+
+def test_change_time_known_answer():
+    # Conversion 2 of 4 chop periods ends at half period 31, whose PRST runs
+    # from 251 to 252.5 clocks.
+    assert conversion.last_half(2, 4) == 31
+    pulse = conversion.reset_pulse(31)
+    assert pulse == pytest.approx((251.0 * T, 252.5 * T))
+    assert conversion.change_time(2, 4) == pytest.approx(251.3 * T)
+    assert conversion.change_time(2, 4) == pytest.approx(157.0625e-6)
+    assert inside(conversion.change_time(2, 4), pulse)
+
+
+def test_wrong_conversion_or_time_misses_the_pulse():
+    pulse = conversion.reset_pulse(conversion.last_half(2, 4))
+    assert not inside(conversion.change_time(1, 4), pulse)
+    assert not inside(conversion.change_time(3, 4), pulse)
+    assert not inside(conversion.change_time(2, 5), pulse)
+    # just before the reset closes, and too late for the stop to land inside
+    assert not inside(pulse[0] - 0.1 * T, pulse)
+    assert not inside(pulse[1] - 0.05 * T, pulse)
+    # the excitation step of the same half period
+    assert not inside(conversion.half_start(31) + 2.5 * T, pulse)
+
+
+def test_change_opens_the_last_half_period_of_its_conversion():
+    for conv_len in (1, 4, 10):
+        for number in (1, 2, 4):
+            end = overload.boundary(number, conv_len)
+            assert conversion.half_start(conversion.last_half(number, conv_len)) == pytest.approx(end - 8 * T)
+            when = conversion.change_time(number, conv_len)
+            assert end - 8 * T < when < end - 6 * T
+
+
+def test_settle_has_no_conversion_to_change_in():
+    with pytest.raises(ValueError):
+        conversion.change_time(0, 4)
+    with pytest.raises(ValueError):
+        conversion.reset_pulse(0)
+
+
+# -----------------------------------------------------------------------------
+# One run through the imbalances
+# -----------------------------------------------------------------------------
+def test_control_changes_the_bridge_in_each_changeover():
+    lines = conversion.sequence_control(conversion.IMBALANCES, 4)
+    stops = [float(line.split(">")[1]) for line in lines if line.startswith("stop when time >")]
+    assert stops == pytest.approx([conversion.change_time(2, 4), conversion.change_time(4, 4)])
+    assert lines[-1] == "resume"
+    assert "alter csense_p 2.2e-12" in lines and "alter cref_n 1.8e-12" in lines
+    assert lines.index("alter csense_p 2e-12") < lines.index("alter csense_p 2.2e-12")
+
+
+def test_sequence_judges_the_odd_conversions():
+    text = log([1, -1, 1, -1, 1], [stamp(number) for number in range(1, 6)], [-28, -13, 2, 16, 30])
+    counts, changeovers = conversion.sequence_counts(text)
+    assert counts == {-400e-15: -28, 0.0: 2, 400e-15: 30}
+    assert changeovers == [-13, 16]
+
+
+def test_sequence_refuses_a_wrong_polarity():
+    text = log([-1, 1, -1, 1, -1], [stamp(number) for number in range(1, 6)], [-28, -13, 2, 16, 30])
+    with pytest.raises(measure.MeasureError, match="polarity"):
+        conversion.sequence_counts(text)
+
+
+def test_sequence_refuses_a_changeover_that_misses_its_change():
+    # a settle one chop period longer than the bench assumes
+    late = round(transfer.CHOP_PERIOD * T * 1e9)
+    text = log([1, -1, 1, -1, 1], [stamp(number) + late for number in range(1, 6)], [-28, -13, 2, 16, 30])
+    with pytest.raises(measure.MeasureError, match="bridge change"):
+        conversion.sequence_counts(text)
+
+
+def test_sequence_needs_five_conversions():
+    text = log([1, -1, 1], [stamp(number) for number in range(1, 4)], [-28, -13, 2])
+    with pytest.raises(measure.MeasureError):
+        conversion.sequence_counts(text)

@@ -91,14 +91,16 @@ bash .ci/run
 ```
 
 `make convert` builds everything it needs (the leaf-cell netlists, the
-preamp_ota layout and the control logic) and runs one transistor-level
-conversion of four chop periods at tt at dC = -400, 0 and +400 fF, three
-ngspice runs side by side with every cell as schematic (sign-off simulates
-the extracted OTA). It prints each conversion as it ends and, every 30 s, how
-far each run has simulated, then the counts and the figures count_error and
-order_margin. On commit 1361a49 it printed counts of -28, +2 and +30
-(count_error 2.769, order_margin 28) after 6 minutes of wall time and 17.6
-minutes of processor time.
+preamp_ota layout and the control logic) and runs the transistor-level
+conversion bench at tt with every cell as schematic (sign-off simulates the
+extracted OTA): one ngspice run that settles once, then judges a conversion
+of four chop periods at dC = -400, 0 and +400 fF in turn, with an unjudged
+conversion of the other polarity between each two, in which the bridge
+changes. It prints each conversion as it ends and, every 30 s, how far the
+run has simulated, then the counts and the figures count_error and
+order_margin. On commit 1361a49, when each imbalance was a run of its own,
+it printed counts of -28, +2 and +30 (count_error 2.769, order_margin 28)
+after 6 minutes of wall time and 17.6 minutes of processor time.
 
 `bash .ci/run` is what CI runs. It installs pytest and NumPy, checks that the
 tools are there and calls `make check`, which runs the unit tests and the
