@@ -193,3 +193,68 @@ run. The cases found are listed below.
      - The model takes the slope currents from a block deck of the running
        reference loop.
      - model bench, row model_agreement at every corner
+
+5. Review of the sign-off budget
+================================
+
+The sign-off of commit bfe1c59 took 41 to 48 minutes of wall time and 269 to
+287 minutes of processor time, and it could not finish on a machine of two
+cores. Its benches were profiled before any cure. In a conversion run at tt,
+ngspice spends 90% of its time in its own code (77% of the analysis in
+loading the device matrix), libm 8%, and the co-simulated logic about 0.1%
+(perf, 25 s of one run). The settle holds 20,507 of the run's 25,043 time
+points, because the first 82 us need about 250 time points a microsecond and
+the conversion about 110. The cases below were worked against that profile.
+
+.. list-table:: Cases of the review of the sign-off budget
+   :header-rows: 1
+   :widths: 28 10 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A settle cut on the strength of iref_step, whose ideal 2 uA bias
+       ramps in 1 us, would start the first conversion at ss_cold on a
+       slope current still moving, which no row sees.
+     - A product change that sign-off would pass and a part would not
+     - The settle is not cut. The control logic keeps its 8 chop periods,
+       and the time came from the benches instead, so no start-up bench
+       was needed for this stage.
+     - conversion rows at every corner, on the unchanged settle
+   * - Altering the bridge at a conversion boundary in a bench that
+       settles once leaves the first sample of the next conversion on the
+       old imbalance, 3.84 decisions off against a row that allows 4
+       counts.
+     - The conversion rows would judge another conversion than before
+     - The conversion bench settles once a corner and judges conversions
+       1, 3 and 5 (polarity +1) at -400, 0 and +400 fF. The bridge changes
+       0.3 clocks into the preamplifier reset that opens the last half
+       period of changeovers 2 and 4, and the bench refuses a run whose
+       polarities or changeover ends are out of place.
+     - tests/test_conversion.py (change time inside the reset pulse), and
+       the conversion rows; at tt the counts are -28, 0 and +28 against
+       -28, +2 and +30 from three separate runs, with the same count_error
+       of 2.769 and order_margin of 28
+   * - The demodulator's planted fault must stay on a figure of the model,
+       and it reruns the model bench at every corner.
+     - The cheapest place for the fault would leave the model uncaught
+     - The fault stays on the resolution row. The model bench starts its
+       real-number runs as soon as the block decks have written the
+       parameter file, beside its front-end session, and the extracted OTA
+       is simulated with its fingers folded. The OTA's cascode bias slip
+       is planted in the drawn block's configuration, whose new row
+       preamp_gain_extracted catches it at 55.8 dB, so the macro has two
+       faults and each gets half the machine.
+     - faults of both configurations in the CI run
+   * - signoff ran twelve workers on eight cores, each conversion corner
+       started three ngspice runs and each model run four processes, and
+       the drivers' own time-outs (40 minutes for a conversion run, 20 for
+       the model, 10 for a block deck) followed none of it.
+     - The sign-off could not finish on two cores
+     - `make check` gives signoff no job count, so it takes one worker a
+       core of the machine. The conversion bench is one process a corner,
+       whose driver takes its time-out from the bench's 90 minutes. The
+       model's time-outs of 20 and 10 minutes are over twice its longest
+       runs on one core.
+     - the processor-time record of the CI run (HODEC datasheet section 8)
