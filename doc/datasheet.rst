@@ -465,8 +465,8 @@ benches do. The benches are listed below.
      - idd_ua
    * - conversion
      - command (hodec.conversion), whole circuit with the logic in d_cosim,
-       settle and one conversion of four chop periods at dC = -400, 0 and
-       +400 fF
+       one run a corner: the settle, then conversions of four chop periods
+       judged at dC = -400, 0 and +400 fF in turn
      - count_error, order_margin
    * - trim
      - command (hodec.trim), front end alone, offset then gain search at
@@ -505,6 +505,43 @@ at tt was run with these settings and with the defaults. It gave S of 9.7213
 and 9.7201 DAC steps with the 500 fF imbalance, a residue of 0.0324 steps at
 offset code 54 in both, and DAC steps of 61.76 and 61.72 mV. This comparison
 was run at tt only.
+
+The conversion bench settles once a corner and runs five conversions of four
+chop periods. Conversions 1, 3 and 5, of polarity +1, are judged at -400, 0
+and +400 fF. Conversions 2 and 4, of polarity -1, are changeovers and are not
+judged. In each changeover the four bridge capacitors are changed 0.3 clocks
+after the preamplifier reset closes at the start of its last half period, so
+every sample of the next judged conversion is tracked on the new bridge, and
+the bench refuses a run whose polarities or changeover ends are out of place.
+Run by `signoff sim signoff/hodec.toml conversion` on commit 351f483, one
+corner at a time with the extracted OTA, it gave the counts below, against
+the first conversions of three separate runs a corner before. Each run of
+284 us took 17.2 to 17.8 minutes of processor time, against about 30 minutes
+for the three runs of a corner.
+
+.. list-table:: Conversion bench, one run a corner against three
+   :header-rows: 1
+
+   * - Corner
+     - Counts at -400, 0, +400 fF
+     - Before, three runs
+     - count_error
+     - order_margin
+   * - tt
+     - -28, 0, +28
+     - -28, 0, +30
+     - 2.769
+     - 28
+   * - ss_cold
+     - -24, 0, +26
+     - -24, 0, +26
+     - 6.769
+     - 24
+   * - ff_hot
+     - -34, 0, +34
+     - -34, 0, +36
+     - 3.231
+     - 34
 
 Each planted fault below is a patch applied to a copy of the project, and
 must turn a passing check into a failing one.

@@ -372,3 +372,12 @@ with `run` and `rusage time`, for its processor time. ngspice in batch mode
 then ran the transient twice, and the second run failed because the
 co-simulated logic cannot be started again in one process. The deck now runs
 its transient and measures from .control alone.
+
+45. Denser floorplan routed slower
+==================================
+
+The control logic's core was packed from 25% to 40% utilization and a
+placement density of 0.60, to shorten the flow. Detailed routing started
+with 938 violations instead of 497 and still had 325 after three iterations,
+where the looser core is clean after four, and pin access took longer. The
+floorplan stays at 25% and 0.45.
