@@ -234,7 +234,7 @@ the conversion about 110. The cases below were worked against that profile.
        polarities or changeover ends are out of place.
      - tests/test_conversion.py (change time inside the reset pulse), and
        the conversion rows; at tt the counts are -28, 0 and +28 against
-       -28, +2 and +30 from three separate runs, with the same count_error
+       -28, 0 and +30 from three separate runs, with the same count_error
        of 2.769 and order_margin of 28
    * - The demodulator's planted fault must stay on a figure of the model,
        and it reruns the model bench at every corner.
