@@ -80,7 +80,7 @@ $(RESET_TEST): $(RTL) tb/hodec_reset_tb.sv
 logic: rtl
 	$(PYTHON) -m hodec.logic --folder build/logic
 
-# Stock ORFS flow on the control logic, about ten CPU minutes
+# Stock ORFS flow on the control logic, about 13 processor minutes
 flow:
 	$(PYTHON) flow/run.py
 

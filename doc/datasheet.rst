@@ -599,63 +599,77 @@ make target.
    * - layout, layout-image
      - the preamp_ota GDS from its Magic script, and its picture (section 6)
 
-The processor time of the sign-off run of commit c91775d on 8 cores (`bash
-.ci/run` on a clean clone, 28.5 minutes of wall time) is listed below. The
-command benches print their own processor time, and the flow's time is the sum
-of the CPU times in its step logs. The deck benches were timed in the sign-off
-run of commit 584f587 with the same netlists, in separate `signoff sim` runs.
+The sign-off run of commit cb4be13 (`bash .ci/run` on a clean clone beside
+the shared folder, with an empty HOME and CI=true, on 8 cores) took 1889 s
+(31.5 minutes) of wall time and 175.5 minutes of processor time, the user
+and system time of every process that .ci/run waited for, as its own `times`
+printed it. The same work took 41.3 to 48 minutes and 269 to 287 minutes of
+processor time on commit bfe1c59, with twelve or eight workers. The command
+benches print their own processor time as cpu_min, and each deck bench
+prints the analysis time of its ngspice run through hodec/cputime.py.
+`python3 scripts/cpu_table.py build/signoff` adds them up by bench, and
+gave the table below for that run.
 
-.. list-table:: Processor time of one sign-off run
+.. list-table:: Processor time of the sign-off run of commit cb4be13
    :header-rows: 1
 
    * - Bench
      - Runs
      - Processor time
-   * - conversion
-     - 3 corners, three imbalances each
-     - 71.0 min
    * - trim
      - 3 corners and 4 samples at 85 C
-     - 75.3 min
+     - 71.3 min (9.6 to 10.6 min each)
+   * - conversion
+     - 3 corners, one run of 284 us each
+     - 47.7 min (15.2 to 16.8 min each)
    * - model
      - 3 corners
-     - 17.5 min (5.5 to 6.2 min each)
-   * - model, planted fault
+     - 20.1 min (6.6 to 6.8 min each)
+   * - model, demod_narrow_sample_cap fault
      - 3 corners
-     - 11.4 min
+     - 14.7 min
    * - flow
      - once
-     - 10.3 min (13.4 min of wall time)
-   * - logic
-     - once, and once with the planted fault
-     - about 1 min
+     - 12.6 min (7.5 min of wall time)
    * - supply
      - tt
-     - 2.0 min
+     - 2.5 min
    * - iref_step
      - 3 corners
-     - 1.1 min
-   * - ota_ac
-     - 3 corners, and 3 more with the planted fault
-     - 1.3 min
-   * - integ_ac, startup
-     - 3 corners each
-     - 0.1 min
-   * - preamp_ota configuration
-     - DRC, LVS, extraction, ota_ac at 3 corners, planted fault
-     - under 1 min
+     - 1.5 min
+   * - logic
+     - once, and once with the planted fault
+     - 1.4 min
+   * - ota_ac, integ_ac, startup
+     - 3 corners each, and ota_ac 6 times more in preamp_ota.toml
+     - 0.1 min of analysis
+   * - all benches
+     - 38 runs
+     - 171.9 min
+   * - the rest
+     - builds, unit tests, DRC, LVS and extraction of the drawn OTA, the
+       deck benches' set-up, and signoff itself
+     - 3.6 min
 
-The sign-off run gives 12 workers to the 8 cores, so a trim run took about
-11 minutes of processor time there, against about 7 minutes in the runs of
-`make trim-ranges` (section 10). The block simulations of a model run took
-3.3 to 4.4 minutes alone (`make model-params` and `make sweep-params`), and a
-whole model run at tt took 5.7 minutes outside sign-off (`make model`, commit
-742b05e), so the model bench is over the 5 minutes that the architecture
-budgets for it. The same work took 34.6 minutes of wall time in the
-sign-off run of commit 44b43d9, where every command bench printed about 25%
-more processor time than in the run above (conversion 29.1 to 31.6 minutes a
-corner, trim 12.7 to 14.4, model 6.8 to 7.0), so the aim of 30 minutes is not
-held with margin.
+The trim, conversion, model and supply benches hold 156 of the 172 bench
+minutes, most of it in runs of the whole analog core. ngspice spends 90%
+of a conversion run in its own code, 77% of the analysis in loading the device
+matrix, and about 0.1% in the co-simulated logic (perf over 25 s of a run at
+tt). The settle of 82 us holds 20,507 of the 25,043 time points of a
+conversion run at tt, about 250 a microsecond against about 110 in the
+conversion. A conversion bench that settles once a corner therefore takes
+about 16 minutes a corner, against 24 to 32 minutes for three runs a corner
+in the sign-off runs of commits c91775d and 44b43d9.
+
+signoff gives one worker a core and starts the runs of the rows in the order
+of the locked limits file, so the conversion runs start behind the seven trim
+runs, at 7.5, 10.8 and 11.1 minutes into the rows, and end at 24.3 to 26.9
+minutes. The rows took 27.0 minutes, the two planted faults of the macro 3.0
+minutes with four workers each, and everything before them 1.5 minutes.
+The run was 1.5 minutes over the 30 minutes that CI may take at most, and
+6.5 minutes over the 25 it aims at, while its processor time is within the
+180 minutes it may take and 25.5 over the 150 it aims at. This is listed in
+signoff/pending as ci.time.
 
 9. Results
 ==========
@@ -666,9 +680,28 @@ made it. The source is the real-number model, the schematic, or the extracted
 layout. In signoff/hodec.toml the drawn preamp_ota is simulated from its
 extracted layout and every other cell from its schematic with junction areas
 and estimated wire loads, which the table gives as "schematic, OTA
-extracted". The sign-off run of commit c91775d (`bash .ci/run` on a clean
-clone) ended SIGNOFF PASS for both configurations, with every row met and
-every planted fault caught.
+extracted". The sign-off run of commit cb4be13 (`bash .ci/run` on a clean
+clone) ended SIGNOFF PASS for preamp_ota.toml and SIGNOFF OPEN for
+hodec.toml, where every row of the specification was met and the three rows
+of the second-order mode, which is not built yet, are listed in
+signoff/pending. Every planted fault was caught. The drawn OTA's gain is now
+held in its own configuration too (preamp_gain_extracted).
+
+Three kinds of figure moved against the run of commit c91775d. The trim's
+mismatch rows moved (offset 0.24% to 0.23% worst, gain 0.31% to 0.27%
+worst) because the folded extraction gives each device one mismatch draw
+scaled by its finger count, where each finger had its own. The model's
+agreement at tt moved from 0.075% to 0.078% with the folded extraction's
+transistor steps (+7.4440 to +7.4432 DAC steps at +400 fF). The model's
+resolution at ff_hot moved from 15.50 to 15.13 bits and its INL from 0.0048%
+to 0.0043%. The folded extraction moved the noise-free preamplifier offset
+of the block deck at ff_hot from 6.2 pV to -0.5 pV, a numerical difference,
+and the model's seeded noise then falls on other decisions. Over the 32
+outputs at each input the spread at -400 fF went from 1259 to 1843 data
+steps, at +400 fF from 1422 to 1621, and at 0 fF it stayed 1208. A run of the
+model bench at ff_hot on commit e6c332d gave 15.50 bits again. A resolution
+from 32 outputs of one noise realisation can therefore move by a few tenths
+of a bit with the realisation alone.
 
 .. list-table:: Rows of the specification
    :header-rows: 1
@@ -684,163 +717,170 @@ every planted fault caught.
      - at least 14 bits
      - 15.22 bits
      - 15.01 bits
-     - 15.50 bits
+     - 15.13 bits
      - model
-     - sign-off, c91775d
+     - sign-off, cb4be13
    * - resolution_stretch (printed, gates nothing)
      - at least 15 bits
      - 15.22 bits
      - 15.01 bits
-     - 15.50 bits
+     - 15.13 bits
      - model
-     - sign-off, c91775d
+     - sign-off, cb4be13
    * - inl
      - at most 0.05% of span
      - 0.0044%
      - 0.0053%
-     - 0.0048%
+     - 0.0043%
      - model
-     - sign-off, c91775d
+     - sign-off, cb4be13
    * - model_agreement
      - at most 1% of span
-     - 0.075%
+     - 0.078%
      - 0.024%
-     - 0.096%
+     - 0.095%
      - model against schematic, OTA extracted
-     - sign-off, c91775d
+     - sign-off, cb4be13
    * - preamp_gain
      - at least 66 dB
      - 70.9 dB
      - 71.3 dB
      - 70.3 dB
      - schematic, OTA extracted
-     - sign-off, c91775d
+     - sign-off, cb4be13
    * - preamp_pm
      - at least 55 deg
      - 88.6 deg
      - 88.5 deg
      - 88.5 deg
      - schematic, OTA extracted
-     - sign-off, c91775d
+     - sign-off, cb4be13
    * - preamp_cm_pm
      - at least 55 deg
      - 81.9 deg
      - 82.0 deg
      - 81.7 deg
      - schematic, OTA extracted
-     - sign-off, c91775d
+     - sign-off, cb4be13
    * - preamp_pm_extracted
      - at least 55 deg
      - 88.6 deg
      - 88.5 deg
      - 88.5 deg
      - extracted, drawn cell alone
-     - sign-off, c91775d
+     - sign-off, cb4be13
+   * - preamp_gain_extracted
+     - at least 66 dB
+     - 70.9 dB
+     - 71.3 dB
+     - 70.3 dB
+     - extracted, drawn cell alone
+     - sign-off, cb4be13
    * - offset
      - at most 0.6% of span
      - 0.19%
      - 0.38%
      - 0.33%
      - schematic, OTA extracted
-     - sign-off, c91775d
+     - sign-off, cb4be13
    * - offset_mismatch (4 samples, tt, measured at 85 C)
      - at most 0.6% of span
-     - 0.24% worst
+     - 0.23% worst
      -
      -
      - schematic, OTA extracted
-     - sign-off, c91775d
+     - sign-off, cb4be13
    * - gain_error
      - at most 1% of span
      - 0.16%
      - 0.64%
      - 0.45%
      - schematic, OTA extracted
-     - sign-off, c91775d
+     - sign-off, cb4be13
    * - gain_mismatch (4 samples, tt, measured at 85 C)
      - at most 1% of span
-     - 0.31% worst
+     - 0.27% worst
      -
      -
      - schematic, OTA extracted
-     - sign-off, c91775d
+     - sign-off, cb4be13
    * - supply_current
      - at most 300 uA at tt
      - 71.2 uA
      -
      -
      - schematic, OTA extracted
-     - sign-off, c91775d
+     - sign-off, cb4be13
    * - conversion_typical (count error)
      - at most 4 at tt
      - 2.77
      -
      -
      - schematic, OTA extracted
-     - sign-off, c91775d
+     - sign-off, cb4be13
    * - conversion_order
      - at least 1
      - 28
      - 24
      - 34
      - schematic, OTA extracted
-     - sign-off, c91775d
+     - sign-off, cb4be13
    * - integrator_pm
      - at least 55 deg
      - 75.8 deg
      - 80.2 deg
      - 67.0 deg
      - schematic
-     - sign-off, c91775d
+     - sign-off, cb4be13
    * - iref_overshoot
      - at most 10%
      - 0.54%
      - 0.32%
      - 0.85%
      - schematic
-     - sign-off, c91775d
+     - sign-off, cb4be13
    * - bias_startup
      - 0.5 to 2
      - 0.99
      - 0.78
      - 1.32
      - schematic
-     - sign-off, c91775d
+     - sign-off, cb4be13
    * - logic_bench (failures)
      - 0
      - 0
      -
      -
      - control logic around the model, Icarus
-     - sign-off, c91775d
+     - sign-off, cb4be13
    * - logic_reset (unknown outputs)
      - 0
      - 0
      -
      -
      - control logic, Icarus
-     - sign-off, c91775d
+     - sign-off, cb4be13
    * - flow_violations
      - 0
      - 0 (DRC 0, antenna 0)
      -
      -
      - routed control logic, slow and fast corners
-     - sign-off, c91775d
+     - sign-off, cb4be13
    * - flow_setup_slack
      - at least 0 ns
      - 183.68 ns at slow (186.12 ns at fast)
      -
      -
      - routed control logic, worst of slow and fast with a 5% derate
-     - sign-off, c91775d
+     - sign-off, cb4be13
    * - flow_hold_slack
      - at least 0 ns
      - 0.097 ns at fast (0.732 ns at slow)
      -
      -
      - routed control logic, worst of slow and fast with a 5% derate
-     - sign-off, c91775d
+     - sign-off, cb4be13
 
 The logic and flow rows run once, at the tt entry, because Icarus has no
 process corner and the flow script times its own slow and fast corners. The
@@ -860,7 +900,7 @@ currents from the running reference loop (149.35 nA at tt, 166.70 nA at
 ss_cold and 132.23 nA at ff_hot for the up source), and its step lies within
 0.21% of the transistors' at every corner and imbalance.
 
-.. list-table:: Integrator step per chop period, model and transistors (sign-off run)
+.. list-table:: Integrator step per chop period, model and transistors (sign-off run of cb4be13)
    :header-rows: 1
 
    * - dC
@@ -872,7 +912,7 @@ ss_cold and 132.23 nA at ff_hot for the up source), and its step lies within
      - ff_hot transistors
    * - -400 fF
      - -7.4504
-     - -7.4359
+     - -7.4355
      - -6.3028
      - -6.2986
      - -8.9282
@@ -886,10 +926,10 @@ ss_cold and 132.23 nA at ff_hot for the up source), and its step lies within
      - +0.0000
    * - +400 fF
      - +7.4504
-     - +7.4440
+     - +7.4432
      - +6.3029
      - +6.3074
-     - +8.9282
+     - +8.9283
      - +8.9243
 
 The flow's own power estimate for the routed control logic is 19.9 uW at the
@@ -899,7 +939,9 @@ which brings the estimate for the whole macro at tt to about 86 uA against
 the limit of 300 uA. The supply row itself holds the analog core and its
 phase buffers only (71.2 uA).
 
-The counts behind conversion_typical and conversion_order are listed below.
+The counts behind conversion_typical and conversion_order in the sign-off run
+of commit cb4be13 are listed below. They are those of conversions 1, 3 and 5
+of one run a corner (section 8).
 
 .. list-table:: Counts of the conversion bench (schematic, OTA extracted)
    :header-rows: 1
@@ -921,13 +963,13 @@ The counts behind conversion_typical and conversion_order are listed below.
      - 0
    * - +400 fF
      - +30.8
-     - +30
+     - +28
      - +26
-     - +36
+     - +34
 
 The conversion bench applies no trim and runs at gain code 32, so its counts
 at ss_cold and ff_hot carry the gain of the capacitor corner (high MIM at
-ss_cold, low at ff_hot), with count errors of 6.8 and 5.2, and its count at
+ss_cold, low at ff_hot), with count errors of 6.8 and 3.2, and its count at
 tt is about 3% short of the ideal transfer (section 14). The count of one
 conversion also holds the offsets after the demodulator, which the mean of two
 conversions of opposite polarity removes. The supply current covers the
@@ -1555,11 +1597,11 @@ deck of the source stacks with their cascodes held on, scaled by 1 + 1/N for
 the reference side of the mirror, without the loop amplifier.
 
 The resolution at 100 Hz meets the binding 14 bits with about 1 bit to spare,
-but the stretch row of 15 bits only by 0.01 to 0.5 bits in the sign-off run,
+but the stretch row of 15 bits only by 0.01 to 0.22 bits in the sign-off run,
 and earlier versions of the model bench gave as little as 14.7 bits. The architecture's noise budget
 estimated 16.5 bits.
 
 The whole-circuit runs are long (section 8). The sign-off of both
-configurations took 28.5 and 34.6 minutes of wall time on 8 cores in two
-runs of the same benches (commits c91775d and 44b43d9), against the aim of
-30 minutes.
+configurations took 31.5 minutes of wall time and 175.5 minutes of
+processor time on 8 cores (commit cb4be13), against at most 30 minutes and
+180 processor minutes, with aims of 25 and 150.

@@ -246,7 +246,9 @@ the conversion about 110. The cases below were worked against that profile.
        is planted in the drawn block's configuration, whose new row
        preamp_gain_extracted catches it at 55.8 dB, so the macro has two
        faults and each gets half the machine.
-     - faults of both configurations in the CI run
+     - faults of both configurations in the sign-off run of commit
+       cb4be13, where the faulted model gave 12.19, 12.11 and 12.20 bits
+       at tt, ss_cold and ff_hot
    * - signoff ran twelve workers on eight cores, each conversion corner
        started three ngspice runs and each model run four processes, and
        the drivers' own time-outs (40 minutes for a conversion run, 20 for
@@ -257,4 +259,7 @@ the conversion about 110. The cases below were worked against that profile.
        whose driver takes its time-out from the bench's 90 minutes. The
        model's time-outs of 20 and 10 minutes are over twice its longest
        runs on one core.
-     - the processor-time record of the CI run (HODEC datasheet section 8)
+     - the processor-time record of the sign-off run of commit cb4be13
+       (HODEC datasheet section 8), 31.5 minutes and 175.5 processor
+       minutes on 8 cores; the wall time is still over its limit (HODEC
+       design failures, note 46)

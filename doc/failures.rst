@@ -381,3 +381,28 @@ placement density of 0.60, to shorten the flow. Detailed routing started
 with 938 violations instead of 497 and still had 325 after three iterations,
 where the looser core is clean after four, and pin access took longer. The
 floorplan stays at 25% and 0.45.
+
+46. Sign-off over its wall-time limit
+=====================================
+
+The sign-off of commit bfe1c59 took 41 to 48 minutes and 269 to 287 minutes
+of processor time on 8 cores, and failed on two. Three cures were made in
+turn, each checked on its own bench before the whole run.
+
+- The extracted OTA is simulated with the parallel fingers of each device
+  folded into one instance. 20 us of the conversion deck at tt took 75.8 s
+  instead of 86.9 s, with the same 21015 iterations and 4910 time points.
+- The conversion bench settles once a corner and judges three conversions
+  of one polarity in one run, 15.2 to 16.8 processor minutes a corner in
+  the sign-off run, against 24 to 32 for three runs a corner.
+- signoff takes one worker a core, the model starts its real-number runs
+  beside its front-end session, and the OTA's cascode slip is planted in
+  the drawn block's configuration, so the macro's two faults take 3
+  minutes with four workers each.
+
+The sign-off of commit cb4be13 then took 31.5 minutes and 175.5 processor
+minutes, within the 180 minutes of processor time and 1.5 minutes over the
+30 minutes of wall time. The rows run in the order of the locked limits
+file, so the three conversion runs, each about 16 minutes long, start behind
+the seven trim runs of about 11 minutes, at 7.5 to 11.1 minutes into the
+rows, and end the rows at 26.9 minutes.

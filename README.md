@@ -25,11 +25,11 @@ are in doc/.
 
 ## Results
 
-The table below holds the figures of the sign-off run of commit c91775d
-(`bash .ci/run` on a clean clone, 28.5 minutes on 8 cores). The run of commit
-44b43d9 gave the same figures in 34.6 minutes, so CI does not hold its aim of
-30 minutes with margin (signoff/pending). The drawn preamplifier OTA is simulated
-from its extracted layout, and every other cell from its schematic with
+The table below holds the figures of the sign-off run of commit cb4be13
+(`bash .ci/run` on a clean clone, 31.5 minutes of wall time and 175.5
+minutes of processor time on 8 cores). The drawn preamplifier OTA is
+simulated from its extracted layout, with the parallel fingers of each device
+folded into one instance, and every other cell from its schematic with
 junction areas and estimated wire loads. The model rows come from the
 real-number model, whose noise is an estimate from .noise and kT/C, and the
 logic and flow rows from Icarus and the OpenROAD flow. The margin is the
@@ -37,20 +37,21 @@ distance of the worst corner from the limit.
 
 | Row | Limit | tt | ss_cold | ff_hot | Margin | Bench |
 |---|---|---|---|---|---|---|
-| resolution | at least 14 bits | 15.22 | 15.01 | 15.50 | 1.01 bits | model |
-| resolution_stretch | at least 15 bits, printed only | 15.22 | 15.01 | 15.50 | 0.01 bits | model |
-| inl | at most 0.05% | 0.0044% | 0.0053% | 0.0048% | 0.045% | model |
-| model_agreement | at most 1% | 0.075% | 0.024% | 0.096% | 0.90% | model |
+| resolution | at least 14 bits | 15.22 | 15.01 | 15.13 | 1.01 bits | model |
+| resolution_stretch | at least 15 bits, printed only | 15.22 | 15.01 | 15.13 | 0.01 bits | model |
+| inl | at most 0.05% | 0.0044% | 0.0053% | 0.0043% | 0.045% | model |
+| model_agreement | at most 1% | 0.078% | 0.024% | 0.095% | 0.90% | model |
 | conversion_typical | at most 4 at tt | 2.77 | | | 1.23 | conversion |
 | conversion_order | at least 1 | 28 | 24 | 34 | 23 | conversion |
 | preamp_gain | at least 66 dB | 70.9 dB | 71.3 dB | 70.3 dB | 4.3 dB | ota_ac |
 | preamp_pm | at least 55 deg | 88.6 deg | 88.5 deg | 88.5 deg | 33.5 deg | ota_ac |
 | preamp_cm_pm | at least 55 deg | 81.9 deg | 82.0 deg | 81.7 deg | 26.7 deg | ota_ac |
 | preamp_pm_extracted | at least 55 deg | 88.6 deg | 88.5 deg | 88.5 deg | 33.5 deg | ota_ac, drawn cell alone |
+| preamp_gain_extracted | at least 66 dB | 70.9 dB | 71.3 dB | 70.3 dB | 4.3 dB | ota_ac, drawn cell alone |
 | offset | at most 0.6% | 0.19% | 0.38% | 0.33% | 0.22% | trim |
-| offset_mismatch, 4 samples at 85 C | at most 0.6% | 0.24% worst | | | 0.36% | trim |
+| offset_mismatch, 4 samples at 85 C | at most 0.6% | 0.23% worst | | | 0.37% | trim |
 | gain_error | at most 1% | 0.16% | 0.64% | 0.45% | 0.36% | trim |
-| gain_mismatch, 4 samples at 85 C | at most 1% | 0.31% worst | | | 0.69% | trim |
+| gain_mismatch, 4 samples at 85 C | at most 1% | 0.27% worst | | | 0.73% | trim |
 | supply_current | at most 300 uA at tt | 71.2 uA | | | 229 uA | supply |
 | integrator_pm | at least 55 deg | 75.8 deg | 80.2 deg | 67.0 deg | 12.0 deg | integ_ac |
 | iref_overshoot | at most 10% | 0.54% | 0.32% | 0.85% | 9.2% | iref_step |
@@ -61,20 +62,26 @@ distance of the worst corner from the limit.
 | flow_setup_slack | at least 0 ns | 183.7 ns (slow) | | | 183.7 ns | flow |
 | flow_hold_slack | at least 0 ns | 0.097 ns (fast) | | | 0.097 ns | flow |
 
-Both configurations ended SIGNOFF PASS. The drawn OTA's configuration has
-no DRC error and an LVS match, and its planted layout fault was caught by
-LVS. The three planted faults of the whole macro were caught by the rows
-preamp_gain, resolution and logic_bench. The stretch row of 15 bits was met at
-every corner in this run, but by only 0.01 bits at ss_cold, which is less
+The drawn OTA's configuration ended SIGNOFF PASS, with no DRC error, an LVS
+match, and both of its planted faults caught (the layout fault by LVS, the
+cascode bias slip by preamp_gain_extracted at 55.8 dB). The macro's
+configuration ended SIGNOFF OPEN: every row of the specification was met,
+the three rows of the second-order mode, which is not built yet, are listed
+in signoff/pending, and its two planted faults were caught by the rows
+resolution (12.11 bits at worst) and logic_bench. The stretch row of 15 bits
+was met at every corner, but by only 0.01 bits at ss_cold, which is less
 than the sampling spread of a resolution taken from 32 outputs (about 0.18
-bits), so it is not a guaranteed figure.
+bits), so it is not a guaranteed figure. The resolution at ff_hot moved from
+15.50 bits in the run of commit c91775d with the noise realisation (HODEC
+datasheet section 9).
 
 The conversion bench applies no trim. The supply current holds the analog
 core and its phase buffers, not the control logic, which runs in d_cosim.
 The flow's own power estimate for the routed logic is 19.9 uW at the slow
-corner and 29.9 uW at the fast one, about 15 uA more at most. The one item
-still open, the slope-current spread over mismatch against its design aim, is
-listed with its reason in signoff/pending, which CI prints.
+corner and 29.9 uW at the fast one, about 15 uA more at most. CI's time is
+still over its limit of 30 minutes (section 8 of the datasheet), and that and
+the slope-current spread over mismatch against its design aim are listed
+with their reasons in signoff/pending, which CI prints.
 
 ## Set-up
 
@@ -103,8 +110,10 @@ it printed counts of -28, +2 and +30 (count_error 2.769, order_margin 28)
 after 6 minutes of wall time and 17.6 minutes of processor time.
 
 `bash .ci/run` is what CI runs. It installs pytest and NumPy, checks that the
-tools are there and calls `make check`, which runs the unit tests and the
-sign-off of both configurations in signoff/.
+tools are there and calls `make check`, which runs the unit tests beside the
+sign-off of the drawn OTA's configuration, then the sign-off of the whole
+macro, each with one signoff worker a core of the machine. At its end it
+prints its wall time and the processor time of every process it ran.
 
 The longer runs recorded in the datasheet are make targets outside CI:
 `conversions`, `overload`, `trim-ranges`, `crossings`, `crossings-trim` and
