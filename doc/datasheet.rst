@@ -599,12 +599,13 @@ make target.
    * - layout, layout-image
      - the preamp_ota GDS from its Magic script, and its picture (section 6)
 
-The sign-off run of commit cb4be13 (`bash .ci/run` on a clean clone beside
-the shared folder, with an empty HOME and CI=true, on 8 cores) took 1889 s
+The sign-off run of commit cb4be13 (`bash .ci/run` on a clean clone,
+with an empty HOME and CI=true, on 8 cores) took 1889 s
 (31.5 minutes) of wall time and 175.5 minutes of processor time, the user
 and system time of every process that .ci/run waited for, as its own `times`
-printed it. The same work took 41.3 to 48 minutes and 269 to 287 minutes of
-processor time on commit bfe1c59, with twelve or eight workers. The command
+printed it. Clean clones of commit bfe1c59 took 41.3 and 43.4 minutes, with
+287 and 269 minutes of processor time, with twelve and eight workers, and
+CI's own run of the next commit took 48 minutes. The command
 benches print their own processor time as cpu_min, and each deck bench
 prints the analysis time of its ngspice run through hodec/cputime.py.
 `python3 scripts/cpu_table.py build/signoff` adds them up by bench, and
