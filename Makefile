@@ -172,8 +172,6 @@ pending:
 	@echo "signoff/pending, rows still open:"
 	@cat signoff/pending
 
-# More workers than cores, because the trim sessions would otherwise hold
-# every worker while the conversion runs wait.
 # signoff takes one worker a core of the machine. The unit tests run beside
 # the short configuration of the drawn block, then the whole macro alone.
 check: all

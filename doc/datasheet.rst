@@ -436,7 +436,8 @@ simulated with the parallel fingers of each device folded into one instance
 (`make extracted`, hodec/merge.py). The devices, their junction areas and
 perimeters, their mismatch (the kit scales it with mult) and the wiring
 capacitance are those of Magic's extraction, and a whole-circuit run takes
-13% less processor time. Each deck bench ends with `rusage time`, and
+13% less processor time (20 us of the conversion deck at tt, 75.8 s against
+86.9 s, with the same iterations and time points). Each deck bench ends with `rusage time`, and
 hodec/cputime.py prints its processor time as cpu_min, as the command
 benches do. The benches are listed below.
 
@@ -516,8 +517,9 @@ the bench refuses a run whose polarities or changeover ends are out of place.
 Run by `signoff sim signoff/hodec.toml conversion` on commit 351f483, one
 corner at a time with the extracted OTA, it gave the counts below, against
 the first conversions of three separate runs a corner before. Each run of
-284 us took 17.2 to 17.8 minutes of processor time, against about 30 minutes
-for the three runs of a corner.
+284 us took 17.2 to 17.8 minutes of processor time, against 24 to 32 minutes
+for the three runs of a corner in the sign-off runs of commits c91775d and
+44b43d9.
 
 .. list-table:: Conversion bench, one run a corner against three
    :header-rows: 1
@@ -656,9 +658,10 @@ The trim, conversion, model and supply benches hold 156 of the 172 bench
 minutes, most of it in runs of the whole analog core. ngspice spends 90%
 of a conversion run in its own code, 77% of the analysis in loading the device
 matrix, and about 0.1% in the co-simulated logic (perf over 25 s of a run at
-tt). The settle of 82 us holds 20,507 of the 25,043 time points of a
-conversion run at tt, about 250 a microsecond against about 110 in the
-conversion. A conversion bench that settles once a corner therefore takes
+tt). A conversion run at tt stopped at 82 us (by hand, folded OTA, commit
+e260bd6) had taken 20,507 time points, and a whole run of 124 us at tt on
+commit e6c332d took 25,043, so the settle needs about 250
+time points a microsecond against about 110 in the conversion. A conversion bench that settles once a corner therefore takes
 about 16 minutes a corner, against 24 to 32 minutes for three runs a corner
 in the sign-off runs of commits c91775d and 44b43d9.
 
@@ -670,7 +673,8 @@ minutes with four workers each, and everything before them 1.5 minutes.
 The run was 1.5 minutes over the 30 minutes that CI may take at most, and
 6.5 minutes over the 25 it aims at, while its processor time is within the
 180 minutes it may take and 25.5 over the 150 it aims at. This is listed in
-signoff/pending as ci.time.
+signoff/pending as ci.time. The model bench, 6.6 to 6.8 minutes a corner in
+this run, is still over the 5 minutes that the architecture budgets for it.
 
 9. Results
 ==========

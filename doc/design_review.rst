@@ -202,9 +202,10 @@ The sign-off of commit bfe1c59 took 41 to 48 minutes of wall time and 269 to
 cores. Its benches were profiled before any cure. In a conversion run at tt,
 ngspice spends 90% of its time in its own code (77% of the analysis in
 loading the device matrix), libm 8%, and the co-simulated logic about 0.1%
-(perf, 25 s of one run). The settle holds 20,507 of the run's 25,043 time
-points, because the first 82 us need about 250 time points a microsecond and
-the conversion about 110. The cases below were worked against that profile.
+(perf, 25 s of one run). A run at tt stopped at 82 us (by hand, folded OTA,
+commit e260bd6) had taken 20,507 time points, and a whole run of 124 us at tt
+on commit e6c332d took 25,043, so the settle needs
+about 250 time points a microsecond and the conversion about 110. The cases below were worked against that profile.
 
 .. list-table:: Cases of the review of the sign-off budget
    :header-rows: 1
@@ -250,7 +251,7 @@ the conversion about 110. The cases below were worked against that profile.
        cb4be13, where the faulted model gave 12.19, 12.11 and 12.20 bits
        at tt, ss_cold and ff_hot
    * - signoff ran twelve workers on eight cores, each conversion corner
-       started three ngspice runs and each model run four processes, and
+       started three ngspice runs and each model run up to three processes, and
        the drivers' own time-outs (40 minutes for a conversion run, 20 for
        the model, 10 for a block deck) followed none of it.
      - The sign-off could not finish on two cores
