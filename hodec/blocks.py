@@ -222,19 +222,23 @@ def integrator_deck(setup, folder):
 
 def slope_deck(setup, folder, lines, current):
     """The up and down slope sources with the gate of their PMOS stacks set
-    for the slope current. The cascodes are held fully on, because their
-    noise is small against the long source stacks they sit on."""
+    for the slope current, so that each source's own noise is read apart from
+    the reference loop's, which loop_deck reads. The cascodes are held fully
+    on, because their noise is small against the long source stacks they sit
+    on. Any degeneration resistor under a stack (a device named XR) is copied
+    with it."""
     gate = device(lines, "XMU1").split()[2]
     up_drain = device(lines, "XMUC").split()[1]
     down_drain = device(lines, "XMDC").split()[1]
-    pattern = re.compile(r"(?i)^XM(U|K|N|D)[0-9C]\s")
+    pattern = re.compile(r"(?i)^X(M(U|K|N|D)[0-9C]|R(U|K|N|D)[0-9]*)\s")
     rename = {"VDD": "vdd", "VSS": "0", gate: "gate", "VCP": "0", "VCN": "vdd", up_drain: "uout", down_drain: "dout"}
     copied = []
     for line in lines:
         if pattern.match(line):
             fields = line.split()
-            nodes = [rename.get(node, f"s_{node}") for node in fields[1:5]]
-            copied.append(" ".join([f"x{fields[0]}", *nodes, *fields[5:]]))
+            count = 3 if fields[0].upper().startswith("XR") else 4
+            nodes = [rename.get(node, f"s_{node}") for node in fields[1:count + 1]]
+            copied.append(" ".join([f"x{fields[0]}", *nodes, *fields[count + 1:]]))
     if len(copied) < 12:
         raise SimulationError(f"slope sources: found {len(copied)} devices, expected the up and down stacks")
     return "\n".join([
@@ -254,12 +258,19 @@ def slope_deck(setup, folder, lines, current):
         "set num_threads=1",
         "dc vgate 0 1.8 1m",
         f"meas dc vset when i(vmu)={current:g} cross=1",
+        # the sources' transconductance from their shared gate, which turns
+        # the reference loop's gate noise into current
+        "let gmu = abs(deriv(i(vmu)))",
+        "meas dc slope_gm find gmu when i(vmu)=" + f"{current:g} cross=1",
+        # a variable, since the vector stays behind in the dc plot
+        "set gm_found = $&slope_gm",
         "alter vgate dc=$&vset",
         "op",
         "let iup = i(vmu)",
         "let idown = i(vmd)",
         'echo "slope_up_current = $&iup"',
         'echo "slope_down_current = $&idown"',
+        'echo "slope_gm = $gm_found"',
         # .noise needs the sparse solver, not KLU.
         "noise v(uprobe) vnoise dec 20 1 10meg",
         "setplot previous",
@@ -267,6 +278,63 @@ def slope_deck(setup, folder, lines, current):
         "noise v(dprobe) vnoise dec 20 1 10meg",
         "setplot previous",
         f"wrdata {folder / 'slope_down_noise.txt'} onoise_spectrum",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+LOOP_SWITCHED = re.compile(r"(?i)^X(MS[0-9]|CR|MD(A|B|K|Q))")   # SC resistor and the chopper's divider
+
+
+def loop_deck(setup, folder, lines):
+    """The closed reference loop of slope_dac at its operating point, for the
+    noise on the gate that both slope sources mirror.
+
+    ngspice has no periodic noise analysis, so the switched-capacitor
+    resistor is replaced by the resistor it stands for, 1 / (f CR), whose
+    thermal noise 4kT/R is what the sampled resistor gives below half the
+    clock, and the chopper's divider is replaced by a fixed state. The
+    chopped loads then show their flicker unchopped, so the loop's flicker
+    read here is an upper bound.
+    """
+    gate = device(lines, "XMU1").split()[2]
+    node = device(lines, "XMRC").split()[1]     # the filter node that the resistor discharges
+    ports = {"VDD": "vdd", "VSS": "0", "VREF": "vref", "VX": "vx", "VCM": "vcm", "UP": "vdd", "UPB": "0",
+             "DN": "0", "DNB": "vdd", "IB": "ib", "Q": "vdd", "QB": "0"}
+    copied = []
+    for line in lines:
+        name = line.split()[0]
+        if not name.upper().startswith("X") or LOOP_SWITCHED.match(name):
+            continue
+        fields = line.split()
+        count = 2 if name.upper().startswith("XC") else (3 if name.upper().startswith("XR") else 4)
+        nodes = [ports.get(item, f"s_{item}") for item in fields[1:count + 1]]
+        copied.append(" ".join([f"x{name}", *nodes, *fields[count + 1:]]))
+    resistance = 1 / (transfer.CLOCK_HZ * transfer.CR)
+    return "\n".join([
+        "model reference loop noise",
+        *setup.includes(),
+        "vdd vdd 0 {vdd}",
+        "vref vref 0 0.9",
+        "vcm vcm 0 0.9",
+        "vx vx 0 0.9",
+        "ibdac vdd ib 2u",
+        f"rsc s_{node} 0 {resistance:.6g}",
+        "vnoise nref 0 dc 0 ac 1",
+        "rnoise nref 0 1k",
+        *copied,
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let iloop = i(vx)",
+        'echo "loop_up_current = $&iloop"',
+        # .noise needs the sparse solver, not KLU.
+        # one summary a point: every device's share of the gate noise
+        f"noise v(s_{gate}) vnoise dec 10 1 10meg 1",
+        "setplot noise1",
+        "set wr_vecnames",
+        "set wr_singlescale",
+        f"wrdata {folder / 'loop_gate_noise.txt'} all",
         ".endc",
         ".end",
     ]) + "\n"
@@ -389,6 +457,74 @@ def split_flicker(frequency, density, white_hz):
     return white, (low - floor) * FLICKER_HZ
 
 
+# Devices whose flicker the loop amplifier's chopper moves to the chopping
+# frequency: the two tail sources that the tail switches swap and the two
+# load sources that the load switches swap, with the switches themselves
+# (gate on Q or QB). Their thermal noise stays in the band.
+CHOPPED  = ("XM1", "XM8", "XM6", "XM7")
+OWN      = re.compile(r"(?i)^X(M(U|K|N|D)([0-9C]|N[0-9]|P[0-9])|R(U|K|N|D)[0-9]*)$")   # in slope_deck
+
+
+def loop_noise(path, lines, gm, pulse_hz):
+    """The reference loop's share of the slope current, from loop_deck's device summary.
+
+    Returns the low-frequency density of its thermal part (A^2/Hz on the up
+    current), the frequency where that falls to half (the loop's noise
+    bandwidth), the flicker coefficient K (A^2) of the devices that are not
+    chopped, and the density at the pulse rate. The sources' own devices are
+    left out, since slope_deck reads them.
+    """
+    switches = {line.split()[0].upper() for line in lines
+                if line.upper().startswith("XM") and line.split()[2].upper() in ("Q", "QB")}
+    names = {line.split()[0].upper() for line in lines}
+    missing = [name for name in CHOPPED if name not in names]
+    if missing or len(switches) < 4:
+        raise SimulationError(f"reference loop: chopped devices {', '.join(missing) or 'switches'} not found in slope_dac")
+    chopped = switches | set(CHOPPED)
+    if not Path(path).exists():
+        raise SimulationError(f"{path} was not written")
+    with open(path) as handle:
+        header = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != len(header) or data.shape[0] < 10:
+        raise SimulationError(f"{path}: {data.shape[1]} columns against {len(header)} names")
+    frequency = data[:, 0]
+    thermal = np.zeros_like(frequency)
+    flicker = np.zeros_like(frequency)
+    counted = 0
+    for column, name in enumerate(header):
+        parts = name.split(".")
+        if not name.startswith("onoise.") or len(parts) < 2:
+            continue
+        if parts[1] == "m":
+            if len(parts) < 4:
+                raise SimulationError(f"{path}: unread noise vector {name}")
+            device_name = parts[2][1:].upper()          # the deck adds an x to each copied name
+            part = parts[4] if len(parts) > 4 else None
+            if part is None or OWN.match(device_name):
+                continue
+            density = data[:, column] ** 2
+            if part == "1overf":
+                if device_name not in chopped:
+                    flicker += density
+            else:
+                thermal += density
+            counted += 1
+        elif len(parts) == 2:                            # a resistor, the switched-capacitor one among them
+            thermal += data[:, column] ** 2
+            counted += 1
+    if counted < 10:
+        raise SimulationError(f"{path}: only {counted} noise contributions read")
+    thermal, flicker = gm ** 2 * thermal, gm ** 2 * flicker
+    plateau = float(np.interp(FLICKER_HZ, frequency, thermal))
+    below = np.nonzero((thermal <= plateau / 2) & (frequency > FLICKER_HZ))[0]
+    if plateau <= 0 or below.size == 0:
+        raise measure.MeasureError(f"{path}: the loop's thermal noise does not roll off below 10 MHz")
+    bandwidth = float(frequency[below[0]])
+    return plateau, bandwidth, float(np.interp(FLICKER_HZ, frequency, flicker)) * FLICKER_HZ, \
+        float(np.interp(pulse_hz, frequency, thermal + flicker))
+
+
 class Blocks:
     """Starts the block decks, then collects their figures as model parameters."""
 
@@ -411,6 +547,7 @@ class Blocks:
         self.offset_swing = chain_ratio(self.offset_array, "VREF", "HI", "LO", "VSS")
         self.texts = {}
         self.comparator = None
+        self.loop_pulse = None      # the reference loop's density at the pulse rate, which the model leaves out
 
     def start(self, slope_current):
         decks = {
@@ -419,6 +556,7 @@ class Blocks:
             "ota": ota_deck(self.setup),
             "integrator": integrator_deck(self.setup, self.folder),
             "slope": slope_deck(self.setup, self.folder, self.slope, slope_current),
+            "loop": loop_deck(self.setup, self.folder, self.slope),
             "dac": dac_deck(self.setup),
         }
         # one at a time, beside the comparator and the front-end session
@@ -447,7 +585,8 @@ class Blocks:
         integrator = self.collect("integrator", ["integrator_offset", "integrator_gate_capacitance",
                                                  "integrator_open_gain", "integrator_gbw",
                                                  "integrator_swing_high", "integrator_swing_low"])
-        slope = self.collect("slope", ["slope_up_current", "slope_down_current"])
+        slope = self.collect("slope", ["slope_up_current", "slope_down_current", "slope_gm"])
+        loop = self.collect("loop", ["loop_up_current"])
         dac = self.collect("dac", ["slope_up_running", "slope_down_running"])
         comparator = self.collect("comparator", ["coarse_trip_mv"])
 
@@ -468,11 +607,17 @@ class Blocks:
         white, flicker = split_flicker(frequency, density, WHITE_HZ)
         dump_noise = math.sqrt(white * math.pi / 2 * integrator["integrator_gbw"] * share)
 
-        # slope sources, the mirror's own reference side adding 1/N of the output's density
+        # slope sources: each source's own devices with their gate held, and
+        # the reference loop's gate noise, which both mirror, through their gm
         pulse_hz = transfer.CLOCK_HZ / 2
         up_white, up_flicker = split_flicker(*spectrum(self.folder / "slope_up_noise.txt"), pulse_hz)
         down_white, down_flicker = split_flicker(*spectrum(self.folder / "slope_down_noise.txt"), pulse_hz)
-        mirror = 1 + 1 / transfer.MIRROR
+        loop_low, loop_bandwidth, loop_flicker, self.loop_pulse = loop_noise(
+            self.folder / "loop_gate_noise.txt", self.slope, slope["slope_gm"], pulse_hz)
+        expected = transfer.VREF * transfer.CLOCK_HZ * transfer.CR / transfer.MIRROR
+        if not 0.8 < abs(loop["loop_up_current"]) / expected < 1.25:
+            raise measure.MeasureError(f"reference loop noise deck: the up current is {loop['loop_up_current']:.3g} A, "
+                                       f"not near {expected:.3g} A, so its operating point is wrong")
 
         return {
             "vref":                          transfer.VREF,
@@ -492,8 +637,13 @@ class Blocks:
             "demod_noise":                   math.sqrt(2 * BOLTZMANN * kelvin / cs),
             "dac_up_current":                abs(dac["slope_up_running"]),
             "dac_down_current":              abs(dac["slope_down_running"]),
-            "dac_noise_density":             mirror * max(up_white, down_white),
-            "dac_flicker":                   mirror * max(up_flicker, down_flicker),
+            "dac_up_noise_density":          up_white,
+            "dac_down_noise_density":        down_white,
+            "dac_up_flicker":                up_flicker,
+            "dac_down_flicker":              down_flicker,
+            "dac_loop_noise_density":        loop_low,
+            "dac_loop_bandwidth":            loop_bandwidth,
+            "dac_loop_flicker":              loop_flicker,
             "integrator_capacitor":          cint,
             "integrator_node_capacitance":   node_cap,
             "integrator_open_gain":          integrator["integrator_open_gain"],

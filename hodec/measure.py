@@ -163,6 +163,20 @@ def inl_pct(points, span=transfer.SPAN):
     return float(100 * np.max(np.abs(data - (slope * dc + intercept))) / abs(slope) / span)
 
 
+def input_bits(words, slope, span=transfer.SPAN):
+    """log2 of span over the rms spread of one input's data words, taken back to farads by slope (data per farad)."""
+    words = np.asarray(words, float)
+    if words.size < RESOLUTION_OUTPUTS:
+        raise MeasureError(f"an input has {words.size} outputs, {RESOLUTION_OUTPUTS} are needed")
+    if not np.all(np.isfinite(words)):
+        raise MeasureError("an input has an output that is not a number")
+    if not slope or not math.isfinite(slope):
+        raise MeasureError(f"slope {slope!r} is not a number")
+    # A noiseless output still carries quantization of one count.
+    noise = max(float(np.std(words, ddof=1)), 1 / math.sqrt(12)) / abs(slope)
+    return math.log2(span / noise)
+
+
 def resolution_bits(outputs, slope, span=transfer.SPAN):
     """Worst log2 of span over the rms output noise, over the inputs.
 
@@ -173,18 +187,38 @@ def resolution_bits(outputs, slope, span=transfer.SPAN):
         raise MeasureError(f"resolution needs {RESOLUTION_INPUTS} inputs, not {len(outputs)}")
     if not slope or not math.isfinite(slope):
         raise MeasureError(f"slope {slope!r} is not a number")
-    worst = None
-    for dc, words in outputs.items():
-        words = np.asarray(words, float)
-        if words.size < RESOLUTION_OUTPUTS:
-            raise MeasureError(f"input {dc:.3g} F has {words.size} outputs, {RESOLUTION_OUTPUTS} are needed")
-        if not np.all(np.isfinite(words)):
-            raise MeasureError(f"input {dc:.3g} F has an output that is not a number")
-        # A noiseless output still carries quantization of one count.
-        noise = max(float(np.std(words, ddof=1)), 1 / math.sqrt(12)) / abs(slope)
-        bits = math.log2(span / noise)
-        worst = bits if worst is None else min(worst, bits)
-    return worst
+    return min(input_bits(words, slope, span) for words in outputs.values())
+
+
+def conversion_spread(sums):
+    """rms spread of one conversion's weighted sum, and half the step between its polarities.
+
+    sums are the weighted sums of consecutive conversions, whose polarity
+    alternates. The offsets after the demodulator move the two polarities
+    apart, so each polarity's mean is taken out and the two spreads pooled.
+    """
+    sums = np.asarray(sums, float)
+    if sums.size < 4:
+        raise MeasureError(f"{sums.size} conversions, a spread needs four or more")
+    if not np.all(np.isfinite(sums)):
+        raise MeasureError("a weighted sum is not a number")
+    first, second = sums[0::2], sums[1::2]
+    squares = np.sum((first - first.mean()) ** 2) + np.sum((second - second.mean()) ** 2)
+    return math.sqrt(squares / (sums.size - 2)), abs(first.mean() - second.mean()) / 2
+
+
+def conversion_bits(sums, slope, span=transfer.SPAN):
+    """log2 of span over the spread of one conversion's weighted sum at one input.
+
+    slope is data per farad; one conversion's sum carries twice the data
+    word's scale, since the word is the mean of two.
+    """
+    if len(sums) < RESOLUTION_OUTPUTS:
+        raise MeasureError(f"an input has {len(sums)} conversions, {RESOLUTION_OUTPUTS} are needed")
+    if not slope or not math.isfinite(slope):
+        raise MeasureError(f"slope {slope!r} is not a number")
+    spread, _ = conversion_spread(sums)
+    return math.log2(span / (max(spread, 1 / math.sqrt(12)) / abs(2 * slope)))
 
 
 def step_error_pct(model, transistors):

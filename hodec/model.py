@@ -28,9 +28,12 @@ SOURCES    = [ROOT / "model/hodec_model.sv", ROOT / "rtl/hodec_ctrl.sv", ROOT / 
 PARAMETERS = ("vref", "offset_step", "gain_capacitor_fixed", "gain_capacitor_unit", "preamp_input_capacitance",
               "preamp_open_gain", "preamp_compression", "preamp_track_time_constant", "preamp_reset_time_constant",
               "preamp_offset", "preamp_noise", "preamp_reset_noise", "demod_capacitor", "demod_noise",
-              "dac_up_current", "dac_down_current", "dac_noise_density", "dac_flicker", "integrator_capacitor",
-              "integrator_node_capacitance", "integrator_open_gain", "integrator_offset", "integrator_swing_low",
-              "integrator_swing_high", "integrator_noise", "integrator_flicker", "comparator_offset", "common_mode")
+              "dac_up_current", "dac_down_current", "dac_up_noise_density", "dac_down_noise_density",
+              "dac_up_flicker", "dac_down_flicker", "dac_loop_noise_density", "dac_loop_bandwidth",
+              "dac_loop_flicker",
+              "integrator_capacitor", "integrator_node_capacitance", "integrator_open_gain", "integrator_offset",
+              "integrator_swing_low", "integrator_swing_high", "integrator_noise", "integrator_flicker",
+              "comparator_offset", "common_mode")
 
 CONV_LEN     = 1000
 MID_CODES    = (0, 0, 32)          # offset sign, offset code, gain code
@@ -40,7 +43,7 @@ DISCARD      = 1
 JOBS         = 3
 MINUTES      = 20
 
-Output = namedtuple("Output", "imbalance count data")
+Output = namedtuple("Output", "imbalance count data weighted")
 
 
 class ModelError(RuntimeError):
@@ -117,13 +120,14 @@ def parse_outputs(text, entries):
     for line in text.splitlines():
         if line.startswith("model output "):
             fields = line.split()
-            if len(fields) != 6:
+            if len(fields) != 7:
                 raise ModelError(f"garbled output line {line!r}")
             index, imbalance, count, data = int(fields[2]), float(fields[3]), int(fields[4]), int(fields[5])
+            weighted = int(fields[6])
             if not 0 <= index < len(entries) or not math.isclose(imbalance, entries[index][0], abs_tol=1e-20,
                                                                  rel_tol=1e-5):
                 raise ModelError(f"output for an input that was not given: {line!r}")
-            found.append((index, Output(entries[index][0], count, data)))
+            found.append((index, Output(entries[index][0], count, data, weighted)))
         elif line.startswith("model done "):
             done = int(line.split()[2])
     if done != len(entries):
@@ -302,6 +306,9 @@ def main(argv=None):
         inl = measure.inl_pct(inl_points)
         resolution = measure.resolution_bits({dc: [output.data for output in got] for dc, got in noise_runs.items()},
                                              slope)
+        word_bits = {dc: measure.input_bits([output.data for output in got], slope) for dc, got in noise_runs.items()}
+        conversion_bits = {dc: measure.conversion_bits([output.weighted for output in got], slope)
+                           for dc, got in noise_runs.items()}
         model_steps = {dc: chop_step(got, CONV_LEN) for dc, got in noise_runs.items()}
         step_error = measure.step_error_pct(model_steps, transistors)
     except (SimulationError, measure.MeasureError, ModelError) as error:
@@ -310,6 +317,12 @@ def main(argv=None):
 
     for dc in STEP_POINTS:
         print(f"* dC {dc * 1e15:+5.0f} fF  S model {model_steps[dc]:+8.4f}  transistors {transistors[dc]:+8.4f}")
+    # At 0 fF the spread is set by the idle pattern of the first-order loop
+    # (HODEC architecture, section 8.1), at the span ends by the noise.
+    for dc in STEP_POINTS:
+        spread = 2 ** -word_bits[dc] * transfer.SPAN * 1e18
+        print(f"* dC {dc * 1e15:+5.0f} fF  resolution {word_bits[dc]:.4f} bits ({spread:.1f} aF rms of "
+              f"{measure.RESOLUTION_OUTPUTS} data words), one conversion's weighted sum {conversion_bits[dc]:.4f} bits")
     print(f"resolution_bits = {resolution:.4f}")
     print(f"inl_pct = {inl:.5f}")
     print(f"step_error_pct = {step_error:.4f}")

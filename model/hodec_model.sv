@@ -91,6 +91,42 @@ module model_bridge (
 endmodule
 
 // -----------------------------------------------------------------------------
+// Low-pass noise source
+// -----------------------------------------------------------------------------
+// White noise of density S (unit^2/Hz) through one pole at corner Hz:
+// S(f) = S / (1 + (f / corner)^2), of variance S pi corner / 2, drawn at
+// every step.
+module model_lowpass (
+    input  logic step,
+    output real  value
+);
+    localparam real PI = 3.14159265358979;
+
+    real    density = 0.0;
+    real    corner  = 1.0;
+    integer seed;
+    real    last_time, decay, drive, last_interval;
+
+    initial begin
+        value         = 0.0;
+        last_time     = 0.0;
+        last_interval = -1.0;
+    end
+
+    always @(posedge step) begin
+        real interval;
+        interval = ($realtime - last_time) * 1e-9;
+        last_time = $realtime;
+        if (interval != last_interval) begin
+            decay         = $exp(-2.0 * PI * corner * interval);
+            drive         = $sqrt((1.0 - decay * decay) * density * PI * corner / 2.0) * 1e-6;
+            last_interval = interval;
+        end
+        value = decay * value + drive * $dist_normal(seed, 0, 1000000);
+    end
+endmodule
+
+// -----------------------------------------------------------------------------
 // Preamplifier with its gain arrays
 // -----------------------------------------------------------------------------
 module model_preamp (
@@ -190,9 +226,30 @@ endmodule
 // -----------------------------------------------------------------------------
 // Slope DAC
 // -----------------------------------------------------------------------------
-// Current into VX while up (integrator falls) and out of VX while dn. The
-// white current noise of a pulse is drawn as a constant over it, scaled by
-// the strobe period measured on stb.
+// Current into VX while up (integrator falls) and out of VX while dn.
+//
+// Noise, each term from .noise of slope_dac at the corner:
+//   up pulse    i = Iup (1 + c) + fu + wu
+//   down pulse  i = Idn (1 + c) + fd + wd
+// fu, fd: flicker of each source's own devices (the up source's PMOS stack;
+//         the down sink's PMOS stack and its NMOS mirror), independent.
+// wu, wd: white noise of each source's own devices, one draw a pulse.
+// c:      the reference loop's share (its amplifier, mirror and the
+//         switched-capacitor resistor), which both sources mirror through
+//         their common gate: a relative change of both currents, its thermal
+//         part low-passed at the loop's noise bandwidth and the flicker of its
+//         devices that are not chopped. Above that bandwidth the loop adds
+//         almost nothing to the sources' own white noise, so no draw a pulse.
+// The count is the input charge over the DAC charge of a decision, so a
+// term common to both sources scales the count (a gain noise, nil at zero
+// input), while each source's own terms add charge: a decision's charge
+// error is the integral of i over its pulse, and a white density S (A^2/Hz,
+// one-sided) over a pulse of length T gives a charge variance S T / 2, drawn
+// here as a constant of variance S / (2 T) held for the pulse.
+//
+// Every pulse gets its own draw, also inside a run of equal decisions where up
+// or dn stays high. A pulse starts at the falling edge of stb, so the noise is
+// drawn again 1 ps after it unless up or dn changed at that edge.
 module model_slope_dac (
     input  logic up,
     input  logic dn,
@@ -200,36 +257,63 @@ module model_slope_dac (
     input  logic stb,
     output real  current
 );
-    real up_current     = 0.0;   // A
-    real down_current   = 0.0;   // A
-    real noise_density  = 0.0;   // A^2/Hz, white, each source
+    real up_current         = 0.0;   // A
+    real down_current       = 0.0;   // A
+    real up_noise_density   = 0.0;   // A^2/Hz, white, up source's own devices
+    real down_noise_density = 0.0;   // A^2/Hz, white, down sink's own devices
     integer seed;
 
-    real period, strobe_time, sigma;
-    real up_flicker, down_flicker;
+    real period, strobe_time, change_time;
+    real up_flicker, down_flicker, loop_flicker, loop_thermal;
 
     model_flicker up_source   (.step(dmp), .value(up_flicker));
     model_flicker down_source (.step(dmp), .value(down_flicker));
+    model_flicker loop_source (.step(dmp), .value(loop_flicker));    // A on the up current
+    model_lowpass loop_band   (.step(dmp), .value(loop_thermal));    // A on the up current
 
     initial begin
         current     = 0.0;
         period      = 625.0;
-        strobe_time = 0.0;
+        strobe_time = -1.0e12;
+        change_time = -1.0;
     end
 
+    // stb is unknown until the logic's first clock, and an edge to X counts as
+    // posedge. Taken as a strobe it gave a period of half a clock.
     always @(posedge stb) begin
-        if ($realtime - strobe_time < 2.0 * period && $realtime > strobe_time) period = $realtime - strobe_time;
-        strobe_time = $realtime;
+        if (stb === 1'b1) begin
+            if ($realtime - strobe_time < 2.0 * period && $realtime > strobe_time) period = $realtime - strobe_time;
+            strobe_time = $realtime;
+        end
     end
 
-    always @(up or dn) begin
-        sigma = $sqrt(noise_density / (2.0 * period * 1e-9));
+    function automatic real pulse_noise(input real density);
+        return $sqrt(density / (2.0 * period * 1e-9)) * $dist_normal(seed, 0, 1000000) * 1e-6;
+    endfunction
+
+    // the loop's share as a relative change of both currents
+    function automatic real common;
+        if (up_current <= 0.0) return 0.0;
+        return (loop_flicker + loop_thermal) / up_current;
+    endfunction
+
+    task draw;
         if (up)
-            current = up_current + up_flicker + sigma * $dist_normal(seed, 0, 1000000) * 1e-6;
+            current = up_current * (1.0 + common()) + up_flicker + pulse_noise(up_noise_density);
         else if (dn)
-            current = -(down_current + down_flicker + sigma * $dist_normal(seed, 0, 1000000) * 1e-6);
+            current = -(down_current * (1.0 + common()) + down_flicker + pulse_noise(down_noise_density));
         else
             current = 0.0;
+    endtask
+
+    always @(up or dn) begin
+        change_time = $realtime;
+        draw();
+    end
+
+    always @(negedge stb) begin
+        #0.001;
+        if ((up || dn) && $realtime - change_time > 0.0015) draw();
     end
 endmodule
 
@@ -380,7 +464,7 @@ module hodec_model (
     // -------------------------------------------------------------------------
     // Parameter file
     // -------------------------------------------------------------------------
-    localparam int ENTRIES = 28;
+    localparam int ENTRIES = 33;
 
     string          path;
     integer         file, seed, noise_on, parsed;
@@ -407,8 +491,8 @@ module hodec_model (
             13: return "demod_noise";
             14: return "dac_up_current";
             15: return "dac_down_current";
-            16: return "dac_noise_density";
-            17: return "dac_flicker";
+            16: return "dac_up_noise_density";
+            17: return "dac_down_noise_density";
             18: return "integrator_capacitor";
             19: return "integrator_node_capacitance";
             20: return "integrator_open_gain";
@@ -419,6 +503,11 @@ module hodec_model (
             25: return "integrator_flicker";
             26: return "comparator_offset";
             27: return "common_mode";
+            28: return "dac_up_flicker";
+            29: return "dac_down_flicker";
+            30: return "dac_loop_noise_density";
+            31: return "dac_loop_bandwidth";
+            32: return "dac_loop_flicker";
             default: return "";
         endcase
     endfunction
@@ -450,11 +539,8 @@ module hodec_model (
             13: demod.noise                  = number;
             14: slope_dac.up_current         = number;
             15: slope_dac.down_current       = number;
-            16: slope_dac.noise_density      = number;
-            17: begin
-                    slope_dac.up_source.coefficient      = number;
-                    slope_dac.down_source.coefficient    = number;
-                end
+            16: slope_dac.up_noise_density   = number;
+            17: slope_dac.down_noise_density = number;
             18: integrator.capacitor         = number;
             19: integrator.node_cap          = number;
             20: integrator.open_gain         = number;
@@ -468,14 +554,19 @@ module hodec_model (
                     integrator.common_mode   = number;
                     comparator.common_mode   = number;
                 end
+            28: slope_dac.up_source.coefficient   = number;
+            29: slope_dac.down_source.coefficient = number;
+            30: slope_dac.loop_band.density       = number;
+            31: slope_dac.loop_band.corner        = number;
+            32: slope_dac.loop_source.coefficient = number;
         endcase
     endtask
 
     // Noise off scales every noise entry to zero.
     function automatic bit is_noise(input int index);
         case (index)
-            10, 11, 13, 16, 17, 24, 25: return 1'b1;
-            default:                    return 1'b0;
+            10, 11, 13, 16, 17, 24, 25, 28, 29, 30, 32: return 1'b1;
+            default:                                return 1'b0;
         endcase
     endfunction
 
@@ -492,6 +583,8 @@ module hodec_model (
         slope_dac.up_source.seed        = 1000 * seed + 5;
         slope_dac.down_source.seed      = 1000 * seed + 6;
         integrator.input_flicker.seed   = 1000 * seed + 7;
+        slope_dac.loop_source.seed      = 1000 * seed + 8;
+        slope_dac.loop_band.seed        = 1000 * seed + 9;
 
         if (!$value$plusargs("model_params=%s", path))
             $fatal(1, "hodec_model: no +model_params=FILE");

@@ -39,7 +39,8 @@ module hodec_model_tb;
     // of outputs to print for it. The first output after a change mixes two
     // imbalances, so +discard of them are skipped. One is enough, because the
     // triangular window gives the first decisions of a conversion almost no
-    // weight.
+    // weight. Each output line also gives the weighted sum of the newest
+    // conversion alone, with its polarity already taken out.
     string  path;
     integer file, length, sign, offset, gain, discard, outputs, index, lines;
     real    imbalance;
@@ -69,7 +70,7 @@ module hodec_model_tb;
             repeat (index == 0 ? 0 : discard) @(posedge drdy);
             repeat (outputs) begin
                 @(posedge drdy);
-                $display("model output %0d %.6e %0d %0d", index, imbalance, count, data);
+                $display("model output %0d %.6e %0d %0d %0d", index, imbalance, count, data, ctrl.previous);
             end
             index = index + 1;
         end

@@ -85,6 +85,49 @@ def test_resolution_needs_32_outputs_at_three_inputs():
 
 
 # -----------------------------------------------------------------------------
+# One conversion's weighted sum
+# -----------------------------------------------------------------------------
+def polarities(offset, noise, count=32):
+    """Sums of alternating polarity: +offset, -offset, with +-noise in pairs inside each polarity."""
+    return [2000 + (offset if index % 2 == 0 else -offset) + (noise if index % 4 < 2 else -noise)
+            for index in range(count)]
+
+
+def test_conversion_spread_takes_out_the_polarity_step():
+    spread, step = measure.conversion_spread(polarities(300.0, 40.0))
+    # each polarity holds 16 sums of +-40, so the pooled spread is 40 sqrt(32 / 30)
+    assert spread == pytest.approx(40 * math.sqrt(32 / 30), rel=1e-9)
+    assert step == pytest.approx(300.0, rel=1e-9)
+    spread, step = measure.conversion_spread(polarities(-300.0, 40.0))
+    assert step == pytest.approx(300.0, rel=1e-9)
+
+
+def test_conversion_spread_refuses_short_or_garbled_runs():
+    with pytest.raises(measure.MeasureError):
+        measure.conversion_spread([1.0, 2.0, 3.0])
+    with pytest.raises(measure.MeasureError):
+        measure.conversion_spread([1.0, 2.0, float("nan"), 4.0])
+
+
+def test_conversion_bits_are_on_twice_the_data_scale():
+    # a spread of 2^-14 of the span on the sums' scale of 2 SLOPE
+    noise = 2 * SLOPE * SPAN / 2 ** 14 / math.sqrt(32 / 30)
+    assert measure.conversion_bits(polarities(500.0, noise), SLOPE) == pytest.approx(14, abs=1e-9)
+    assert measure.conversion_bits(polarities(500.0, noise), -SLOPE) == pytest.approx(14, abs=1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.conversion_bits(polarities(0.0, noise, 31), SLOPE)
+    with pytest.raises(measure.MeasureError):
+        measure.conversion_bits(polarities(0.0, noise), 0.0)
+
+
+def test_input_bits_is_one_input_of_the_resolution():
+    amplitude = SLOPE * SPAN / 2 ** 16
+    assert measure.input_bits(alternating(amplitude), SLOPE) == pytest.approx(16 - math.log2(math.sqrt(32 / 31)))
+    with pytest.raises(measure.MeasureError):
+        measure.input_bits(alternating(amplitude, 31), SLOPE)
+
+
+# -----------------------------------------------------------------------------
 # Step error
 # -----------------------------------------------------------------------------
 TRANSISTORS = {-4e-13: -7.70, 0.0: 0.02, 4e-13: 7.74}

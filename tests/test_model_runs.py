@@ -1,8 +1,10 @@
 # =============================================================================
 # test_model_runs.py   real-number model in Icarus and its parameter file
 # =============================================================================
+import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from hodec import model, transfer
@@ -68,8 +70,10 @@ def test_garbled_output_line_fails():
         model.parse_outputs("model output 0 0.0 12\nmodel done 1\n", [(0.0, 1)])
     with pytest.raises(model.ModelError):
         model.parse_outputs("model output 0 0.000000e+00 12 345\n", [(0.0, 1)])
-    assert model.parse_outputs("model output 0 0.000000e+00 12 345\nmodel done 1\n", [(0.0, 1)]) == \
-        [[model.Output(0.0, 12, 345)]]
+    with pytest.raises(model.ModelError):
+        model.parse_outputs("model output 0 0.000000e+00 12 345\nmodel done 1\n", [(0.0, 1)])
+    assert model.parse_outputs("model output 0 0.000000e+00 12 345 690\nmodel done 1\n", [(0.0, 1)]) == \
+        [[model.Output(0.0, 12, 345, 690)]]
 
 
 def test_overload_clips_and_recovers(folder):
@@ -91,3 +95,69 @@ def test_offset_code_cancels_the_imbalance(folder):
                                    noise=False)
     assert abs(cancelled[0].count - transfer.ideal_count(residue, conv_len)) <= 4
     assert doubled[0].count < transfer.ideal_count(-5e-13, conv_len)
+
+
+# -----------------------------------------------------------------------------
+# Slope-source noise
+# -----------------------------------------------------------------------------
+NOISE_ENTRIES = ("preamp_noise", "preamp_reset_noise", "demod_noise", "dac_up_noise_density",
+                 "dac_down_noise_density", "dac_up_flicker", "dac_down_flicker", "dac_loop_noise_density",
+                 "dac_loop_flicker", "integrator_noise", "integrator_flicker")
+
+
+def quiet_parameters(tmp_path, **entries):
+    values = model.read_parameters(TYPICAL)
+    values.update({name: 0.0 for name in NOISE_ENTRIES})
+    values.update(entries)
+    return model.write_parameters(tmp_path / "quiet.params", values)
+
+
+def weight_squares(conv_len):
+    decisions = 2 * transfer.DECISIONS * conv_len
+    return sum(min(index, decisions - index) ** 2 for index in range(decisions + 1))
+
+
+@pytest.mark.parametrize("entry", ["dac_up_noise_density", "dac_down_noise_density"])
+def test_white_noise_of_one_source_spreads_the_data_word(folder, tmp_path, entry):
+    # A white charge error of 0.2 decision a pulse on one source, which
+    # carries half the decisions of the two conversions of a data word: each
+    # pulse draws anew, also inside a run of equal decisions.
+    conv_len, error = 20, 0.2
+    charge = model.read_parameters(TYPICAL)["dac_up_current"] * transfer.CLOCK_PERIOD
+    density = 2 * (error * charge) ** 2 / transfer.CLOCK_PERIOD
+    params = quiet_parameters(tmp_path, **{entry: density})
+    results = model.run(params, [-2.5e-13, 2.5e-13], conv_len, 96, folder=folder, jobs=2)
+    variance = np.mean([np.var([output.data for output in outputs], ddof=1) for outputs in results])
+    expected = weight_squares(conv_len) * error ** 2 / 4
+    assert 0.8 < math.sqrt(variance / expected) < 1.25
+
+
+@pytest.mark.parametrize("entry", ["dac_up_flicker", "dac_down_flicker", "dac_loop_flicker"])
+def test_flicker_of_each_source_reaches_the_data_word(folder, tmp_path, entry):
+    conv_len = 100
+    inputs = [-2.5e-13, 2.5e-13]
+    quiet = model.run(quiet_parameters(tmp_path), inputs, conv_len, 24, folder=folder, jobs=2)
+    noisy = model.run(quiet_parameters(tmp_path, **{entry: 1e-19}), inputs, conv_len, 24, folder=folder, jobs=2)
+    for still, moved in zip(quiet, noisy):
+        assert np.std([output.data for output in moved]) > 5 * max(1.0, np.std([output.data for output in still]))
+
+
+def test_loop_noise_is_a_gain_noise_nil_at_zero_input(folder, tmp_path):
+    # The loop's share moves both currents together, so it scales the count:
+    # large at the span's end, nothing at zero input beyond the idle pattern.
+    conv_len = 100
+    inputs = [0.0, 4.5e-13]
+    quiet = model.run(quiet_parameters(tmp_path), inputs, conv_len, 24, folder=folder, jobs=2)
+    noisy = model.run(quiet_parameters(tmp_path, dac_loop_flicker=1e-19), inputs, conv_len, 24, folder=folder, jobs=2)
+    spread = [np.std([output.data for output in got]) for got in noisy]
+    still = [np.std([output.data for output in got]) for got in quiet]
+    assert spread[1] > 5 * max(1.0, still[1])
+    assert spread[0] < 0.2 * spread[1]
+
+
+def test_former_single_slope_noise_entry_is_refused(folder, tmp_path):
+    text = TYPICAL.read_text().replace("dac_up_noise_density  ", "dac_noise_density     ", 1)
+    broken = tmp_path / "single.params"
+    broken.write_text(text)
+    with pytest.raises(model.ModelError):
+        model.run(broken, [0.0], 4, 1, folder=folder)
