@@ -367,7 +367,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1100 -640 0 0 {name=MV1 L=20 W=0.5 nf=1 mult=1 mo
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -570 0 0 {name=MV2 L=20 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 -640 0 1 {name=l112 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 -570 0 1 {name=l113 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1120 -540 0 0 {name=l114 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1120 -540 0 0 {name=l114 sig_type=std_logic lab=RVS}
 N 1120 -730 1120 -700 {}
 N 1120 -700 1120 -670 {}
 N 1120 -610 1120 -600 {lab=MV_1}
@@ -496,7 +496,7 @@ C {lab_pin.sym} 1720 -60 0 1 {name=l146 sig_type=std_logic lab=VSS}
 N 1680 10 1640 10 {}
 C {lab_pin.sym} 1720 10 0 1 {name=l147 sig_type=std_logic lab=VSS}
 N 1720 -270 1720 -230 {lab=NK}
-C {lab_pin.sym} 1720 40 0 0 {name=l148 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1720 40 0 0 {name=l148 sig_type=std_logic lab=RNS}
 N 1640 -345 1720 -345 {lab=NG}
 N 1640 -345 1640 -200 {}
 N 1640 -200 1640 -130 {}
@@ -522,7 +522,7 @@ C {lab_pin.sym} 1820 -60 0 0 {name=l153 sig_type=std_logic lab=VSS}
 N 1860 10 1880 10 {}
 C {lab_pin.sym} 1820 10 0 0 {name=l154 sig_type=std_logic lab=VSS}
 N 1820 -270 1820 -230 {lab=NK2}
-C {lab_pin.sym} 1820 40 0 0 {name=l155 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1820 40 0 0 {name=l155 sig_type=std_logic lab=RDS}
 N 1880 -200 1880 -130 {}
 N 1880 -130 1880 -60 {}
 N 1880 -60 1880 10 {}
@@ -563,3 +563,20 @@ N 2210 -180 2240 -180 {}
 N 2210 -180 2210 -150 {}
 C {lab_pin.sym} 2210 -150 0 1 {name=l165 sig_type=std_logic lab=VCM}
 T {steering, minimum size} 1960 -110 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 1720 220 0 0 {name=RN W=0.35 L=990 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1720 190 0 0 {name=l201 sig_type=std_logic lab=RNS}
+C {lab_pin.sym} 1720 250 0 0 {name=l202 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1700 220 0 0 {name=l203 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1820 220 0 0 {name=RD W=0.35 L=990 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1820 190 0 0 {name=l204 sig_type=std_logic lab=RDS}
+C {lab_pin.sym} 1820 250 0 0 {name=l205 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1800 220 0 0 {name=l206 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1180 -480 0 0 {name=RV W=0.35 L=990 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1180 -510 0 0 {name=l207 sig_type=std_logic lab=RVS}
+C {lab_pin.sym} 1180 -450 0 0 {name=l208 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1160 -480 0 0 {name=l209 sig_type=std_logic lab=VSS}
+T {RN, RD: 1 MOhm of res_high_po (986 kOhm at tt) under each NMOS stack, 0.15 V at 150 nA,} 1660 280 0 0 0.25 0.25 {}
+T {gm R near 2: the stacks' flicker at 10 Hz falls 7 times (.noise at tt: 7.9e-25 to 1.2e-25 A^2/Hz),} 1660 300 0 0 0.25 0.25 {}
+T {and the mirror ratio rests partly on RN against RD. At 800 kHz the stacks' inner nodes} 1660 320 0 0 0.25 0.25 {}
+T {shunt the degeneration, so the white noise there stays (5.9e-26 to 6.5e-26 A^2/Hz).} 1660 340 0 0 0.25 0.25 {}
+T {RV: the same 1 MOhm under the VCN diodes lifts VCN by the same drop, so the cascodes keep their margin} 1060 -430 0 0 0.25 0.25 {}
