@@ -16,7 +16,7 @@ RESET_TEST  = build/rtl/hodec_reset_tb.vvp
 
 .PHONY: all netlist rtl logic flow layout extracted layout-image test convert signoff pending check clean
 .PHONY: comparator crossings crossings-trim conversions trim-ranges overload model model-params
-.PHONY: sweep-params sweep-inl sweep-resolution sweep-temperature plots
+.PHONY: sweep-params sweep-inl sweep-resolution sweep-temperature noise-budget plots
 
 all: netlist rtl layout extracted
 
@@ -163,6 +163,12 @@ sweep-params: all
 
 sweep-temperature: sweep-params
 	$(PYTHON) -m hodec.sweeps temperature
+
+# Noise budget of the model at tt: the spread at -400, 0 and +400 fF with all
+# noise and with each block's noise entries set to zero in turn, 64 data words
+# each. It reads the committed parameter file of make model-params.
+noise-budget: all
+	$(PYTHON) -m hodec.sweeps budget --params tests/cases/model_typical.params
 
 # needs matplotlib, which CI does not install
 plots:

@@ -27,6 +27,20 @@ GAIN_BITS           = 6
 INL_POINTS          = 101
 RESOLUTION_LENGTHS  = (100, 200, 500, 1000, 2000)
 TRIM_OUTPUTS        = 2
+BUDGET_PARAMS       = ROOT / "tests/cases/model_typical.params"
+BUDGET_OUTPUTS      = 64
+BUDGET_SEED         = 7
+# Each block's noise entries, set to zero in turn. The model has no
+# comparator noise: its decisions are shaped by the loop like quantization,
+# so the comparator's row says so and is not run.
+BUDGET_BLOCKS = {
+    "preamplifier":     ("preamp_noise", "preamp_reset_noise"),
+    "demodulator":      ("demod_noise",),
+    "integrator":       ("integrator_noise", "integrator_flicker"),
+    "slope sources":    ("dac_up_noise_density", "dac_down_noise_density", "dac_up_flicker", "dac_down_flicker"),
+    "reference loop":   ("dac_loop_noise_density", "dac_loop_flicker"),
+    "comparator":       (),
+}
 TEMPERATURE_OUTPUTS = 4
 JOBS                = 2
 
@@ -221,7 +235,76 @@ def sweep_temperature(work, params=None):
     print(f"gain_error_worst_pct = {max(abs(float(row[2])) for row in rows):.3f}")
 
 
-SWEEPS = {"inl": sweep_inl, "resolution": sweep_resolution, "temperature": sweep_temperature}
+def budget_case(params, work, name, entries):
+    """Data words and weighted sums at the model bench's three inputs, with entries set to zero."""
+    values = model.read_parameters(params)
+    values.update({entry: 0.0 for entry in entries})
+    folder = work / name.replace(" ", "_")
+    folder.mkdir(parents=True, exist_ok=True)
+    path = model.write_parameters(folder / "budget.params", values)
+    results = model.run(path, list(model.STEP_POINTS), CONV_LEN, BUDGET_OUTPUTS, model.MID_CODES, BUDGET_SEED,
+                        folder, jobs=3)
+    return {dc: got for dc, got in zip(model.STEP_POINTS, results)}
+
+
+def sweep_budget(work, params):
+    """Spread at -400, 0 and +400 fF with all noise, then with each block's noise entries set to zero.
+
+    The slope is taken from the mean words at the span's ends of the run with
+    all noise. At 0 fF the idle pattern of the first-order loop sets the
+    spread, and zeroing one block's noise can raise it (HODEC design review,
+    section 18), so the shares are formed at -400 and +400 fF only.
+    """
+    params = Path(params)
+    if not params.exists():
+        raise SweepError(f"{params} is missing")
+    work = work / "budget"
+    cases = [("all noise", ())] + [(f"no {block}", entries) for block, entries in BUDGET_BLOCKS.items() if entries]
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = dict(zip([name for name, _ in cases],
+                        pool.map(lambda case: budget_case(params, work, *case), cases)))
+    low, high = model.STEP_POINTS[0], model.STEP_POINTS[-1]
+    full = runs["all noise"]
+    slope = (np.mean([o.data for o in full[high]]) - np.mean([o.data for o in full[low]])) / (high - low)
+    rows = []
+    spread = {}
+    for name, _ in cases:
+        row = [name]
+        for dc in model.STEP_POINTS:
+            words = [output.data for output in runs[name][dc]]
+            bits = measure.input_bits(words, slope)
+            single = measure.conversion_bits([output.weighted for output in runs[name][dc]], slope)
+            rms = transfer.SPAN / 2 ** bits * 1e18
+            spread[name, dc] = rms
+            row += [f"{rms:.2f}", f"{bits:.3f}", f"{single:.3f}"]
+        rows.append(row)
+        print(f"* {name:<18} " + "  ".join(f"{dc * 1e15:+4.0f} fF {float(row[1 + 3 * k]):6.2f} aF "
+                                             f"{float(row[2 + 3 * k]):.3f} bits (one conversion {row[3 + 3 * k]})"
+                                             for k, dc in enumerate(model.STEP_POINTS)))
+    rows.append(["comparator", "not run", "", "", "not run", "", "", "not run", "", ""])
+    print("* comparator: no noise entry in the model, not run")
+    for name, _ in cases[1:]:
+        shares = []
+        for dc in (low, high):
+            left = spread["all noise", dc] ** 2 - spread[name, dc] ** 2
+            shares.append(f"{np.sqrt(left):.1f} aF" if left > 0 else "within the sampling spread")
+        print(f"* share of {name[3:]}: {shares[0]} at {low * 1e15:+.0f} fF, {shares[1]} at {high * 1e15:+.0f} fF")
+    header = ["case"]
+    for dc in model.STEP_POINTS:
+        tag = f"{dc * 1e15:+.0f}fF".replace("+", "p").replace("-", "m")
+        header += [f"rms_af_{tag}", f"bits_{tag}", f"conversion_bits_{tag}"]
+    command = f"python3 -m hodec.sweeps budget --params {shown(params)}"
+    write_records("noise_budget.csv", command, header, rows,
+                  (f"{shown(params)}, conv_len {CONV_LEN}, {BUDGET_OUTPUTS} data words at each input, seed "
+                   f"{BUDGET_SEED}, codes offset 0 and gain 32 as on the model bench",
+                   "each case sets one block's noise entries to zero; bits of one conversion are of its weighted "
+                   "sum with each polarity's mean taken out",
+                   f"slope {slope:.6e} data per farad from the all-noise means at the span's ends"))
+
+
+SWEEPS = {"inl": sweep_inl, "resolution": sweep_resolution, "temperature": sweep_temperature,
+          "budget": sweep_budget}
 
 
 def main(argv=None):

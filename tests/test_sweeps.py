@@ -57,3 +57,36 @@ def test_noise_is_the_spread_in_attofarads():
     assert sweeps.noise_af([step, -step], 500)[0] == pytest.approx(4 * 61.0, rel=1e-6)
     with pytest.raises(sweeps.SweepError):
         sweeps.noise_af([5.0], 1000)
+
+
+# -----------------------------------------------------------------------------
+# Noise budget
+# -----------------------------------------------------------------------------
+MODEL_NOISE_ENTRIES = {"preamp_noise", "preamp_reset_noise", "demod_noise", "dac_up_noise_density",
+                       "dac_down_noise_density", "dac_up_flicker", "dac_down_flicker", "dac_loop_noise_density",
+                       "dac_loop_flicker", "integrator_noise", "integrator_flicker"}
+
+
+def test_budget_blocks_hold_every_noise_entry_once():
+    entries = [entry for block in sweeps.BUDGET_BLOCKS.values() for entry in block]
+    assert len(entries) == len(set(entries))
+    assert set(entries) == MODEL_NOISE_ENTRIES
+    assert set(entries) <= set(sweeps.model.PARAMETERS)
+
+
+def test_budget_case_zeroes_only_its_block(tmp_path, monkeypatch):
+    seen = {}
+
+    def run(path, imbalances, conv_len, outputs, codes, seed, folder, jobs):
+        seen.update(values=sweeps.model.read_parameters(path), imbalances=imbalances, outputs=outputs, seed=seed)
+        return [[] for _ in imbalances]
+
+    monkeypatch.setattr(sweeps.model, "run", run)
+    typical = sweeps.model.read_parameters(sweeps.BUDGET_PARAMS)
+    sweeps.budget_case(sweeps.BUDGET_PARAMS, tmp_path, "no slope sources", sweeps.BUDGET_BLOCKS["slope sources"])
+    for name, value in seen["values"].items():
+        expected = 0.0 if name in sweeps.BUDGET_BLOCKS["slope sources"] else typical[name]
+        assert value == pytest.approx(expected, rel=1e-6, abs=0.0)
+    assert list(seen["imbalances"]) == list(sweeps.model.STEP_POINTS)
+    assert seen["outputs"] == sweeps.BUDGET_OUTPUTS == 64
+    assert seen["seed"] == sweeps.BUDGET_SEED
