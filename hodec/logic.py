@@ -53,10 +53,12 @@ class BenchError(Exception):
     pass
 
 
-Conversion = namedtuple("Conversion", "number conv_len imbalance previous count data drdy")
+Conversion = namedtuple("Conversion", "number conv_len imbalance previous count data drdy ovr pulse")
+Pulse      = namedtuple("Pulse", "level first last")      # samples first to last - 1 at level
 
 CONVERSION = re.compile(
-    r"^conversion (\d+) conv_len (\d+) imbalance (\S+) previous (\S+) count (-?\d+) data (-?\d+) drdy ([01])$")
+    r"^conversion (\d+) conv_len (\d+) imbalance (\S+) previous (\S+) count (-?\d+) data (-?\d+) drdy ([01]) "
+    r"ovr ([01])(?: pulse (\S+) from (\d+) to (\d+))?$")
 RESTART = re.compile(r"^restart after (reset|stop)$")
 FIGURE  = re.compile(r"^(failures|unknown_outputs) = (\d+)$")
 
@@ -72,9 +74,12 @@ def parse(text):
             found = CONVERSION.match(line)
             if not found or not runs:
                 raise BenchError(f"unparsed conversion line: {line}")
-            number, conv_len, imbalance, previous, count, data, drdy = found.groups()
+            number, conv_len, imbalance, previous, count, data, drdy, ovr, level, first, last = found.groups()
+            pulse = Pulse(float(level), int(first), int(last)) if level is not None else None
+            if pulse and not 0 < pulse.first < pulse.last < 2 * int(conv_len):
+                raise BenchError(f"pulse outside its conversion: {line}")
             runs[-1].append(Conversion(int(number), int(conv_len), float(imbalance), float(previous),
-                                       int(count), int(data), drdy == "1"))
+                                       int(count), int(data), drdy == "1", ovr == "1", pulse))
         elif FIGURE.match(line):
             name, value = FIGURE.match(line).groups()
             figures[name] = int(value)
@@ -93,18 +98,89 @@ def overloaded(dc):
     return abs(dc) > FULL_SCALE * (1 + 1e-6)
 
 
+# A sample carries at most six decisions, about 0.62 pF of input, so beyond
+# RAILING every decision goes one way once the integrator has turned, and a
+# run of 24 (four samples) is surely reached within RAILED_SAMPLES samples,
+# also when the sign of the loop's input turns at a conversion boundary.
+# Inside the span the loop leaves its rail within RECOVERY_SAMPLES, and no
+# run inside the span reaches 24.
+RAILING          = 0.65e-12   # F
+RAILED_SAMPLES   = 6
+RECOVERY_SAMPLES = 20
+
+
+def samples_of(this):
+    """The input of each sample of a conversion, a pulse included."""
+    levels = [this.imbalance] * (2 * this.conv_len)
+    if this.pulse:
+        levels[this.pulse.first:this.pulse.last] = [this.pulse.level] * (this.pulse.last - this.pulse.first)
+    return levels
+
+
+def over_states(run):
+    """For each conversion of a run: True when a one-way run surely reaches the
+    limit in it, False when none can, None when the inputs leave it open."""
+    states = []
+    inside = None                    # samples inside the span since the last beyond it; None from the reset
+    for this in run:
+        longest = beyond = 0
+        for level in samples_of(this):
+            longest = longest + 1 if abs(level) >= RAILING else 0
+            beyond = max(beyond, longest)
+        levels = samples_of(this)
+        recovered = inside is None or inside >= RECOVERY_SAMPLES
+        if beyond >= RAILED_SAMPLES:
+            states.append(True)
+        elif recovered and not any(overloaded(level) for level in levels):
+            states.append(False)
+        else:
+            states.append(None)
+        for level in levels:
+            inside = 0 if overloaded(level) else (None if inside is None else inside + 1)
+    return states
+
+
+def expected_flag(states, index):
+    """ovr of the word at index: set when its conversion or one of the two
+    before it overloaded, clear when none can have, None when left open."""
+    window = states[max(0, index - 2):index + 1]
+    if any(state is True for state in window):
+        return True
+    if all(state is False for state in window):
+        return False
+    return None
+
+
 def judge(runs):
     """Failure messages, and how many conversions each kind of check covered."""
     failures = []
-    covered = {"count": 0, "data": 0, "overload count": 0, "overload data": 0, "recovery": 0}
+    covered = {"count": 0, "data": 0, "overload count": 0, "overload data": 0, "recovery": 0,
+               "ovr set": 0, "ovr clear": 0, "pulse": 0}
 
     for run in runs:
         last = None
-        for this in run:
+        states = over_states(run)
+        for index, this in enumerate(run):
             length, dc = this.conv_len, this.imbalance
             tag = f"conversion {this.number} at {dc * 1e15:.0f} fF, conv_len {length}"
 
-            if overloaded(dc):
+            flag = expected_flag(states, index)
+            if flag is not None:
+                covered["ovr set" if flag else "ovr clear"] += 1
+                if this.ovr != flag:
+                    failures.append(f"{tag}: ovr {int(this.ovr)}, expected {int(flag)}")
+
+            if this.pulse:
+                # a pulse moves the count by its own charge, which the bench
+                # does not judge; its conversion serves the overload flag
+                covered["pulse"] += 1
+
+            elif last is not None and last.pulse:
+                # the word averages the pulsed conversion, and after an
+                # overload pulse the integrator may carry its swing
+                covered["recovery"] += 1
+
+            elif overloaded(dc):
                 sign = 1 if dc > 0 else -1
                 least = transfer.ideal_count(FULL_SCALE, length) - count_tolerance(FULL_SCALE, length)
                 covered["overload count"] += 1
@@ -181,17 +257,20 @@ def main(argv=None):
         unknown = re.findall(r"(?m)^unknown_outputs = (\d+)$", reset_text)
         if len(unknown) != 1:
             raise BenchError("the reset test printed no single unknown_outputs line")
+        reset_failures = re.findall(r"(?m)^failures = (\d+)$", reset_text)
+        if len(reset_failures) != 1:
+            raise BenchError("the reset test printed no single failures line")
     except (BenchError, OSError) as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
 
     for message in failures:
         print(f"FAIL {message}")
-    for line in text.splitlines():
+    for line in (text + reset_text).splitlines():
         if line.startswith("FAIL"):
             print(line)
     print("checked " + ", ".join(f"{kind} {number}" for kind, number in covered.items()))
-    print(f"failures = {figures['failures'] + len(failures)}")
+    print(f"failures = {figures['failures'] + len(failures) + int(reset_failures[0])}")
     print(f"unknown_outputs = {unknown[0]}")
     print(f"cpu_min = {cpu_minutes():.2f}")
     return 0

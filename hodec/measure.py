@@ -16,8 +16,8 @@ class MeasureError(ValueError):
 # -----------------------------------------------------------------------------
 # Conversion counts
 # -----------------------------------------------------------------------------
-CONVERSION_LINE = re.compile(r"^hodec conversion (\d+) polarity ([+-]1) count (-?\d+)(?: data (-?\d+))?(?: drdy [01])? "
-                             r"at (\d+) ns\s*$")
+CONVERSION_LINE = re.compile(r"^hodec conversion (\d+) polarity ([+-]1) count (-?\d+)(?: data (-?\d+))?(?: drdy [01])?"
+                             r"(?: ovr ([01]))? at (\d+) ns\s*$")
 
 
 def conversion_counts(text):
@@ -29,7 +29,7 @@ def conversion_counts(text):
         match = CONVERSION_LINE.match(line.strip())
         if not match:
             raise MeasureError(f"garbled conversion line: {line.strip()!r}")
-        found.append((int(match[1]), int(match[2]), int(match[3]), int(match[5])))
+        found.append((int(match[1]), int(match[2]), int(match[3]), int(match[6])))
     indices = [entry[0] for entry in found]
     if indices != list(range(1, len(found) + 1)):
         raise MeasureError(f"conversions out of sequence: {indices}")
@@ -46,6 +46,18 @@ def conversion_data(text):
                 raise MeasureError(f"conversion line without a data word: {line.strip()!r}")
             words.append(int(match[4]))
     return words
+
+
+def conversion_flags(text):
+    """The overload flag of each conversion line, in order; every line must carry one."""
+    flags = []
+    for line in text.splitlines():
+        if line.startswith("hodec conversion"):
+            match = CONVERSION_LINE.match(line.strip())
+            if not match or match[5] is None:
+                raise MeasureError(f"conversion line without an overload flag: {line.strip()!r}")
+            flags.append(match[5] == "1")
+    return flags
 
 
 def count_of(counts, conversion):

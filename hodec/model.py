@@ -43,7 +43,7 @@ DISCARD      = 1
 JOBS         = 3
 MINUTES      = 20
 
-Output = namedtuple("Output", "imbalance count data weighted")
+Output = namedtuple("Output", "imbalance count data weighted ovr")
 
 
 class ModelError(RuntimeError):
@@ -120,14 +120,14 @@ def parse_outputs(text, entries):
     for line in text.splitlines():
         if line.startswith("model output "):
             fields = line.split()
-            if len(fields) != 7:
+            if len(fields) != 8 or fields[7] not in ("0", "1"):
                 raise ModelError(f"garbled output line {line!r}")
             index, imbalance, count, data = int(fields[2]), float(fields[3]), int(fields[4]), int(fields[5])
-            weighted = int(fields[6])
+            weighted, ovr = int(fields[6]), fields[7] == "1"
             if not 0 <= index < len(entries) or not math.isclose(imbalance, entries[index][0], abs_tol=1e-20,
                                                                  rel_tol=1e-5):
                 raise ModelError(f"output for an input that was not given: {line!r}")
-            found.append((index, Output(entries[index][0], count, data, weighted)))
+            found.append((index, Output(entries[index][0], count, data, weighted, ovr)))
         elif line.startswith("model done "):
             done = int(line.split()[2])
     if done != len(entries):
@@ -141,13 +141,33 @@ def parse_outputs(text, entries):
     return outputs
 
 
+def parse_longest(text, entries):
+    """The longest one-way run of decisions over the outputs of each input of one driver run."""
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("model longest_run "):
+            fields = line.split()
+            if len(fields) != 4:
+                raise ModelError(f"garbled longest-run line {line!r}")
+            index, length = int(fields[2]), int(fields[3])
+            if not 0 <= index < len(entries) or not 0 <= length <= 24:
+                raise ModelError(f"longest run for an input that was not given: {line!r}")
+            found[index] = length
+    if sorted(found) != list(range(len(entries))):
+        raise ModelError(f"longest runs printed for {len(found)} of {len(entries)} inputs")
+    return [found[index] for index in range(len(entries))]
+
+
 def run(parameters, imbalances, conv_len=CONV_LEN, conversions=4, codes=MID_CODES, seed=1, folder=None,
-        noise=True, jobs=JOBS):
+        noise=True, jobs=JOBS, longest=None, discard=DISCARD):
     """Run the model at each imbalance (F) and return a list of Outputs for each.
 
     parameters is a parameter file. conversions is the number of outputs kept
     at each imbalance, one number or one for each. The runs are split over
-    jobs processes, each with its own seed.
+    jobs processes, each with its own seed. A list given as longest gets the
+    longest one-way run of decisions at each imbalance (24 is the detector's
+    limit, at which the logic holds its count). discard outputs are skipped
+    after each change of the imbalance.
     """
     folder = Path(folder or ROOT / "build/model/runs")
     image = compile_model(folder)
@@ -161,12 +181,13 @@ def run(parameters, imbalances, conv_len=CONV_LEN, conversions=4, codes=MID_CODE
         inputs.write_text("".join(f"{imbalance:.9e} {count}\n" for imbalance, count in group))
         arguments = ["vvp", "-n", str(image), f"+model_params={Path(parameters).resolve()}", f"+inputs={inputs}",
                      f"+conv_len={conv_len}", f"+offset_sign={sign}", f"+offset_code={offset}",
-                     f"+gain_code={gain}", f"+discard={DISCARD}", f"+model_seed={seed + number}",
+                     f"+gain_code={gain}", f"+discard={discard}", f"+model_seed={seed + number}",
                      f"+model_noise={1 if noise else 0}"]
         log = open(folder / f"run_{number}.log", "w")
         started.append((indices, group, subprocess.Popen(arguments, stdout=log, stderr=subprocess.STDOUT), log))
 
     results = [None] * len(entries)
+    runs_found = [None] * len(entries)
     for indices, group, process, log in started:
         try:
             code = process.wait(timeout=60 * MINUTES)
@@ -179,6 +200,11 @@ def run(parameters, imbalances, conv_len=CONV_LEN, conversions=4, codes=MID_CODE
             raise ModelError(f"{log.name}: the model stopped:\n{text[-2000:]}")
         for index, outputs in zip(indices, parse_outputs(text, group)):
             results[index] = outputs
+        if longest is not None:
+            for index, length in zip(indices, parse_longest(text, group)):
+                runs_found[index] = length
+    if longest is not None:
+        longest[:] = runs_found
     return results
 
 

@@ -14,7 +14,7 @@ OVERLOAD     = 0.8e-12
 RETURN       = 0.0
 CONV_LEN     = 4
 OVERLOADED   = 3
-RECOVERING   = 3
+RECOVERING   = 4
 
 # Count error that an in-span conversion at tt is held to
 COUNT_TOLERANCE = 4
@@ -86,6 +86,18 @@ def recovery(counts, ideal, tolerance):
     return outside[-1] if outside else 0
 
 
+def flagged_words(total, overloaded):
+    """Expected ovr of each word: those of the railed conversions and of the two after the last one."""
+    return [number <= overloaded + 2 for number in range(1, total + 1)]
+
+
+def flag_mismatches(flags, expected):
+    """Words whose ovr differs from the expected one; a short list is an error."""
+    if len(flags) != len(expected):
+        raise measure.MeasureError(f"{len(flags)} overload flags for {len(expected)} words")
+    return sum(1 for got, want in zip(flags, expected) if got != want)
+
+
 def data_error_pct(words, ideal, conv_len):
     """Worst |data - ideal| over the words, as a share of the data span."""
     if not words:
@@ -109,6 +121,7 @@ def main(argv=None):
                                    extra=bridge_step(CONV_LEN, OVERLOADED))
         entries = measure.conversion_counts(logs[RETURN])
         words = measure.conversion_data(logs[RETURN])
+        flags = measure.conversion_flags(logs[RETURN])[:total]
         counts = [measure.count_of(entries, number) for number in range(1, total + 1)]
         stamp = entries[OVERLOADED - 1][3] * 1e-9
         expected = boundary(OVERLOADED, CONV_LEN) + transfer.CLOCK_PERIOD / 2
@@ -133,6 +146,8 @@ def main(argv=None):
           f"  (full scale {full_data:.0f}, ready from conversion {READY_AFTER + 1})")
     print(f"* data at {RETURN * 1e15:.0f} fF  {'  '.join(f'{word:+d}' for word in words[OVERLOADED:total])}"
           f"  (ideal {ideal_word:+.0f})")
+    print(f"* ovr  {'  '.join(str(int(flag)) for flag in flags)}  (expected "
+          f"{'  '.join(str(int(flag)) for flag in flagged_words(total, OVERLOADED))})")
     print(f"overload_margin = {overload_margin(over, full_scale):.2f}")
     print(f"overload_wrong_sign = {wrong_sign(over, 1)}")
     print(f"overload_data_margin = {overload_margin(ready, full_data):.0f}")
@@ -140,6 +155,9 @@ def main(argv=None):
     print(f"recovery_conversions = {recovery(back, ideal, COUNT_TOLERANCE)}")
     print(f"recovered_error = {max(abs(count - ideal) for count in back[1:]):.2f}")
     print(f"recovered_data_error_pct = {data_error_pct(words[OVERLOADED + 1:total], ideal_word, CONV_LEN):.3f}")
+    print(f"unflagged_data_error_pct = "
+          f"{data_error_pct(words[OVERLOADED + 2:total], ideal_word, CONV_LEN):.3f}")
+    print(f"ovr_mismatches = {flag_mismatches(flags, flagged_words(total, OVERLOADED))}")
     print(f"cpu_min = {cpu_minutes():.2f}")
     return 0
 

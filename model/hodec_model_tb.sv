@@ -15,7 +15,7 @@ module hodec_model_tb;
     logic        [11:0] conv_len;
     logic               offset_sign;
     logic        [5:0]  offset_code, gain_code;
-    logic               prst, ex, trp, trn, dmp, up, dn, stb, irst, cmp, drdy;
+    logic               prst, ex, trp, trn, dmp, up, dn, stb, irst, cmp, drdy, ovr;
     logic signed [16:0] count;
     logic signed [29:0] data;
 
@@ -24,7 +24,7 @@ module hodec_model_tb;
     hodec_ctrl ctrl (
         .clk(clk), .rst_n(rst_n), .cmp(cmp), .conv_len(conv_len),
         .prst(prst), .ex(ex), .trp(trp), .trn(trn), .dmp(dmp), .up(up), .dn(dn), .stb(stb), .irst(irst),
-        .count(count), .data(data), .drdy(drdy)
+        .count(count), .data(data), .drdy(drdy), .ovr(ovr)
     );
 
     hodec_model core (
@@ -40,7 +40,13 @@ module hodec_model_tb;
     // imbalances, so +discard of them are skipped. One is enough, because the
     // triangular window gives the first decisions of a conversion almost no
     // weight. Each output line also gives the weighted sum of the newest
-    // conversion alone, with its polarity already taken out.
+    // conversion alone, with its polarity already taken out, and the
+    // overload flag.
+    // The longest run of decisions one way while converting, over the outputs
+    // of each input, is printed after them.
+    int longest = 0;
+    always @(posedge clk) if (ctrl.mode == 2'd1 && ctrl.run > longest) longest = ctrl.run;
+
     string  path;
     integer file, length, sign, offset, gain, discard, outputs, index, lines;
     real    imbalance;
@@ -68,10 +74,12 @@ module hodec_model_tb;
         while ($fscanf(file, "%f %d\n", imbalance, outputs) == 2) begin
             core.imbalance = imbalance;
             repeat (index == 0 ? 0 : discard) @(posedge drdy);
+            longest = 0;
             repeat (outputs) begin
                 @(posedge drdy);
-                $display("model output %0d %.6e %0d %0d %0d", index, imbalance, count, data, ctrl.previous);
+                $display("model output %0d %.6e %0d %0d %0d %0d", index, imbalance, count, data, ctrl.previous, ovr);
             end
+            $display("model longest_run %0d %0d", index, longest);
             index = index + 1;
         end
         $fclose(file);

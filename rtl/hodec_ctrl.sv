@@ -21,7 +21,8 @@ module hodec_ctrl (
     output logic               irst,
     output logic signed [16:0] count,
     output logic signed [29:0] data,
-    output logic               drdy
+    output logic               drdy,
+    output logic               ovr
 );
 
     // -------------------------------------------------------------------------
@@ -55,6 +56,8 @@ module hodec_ctrl (
     logic        [4:0]  run;              // decisions one way in a row, held at the limit
     logic               run_up;           // direction of that run
     logic               railed;           // the last conversion ended saturated
+    logic               over;             // a one-way run reached the limit in this conversion
+    logic               over_1, over_2;   // in the conversion before, and the one before that
 
     logic p_reset, p_dump, p_trp, p_trn, p_irst, n_reset, n_dump, n_trp, n_trn, n_irst;
 
@@ -68,7 +71,7 @@ module hodec_ctrl (
     logic signed [30:0] weighted_total, weighted_signed, pair_sum;
     logic signed [29:0] weighted_clipped;
     logic signed [16:0] count_signed, full_count;
-    logic               saturated;
+    logic               saturated, over_now;
 
     assign end_index      = (mode == RUN) ? length - 12'd1 : SETTLE_PERIODS - 12'd1;
     assign last_index     = (periods == end_index);
@@ -101,7 +104,15 @@ module hodec_ctrl (
     // whole samples, which no input inside the span fills) leaves the
     // integrator railed, and the count after it is clipped to 12 L in its
     // own sign.
+    //
+    // An overload inside a conversion that ends in the span clips the
+    // integrator all the same, so a run that reaches the limit at any
+    // decision marks the conversion (over). A data word holds its conversion
+    // and the one before, and the conversion after an overloaded one starts
+    // from where it left the integrator, so ovr is set with the words of an
+    // overloaded conversion n and of n + 1 and n + 2.
     assign saturated    = (up == run_up) && (run >= RUN_LIMIT - 5'd1);
+    assign over_now     = over || ((up || dn) && saturated);
     assign full_count   = $signed({2'b00, length, 3'b000}) + $signed({3'b000, length, 2'b00});
     assign count_signed = negative ? -total : total;
 
@@ -140,6 +151,10 @@ module hodec_ctrl (
             run            <= 5'd0;
             run_up         <= 1'b0;
             railed         <= 1'b0;
+            over           <= 1'b0;
+            over_1         <= 1'b0;
+            over_2         <= 1'b0;
+            ovr            <= 1'b0;
             data           <= 30'sd0;
         end else begin
             slot      <= slot + 3'd1;
@@ -160,6 +175,7 @@ module hodec_ctrl (
             if (mode == RUN) sum <= total;
 
             if (mode == RUN && (up || dn)) begin
+                if (saturated) over <= 1'b1;
                 weighted <= weighted_total;
                 weight   <= rising ? weight + 15'd1 : weight - 15'd1;
                 run_up   <= up;
@@ -171,6 +187,18 @@ module hodec_ctrl (
 
             if (mode_next == SETTLE)             railed <= 1'b0;
             else if (mode == RUN && phase_end)   railed <= saturated;
+
+            if (mode_next == SETTLE) begin
+                over   <= 1'b0;
+                over_1 <= 1'b0;
+                over_2 <= 1'b0;
+                ovr    <= 1'b0;
+            end else if (mode == RUN && phase_end) begin
+                over   <= 1'b0;
+                over_1 <= over_now;
+                over_2 <= over_1;
+                ovr    <= over_now || over_1 || over_2;
+            end
 
             if (mode == RUN && phase_end) begin
                 if (railed) count <= (count_signed < 0) ? -full_count : full_count;

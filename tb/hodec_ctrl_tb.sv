@@ -17,7 +17,7 @@ module hodec_ctrl_tb;
     logic               rst_n;
     logic               cmp;
     logic        [11:0] conv_len = 12'd4;
-    logic               prst, ex, trp, trn, dmp, up, dn, stb, irst, drdy;
+    logic               prst, ex, trp, trn, dmp, up, dn, stb, irst, drdy, ovr;
     logic signed [16:0] count;
     logic signed [29:0] data;
 
@@ -37,7 +37,8 @@ module hodec_ctrl_tb;
         .irst     (irst),
         .count    (count),
         .data     (data),
-        .drdy     (drdy)
+        .drdy     (drdy),
+        .ovr      (ovr)
     );
 
     // Gain code 28 sets Cg to the 2.0 pF of the ideal transfer, where the
@@ -72,7 +73,7 @@ module hodec_ctrl_tb;
     // Unknown outputs
     // -------------------------------------------------------------------------
     function automatic logic outputs_unknown();
-        return (^{prst, ex, trp, trn, dmp, up, dn, stb, irst, drdy, count, data}) === 1'bx;
+        return (^{prst, ex, trp, trn, dmp, up, dn, stb, irst, drdy, ovr, count, data}) === 1'bx;
     endfunction
 
     always @(posedge clk or negedge clk) begin
@@ -224,7 +225,7 @@ module hodec_ctrl_tb;
             unknown_outputs++;
             fail("unknown output in reset");
         end
-        if (!irst || up || dn || drdy || count !== 17'sd0 || data !== 30'sd0)
+        if (!irst || up || dn || drdy || ovr || count !== 17'sd0 || data !== 30'sd0)
             fail("reset values wrong");
         #(2 * PERIOD);
         @(negedge clk);
@@ -250,6 +251,26 @@ module hodec_ctrl_tb;
     // Runs one conversion of length chop periods and prints its result. The
     // sample tracked in the last half period is dumped in the next
     // conversion, so the imbalance of the next one is set at its start.
+    // A pulse of the input inside a conversion, printed with it. The sample
+    // dumped in half period k is tracked in half period k - 1, so samples
+    // first to last - 1 of the conversion see the pulse's level.
+    string pulse_text = "";
+
+    task automatic convert_pulse(int length, logic ready, real level, int first, int last, real next_imbalance);
+        real base;
+        base = model.imbalance;
+        fork
+            begin
+                repeat (8 * (first - 1)) @(posedge clk);
+                #1 model.imbalance = level;
+                repeat (8 * (last - first)) @(posedge clk);
+                #1 model.imbalance = base;
+            end
+        join_none
+        pulse_text = $sformatf(" pulse %0.6e from %0d to %0d", level, first, last);
+        convert(length, ready, next_imbalance);
+    endtask
+
     task automatic convert(int length, logic ready, real next_imbalance);
         real imbalance;
         int  pulses;
@@ -260,8 +281,9 @@ module hodec_ctrl_tb;
         repeat (8) @(posedge clk);
         @(negedge clk);
         number++;
-        $display("conversion %0d conv_len %0d imbalance %0.6e previous %0.6e count %0d data %0d drdy %0d",
-                 number, length, imbalance, previous, count, data, drdy);
+        $display("conversion %0d conv_len %0d imbalance %0.6e previous %0.6e count %0d data %0d drdy %0d ovr %0d%s",
+                 number, length, imbalance, previous, count, data, drdy, ovr, pulse_text);
+        pulse_text = "";
         previous = imbalance;
         if (drdy !== ready)
             fail($sformatf("conversion %0d drdy %0d, expected %0d", number, drdy, ready));
@@ -371,6 +393,43 @@ module hodec_ctrl_tb;
         apply_reset();
         wait_start(16 * SETTLE);
         convert(3, 1'b0, -0.18 * PF);
+
+        // overload pulses of both signs that start and end inside one
+        // conversion, and pulses that stay inside the span
+        model.imbalance = 0.0;
+        conv_len        = 12'd8;
+        apply_reset();
+        wait_start(16 * SETTLE);
+        convert(8, 1'b0, 0.0);
+        convert(8, 1'b0, 0.0);
+        convert_pulse(8, 1'b1, 0.8 * PF, 4, 12, 0.0);
+        convert(8, 1'b1, 0.0);
+        convert(8, 1'b1, 0.0);
+        convert(8, 1'b1, 0.0);
+        convert(8, 1'b1, 0.0);
+        convert_pulse(8, 1'b1, -0.8 * PF, 5, 13, 0.0);
+        convert(8, 1'b1, 0.0);
+        convert(8, 1'b1, 0.0);
+        convert(8, 1'b1, 0.0);
+        convert(8, 1'b1, 0.0);
+        convert_pulse(8, 1'b1, 0.45 * PF, 4, 12, 0.0);
+        convert(8, 1'b1, 0.0);
+        convert_pulse(8, 1'b1, -0.45 * PF, 2, 14, 0.0);
+        convert(8, 1'b1, 0.0);
+        convert(8, 1'b1, 0.0);
+
+        // a 1 ms excursion to 0.8 pF in the middle of a 10 ms conversion,
+        // which clips the integrator and ends inside the span
+        model.imbalance = 0.0;
+        conv_len        = 12'd1000;
+        apply_reset();
+        wait_start(16 * SETTLE);
+        convert(1000, 1'b0, 0.0);
+        convert(1000, 1'b0, 0.0);
+        convert_pulse(1000, 1'b1, 0.8 * PF, 900, 1100, 0.0);
+        convert(1000, 1'b1, 0.0);
+        convert(1000, 1'b1, 0.0);
+        convert(1000, 1'b1, 0.0);
 
         // longest conversion, at full scale and clipped
         model.imbalance = longest[0];

@@ -12,7 +12,7 @@ module hodec_reset_tb;
     logic               rst_n = 1'bx;
     logic               cmp = 1'bx;
     logic        [11:0] conv_len = 12'bx;
-    logic               prst, ex, trp, trn, dmp, up, dn, stb, irst, drdy;
+    logic               prst, ex, trp, trn, dmp, up, dn, stb, irst, drdy, ovr;
     logic signed [16:0] count;
     logic signed [29:0] data;
 
@@ -32,7 +32,8 @@ module hodec_reset_tb;
         .irst     (irst),
         .count    (count),
         .data     (data),
-        .drdy     (drdy)
+        .drdy     (drdy),
+        .ovr      (ovr)
     );
 
     always #(PERIOD / 2) if (clock_on) clk = !clk;
@@ -40,7 +41,7 @@ module hodec_reset_tb;
     // -------------------------------------------------------------------------
     // Unknown outputs, each counted once
     // -------------------------------------------------------------------------
-    localparam int OUTPUTS = 12;
+    localparam int OUTPUTS = 13;
 
     logic [OUTPUTS-1:0] seen_unknown = '0;
     logic               watching     = 1'b0;
@@ -48,7 +49,7 @@ module hodec_reset_tb;
     function automatic logic [OUTPUTS-1:0] unknown_now();
         return {$isunknown(prst), $isunknown(ex), $isunknown(trp), $isunknown(trn),
                 $isunknown(dmp), $isunknown(up), $isunknown(dn), $isunknown(stb),
-                $isunknown(irst), $isunknown(drdy), $isunknown(count), $isunknown(data)};
+                $isunknown(irst), $isunknown(drdy), $isunknown(ovr), $isunknown(count), $isunknown(data)};
     endfunction
 
     task automatic sample(string where);
@@ -63,12 +64,24 @@ module hodec_reset_tb;
         #1 sample("after a clock edge");
     end
 
-    // Comparator with a fixed pattern once out of reset
-    int strobes = 0;
+    // Comparator with a fixed pattern once out of reset, or held high to
+    // rail the loop
+    int   strobes = 0;
+    logic railing = 1'b0;
     always @(posedge stb) begin
         strobes++;
-        #1 cmp = strobes[0] ^ strobes[3];
+        #1 cmp = railing | (strobes[0] ^ strobes[3]);
     end
+
+    // Overload flag values
+    int failures = 0;
+
+    task automatic expect_ovr(logic value, string where);
+        if (ovr !== value) begin
+            failures++;
+            $display("FAIL ovr %b %s at %t, expected %b", ovr, where, $realtime, value);
+        end
+    endtask
 
     // -------------------------------------------------------------------------
     // Sequence
@@ -112,7 +125,23 @@ module hodec_reset_tb;
         rst_n    = 1'b1;
         conv_len = 12'd2;
         repeat (16 * 16) @(posedge clk);
+        #1 expect_ovr(1'b0, "with the loop inside its range");
 
+        // a railed loop raises ovr, and reset clears it at once and for good
+        railing = 1'b1;
+        repeat (16 * 6) @(posedge clk);
+        #1 expect_ovr(1'b1, "with the loop railed");
+        @(negedge clk);
+        rst_n = 1'b0;
+        #1 expect_ovr(1'b0, "in reset after the loop railed");
+        railing = 1'b0;
+        repeat (3) @(posedge clk);
+        @(negedge clk);
+        rst_n = 1'b1;
+        repeat (16 * (8 + 4 * 2) + 4) @(posedge clk);
+        #1 expect_ovr(1'b0, "in the conversions after that reset");
+
+        $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", $countones(seen_unknown));
         $finish;
     end

@@ -11,18 +11,27 @@ from hodec import logic, transfer
 PF = 1e-12
 
 
-def line(number, conv_len, imbalance, previous, count, data, drdy):
-    return (f"conversion {number} conv_len {conv_len} imbalance {imbalance:.6e} previous {previous:.6e} "
-            f"count {count} data {data} drdy {drdy}")
+def line(number, conv_len, imbalance, previous, count, data, drdy, ovr=1, pulse=None):
+    text = (f"conversion {number} conv_len {conv_len} imbalance {imbalance:.6e} previous {previous:.6e} "
+            f"count {count} data {data} drdy {drdy} ovr {ovr}")
+    if pulse:
+        level, first, last = pulse
+        text += f" pulse {level:.6e} from {first} to {last}"
+    return text
 
 
 def bench_output(*lines, failures=0):
     return "\n".join(["restart after reset", *lines, f"failures = {failures}"])
 
 
-# one conversion of each kind that the judgement must cover
+# one conversion of each kind that the judgement must cover: a run with an
+# overload pulse inside a conversion, then one across the span and beyond it.
+# The lines added by a test follow the second run, inside the flag's reach
+# of its overload.
 COVERING = [
-    line(1, 4, 0.4 * PF, 0.4 * PF, 31, 369, 1),
+    line(1, 8, 0.0, 0.0, 62, 0, 0, ovr=1, pulse=(0.8 * PF, 4, 12)),
+    "restart after reset",
+    line(1, 4, 0.4 * PF, 0.4 * PF, 31, 369, 1, ovr=0),
     line(2, 4, 0.8 * PF, 0.4 * PF, 48, 500, 1),
     line(3, 4, 0.8 * PF, 0.8 * PF, 48, 570, 1),
     line(4, 4, 0.3 * PF, 0.8 * PF, 12, 400, 1),
@@ -91,9 +100,40 @@ def test_second_conversion_after_overload_is_judged():
 
 
 def test_uncovered_kind_fails():
-    runs, _ = logic.parse(bench_output(COVERING[0]))
+    runs, _ = logic.parse(bench_output(COVERING[2]))
     with pytest.raises(logic.BenchError):
         logic.judge(runs)
+
+
+# -----------------------------------------------------------------------------
+# Overload flag
+# -----------------------------------------------------------------------------
+def test_flag_missing_after_an_overload_fails():
+    assert len(judged(line(5, 4, 0.3 * PF, 0.3 * PF, 23, 276, 1, ovr=0))) == 1
+
+
+def test_flag_clears_two_words_after_the_overload():
+    quiet = [line(number, 4, 0.3 * PF, 0.3 * PF, 23, 276, 1, ovr=int(number < 6)) for number in range(5, 12)]
+    assert judged(*quiet) == []
+    # the word after the loop has recovered must not be flagged
+    quiet[-1] = line(11, 4, 0.3 * PF, 0.3 * PF, 23, 276, 1, ovr=1)
+    assert len(judged(*quiet)) == 1
+
+
+def test_pulse_states():
+    def state(level, first, last, conv_len=8):
+        run = [logic.Conversion(1, conv_len, 0.0, 0.0, 0, 0, False, False, logic.Pulse(level, first, last))]
+        return logic.over_states(run)[0]
+    assert state(0.8 * PF, 4, 10) is True
+    assert state(-0.7 * PF, 2, 8) is True
+    assert state(0.8 * PF, 4, 9) is None          # five samples may or may not reach the limit
+    assert state(0.45 * PF, 2, 14) is False        # inside the span, from the reset
+    assert state(0.55 * PF, 2, 14) is None         # beyond the span, short of railing
+
+
+def test_pulse_outside_its_conversion_fails():
+    with pytest.raises(logic.BenchError):
+        logic.parse(bench_output(line(1, 4, 0.0, 0.0, 0, 0, 0, ovr=0, pulse=(0.8 * PF, 2, 8))))
 
 
 # -----------------------------------------------------------------------------

@@ -41,6 +41,18 @@ def test_data_words_are_read_beside_the_counts():
         measure.conversion_data(LOG)
 
 
+def test_overload_flags_are_read_beside_the_data():
+    text = ("hodec conversion 1 polarity +1 count 48 data 288 drdy 0 ovr 1 at 125000 ns\n"
+            "hodec conversion 2 polarity -1 count 0 data -8 drdy 1 ovr 0 at 165000 ns\n")
+    assert measure.conversion_flags(text) == [True, False]
+    assert measure.conversion_data(text) == [288, -8]
+    assert [entry[3] for entry in measure.conversion_counts(text)] == [125000, 165000]
+    with pytest.raises(measure.MeasureError, match="overload flag"):
+        measure.conversion_flags("hodec conversion 1 polarity +1 count 48 data 288 drdy 0 at 5 ns\n")
+    with pytest.raises(measure.MeasureError, match="garbled"):
+        measure.conversion_counts("hodec conversion 1 polarity +1 count 48 data 288 drdy 0 ovr 2 at 5 ns\n")
+
+
 def test_out_of_sequence_fails():
     with pytest.raises(measure.MeasureError, match="sequence"):
         measure.conversion_counts("hodec conversion 2 polarity +1 count 3 at 5 ns\n")

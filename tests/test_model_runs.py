@@ -72,8 +72,12 @@ def test_garbled_output_line_fails():
         model.parse_outputs("model output 0 0.000000e+00 12 345\n", [(0.0, 1)])
     with pytest.raises(model.ModelError):
         model.parse_outputs("model output 0 0.000000e+00 12 345\nmodel done 1\n", [(0.0, 1)])
-    assert model.parse_outputs("model output 0 0.000000e+00 12 345 690\nmodel done 1\n", [(0.0, 1)]) == \
-        [[model.Output(0.0, 12, 345, 690)]]
+    with pytest.raises(model.ModelError):
+        model.parse_outputs("model output 0 0.000000e+00 12 345 690 2\nmodel done 1\n", [(0.0, 1)])
+    assert model.parse_outputs("model output 0 0.000000e+00 12 345 690 0\nmodel done 1\n", [(0.0, 1)]) == \
+        [[model.Output(0.0, 12, 345, 690, False)]]
+    assert model.parse_outputs("model output 0 0.000000e+00 48 551 1102 1\nmodel done 1\n", [(0.0, 1)]) == \
+        [[model.Output(0.0, 48, 551, 1102, True)]]
 
 
 def test_overload_clips_and_recovers(folder):
@@ -161,3 +165,18 @@ def test_former_single_slope_noise_entry_is_refused(folder, tmp_path):
     broken.write_text(text)
     with pytest.raises(model.ModelError):
         model.run(broken, [0.0], 4, 1, folder=folder)
+
+
+def test_longest_run_is_printed_for_each_input(folder):
+    longest = []
+    model.run(TYPICAL, [0.0, 4.8e-13, 8e-13], 20, 2, folder=folder, noise=False, jobs=2, longest=longest)
+    assert len(longest) == 3
+    assert longest[0] < longest[1] < 24 and longest[2] == 24
+
+
+def test_garbled_longest_run_line_fails():
+    with pytest.raises(model.ModelError):
+        model.parse_longest("model longest_run 0\n", [(0.0, 1)])
+    with pytest.raises(model.ModelError):
+        model.parse_longest("model longest_run 1 12\n", [(0.0, 1)])
+    assert model.parse_longest("model longest_run 0 12\n", [(0.0, 1)]) == [12]

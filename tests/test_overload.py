@@ -56,3 +56,19 @@ def test_data_error_is_a_share_of_the_data_span():
     assert overload.data_error_pct([-4, 30, -9], 0, 4) == pytest.approx(100 * 30 / span)
     with pytest.raises(measure.MeasureError):
         overload.data_error_pct([], 0, 4)
+
+
+def test_flag_covers_the_railed_words_and_the_two_after():
+    assert overload.flagged_words(7, 3) == [True] * 5 + [False] * 2
+    assert overload.flagged_words(4, 1) == [True, True, True, False]
+
+
+def test_flag_mismatches_count_both_ways():
+    expected = overload.flagged_words(7, 3)
+    assert overload.flag_mismatches(expected, expected) == 0
+    # the second transitional word left unflagged, and a clean word flagged
+    assert overload.flag_mismatches([True] * 4 + [False] * 3, expected) == 1
+    assert overload.flag_mismatches([True] * 6 + [False], expected) == 1
+    assert overload.flag_mismatches([False] * 7, expected) == 5
+    with pytest.raises(measure.MeasureError, match="flags"):
+        overload.flag_mismatches([True] * 6, expected)

@@ -14,7 +14,7 @@ module hodec_cosim (
     // -------------------------------------------------------------------------
     logic               clk, rst_n, cmp;
     logic        [11:0] conv_len;
-    logic               prst, ex, trp, trn, dmp, up, dn, stb, irst, drdy;
+    logic               prst, ex, trp, trn, dmp, up, dn, stb, irst, drdy, ovr;
     logic signed [16:0] count;
     logic signed [29:0] data;
 
@@ -37,7 +37,8 @@ module hodec_cosim (
         .irst     (irst),
         .count    (count),
         .data     (data),
-        .drdy     (drdy)
+        .drdy     (drdy),
+        .ovr      (ovr)
     );
 
     // -------------------------------------------------------------------------
@@ -64,8 +65,8 @@ module hodec_cosim (
     // ngspice.
     always @(negedge clk) begin
         if (rst_n && ended)
-            $display("\nhodec conversion %0d polarity %s1 count %0d data %0d drdy %0d at %0d ns",
-                     conversion, (polarity < 0) ? "-" : "+", count, data, drdy, $time);
+            $display("\nhodec conversion %0d polarity %s1 count %0d data %0d drdy %0d ovr %0d at %0d ns",
+                     conversion, (polarity < 0) ? "-" : "+", count, data, drdy, ovr, $time);
     end
 
 endmodule
