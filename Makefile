@@ -15,7 +15,7 @@ TESTBENCH   = build/rtl/hodec_ctrl_tb.vvp
 RESET_TEST  = build/rtl/hodec_reset_tb.vvp
 
 .PHONY: all netlist rtl logic flow layout extracted layout-image test convert signoff pending check clean
-.PHONY: comparator crossings crossings-trim conversions trim-ranges overload model model-params
+.PHONY: comparator crossings crossings-trim conversions trim-ranges offset-between overload model model-params
 .PHONY: sweep-params sweep-inl sweep-resolution sweep-temperature noise-budget plots
 
 all: netlist rtl layout extracted
@@ -121,6 +121,12 @@ crossings-trim: all
 trim-ranges: all
 	signoff sim signoff/hodec.toml trim --corner ss_cold --samples 4 -j 4 --out build/trim-ss_cold
 	signoff sim signoff/hodec.toml trim --corner ff_hot --samples 4 -j 4 --out build/trim-ff_hot
+
+# Trim at the two MIM corners with the bench imbalance halfway between the
+# two offset codes found at 500 fF, recorded in records/offset_between.csv.
+offset-between: all
+	signoff sim records/transistor.toml offset_between --corner ss_cold,ff_hot -j 2 --out build/records/offset-between
+	$(PYTHON) -m hodec.between --record build/records/offset-between --corners ss_cold,ff_hot
 
 # Three conversions at tt through signoff, so a drawn cell is simulated as
 # extracted.

@@ -171,7 +171,7 @@ def dac_window(half):
 # -----------------------------------------------------------------------------
 # Session
 # -----------------------------------------------------------------------------
-def circuit(setup, header, schedule):
+def circuit(setup, header, schedule, imbalance=IMBALANCE):
     lines = [
         "trim session of the HODEC front end",
         f'.include "{header}"',
@@ -183,7 +183,7 @@ def circuit(setup, header, schedule):
         "xcore VDD 0 VREF VCM CLK EXP EXN INP INN PRST EX TRP TRN DMP UP DN STB IRST CMP",
         "+ G5 G4 G3 G2 G1 G0 S N5 N4 N3 N2 N1 N0 hodec_core",
         "ccmp_load CMP 0 5f",
-        f".param imbalance={IMBALANCE:g}",
+        f".param imbalance={imbalance:g}",
         LONG_RUN_OPTIONS,
         f".tran 20n {schedule.stop_time():.7g} 0 50n",
         ".save v(xcore.vint)",
@@ -192,20 +192,28 @@ def circuit(setup, header, schedule):
 
 
 class Front:
-    """The front end in one continuous transient, one frame an evaluation."""
+    """The front end in one continuous transient, one frame an evaluation.
 
-    def __init__(self, session, setup, header, frame, frames, vdd):
+    With codes given, the settle runs on them, as a trimmed part does before
+    it converts. Otherwise it runs on the deck's codes (mid gain, offset code
+    0). imbalance is the bench's bridge imbalance.
+    """
+
+    def __init__(self, session, setup, header, frame, frames, vdd, codes=None, imbalance=IMBALANCE):
         self.session = session
         self.supply = vdd
+        self.imbalance = imbalance
         self.schedule = Schedule(frame, frames)
-        session.load(circuit(setup, header, self.schedule))
+        session.load(circuit(setup, header, self.schedule, imbalance))
         self.index = 0
         self.runs = []
+        if codes is not None:
+            self.apply(0.0, *codes)
         session.command(f"stop when time > {self.schedule.change_time(0):.7g}")
         session.command(f"tran 20n {self.schedule.stop_time():.7g} 0 50n")
 
     def apply(self, dc, s, n, g):
-        bridge = dc + IMBALANCE
+        bridge = dc + self.imbalance
         commands = [f"alter csense_p {C0 + bridge / 2:.6g}", f"alter csense_n {C0 + bridge / 2:.6g}",
                     f"alter cref_p {C0 - bridge / 2:.6g}", f"alter cref_n {C0 - bridge / 2:.6g}",
                     f"alter vs dc={self.vdd() * s:g}"]
@@ -250,8 +258,8 @@ class Front:
 
 
 class SearchFront(Front):
-    def __init__(self, session, setup, header):
-        super().__init__(session, setup, header, SEARCH_FRAME, MAX_FRAMES, SEARCH_VDD)
+    def __init__(self, session, setup, header, frames=MAX_FRAMES, imbalance=IMBALANCE):
+        super().__init__(session, setup, header, SEARCH_FRAME, frames, SEARCH_VDD, imbalance=imbalance)
 
     def evaluate(self, dc, s, n, g):
         times, vint = self.run_frame(dc, s, n, g)
@@ -265,8 +273,8 @@ class SearchFront(Front):
 
 
 class MeasureFront(Front):
-    def __init__(self, session, setup, header, points):
-        super().__init__(session, setup, header, MEASURE_FRAME, points, setup.vdd)
+    def __init__(self, session, setup, header, points, codes=None, imbalance=IMBALANCE):
+        super().__init__(session, setup, header, MEASURE_FRAME, points, setup.vdd, codes, imbalance)
 
     def evaluate(self, dc, s, n, g):
         times, vint = self.run_frame(dc, s, n, g)
