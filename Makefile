@@ -16,7 +16,7 @@ RESET_TEST  = build/rtl/hodec_reset_tb.vvp
 
 .PHONY: all netlist rtl logic flow layout extracted layout-image test convert signoff pending check clean
 .PHONY: comparator crossings crossings-trim conversions trim-ranges offset-between overload model model-params
-.PHONY: sweep-params sweep-inl sweep-resolution sweep-temperature noise-budget plots
+.PHONY: sweep-params sweep-inl sweep-resolution sweep-temperature noise-budget longest-run model-step plots
 
 all: netlist rtl layout extracted
 
@@ -175,6 +175,17 @@ sweep-temperature: sweep-params
 # each. It reads the committed parameter file of make model-params.
 noise-budget: all
 	$(PYTHON) -m hodec.sweeps budget --params tests/cases/model_typical.params
+
+# Data words of the model after a step of the input from 0 to +400 fF at tt,
+# recorded in records/model_step.csv.
+model-step: all
+	$(PYTHON) -m hodec.sweeps step --params tests/cases/model_typical.params
+
+# Longest one-way run of decisions inside the span at tt, ss_cold and ff_hot,
+# from the model with the block simulations of each corner.
+longest-run: all
+	signoff sim records/model.toml model_params --corner tt,ss_cold,ff_hot -j 3 --out build/records/model-params
+	$(PYTHON) -m hodec.sweeps longest
 
 # needs matplotlib, which CI does not install
 plots:

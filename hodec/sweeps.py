@@ -303,8 +303,75 @@ def sweep_budget(work, params):
                    f"slope {slope:.6e} data per farad from the all-noise means at the span's ends"))
 
 
+LONGEST_INPUTS  = (-500e-15, -450e-15, -400e-15, -250e-15, 0.0, 250e-15, 400e-15, 450e-15, 500e-15)
+LONGEST_OUTPUTS = 8
+LONGEST_CORNERS = ("tt", "ss_cold", "ff_hot")
+LONGEST_RUN     = ROOT / "build/records/model-params/spec/model_params"
+
+
+def sweep_longest(work, params=None):
+    """Longest one-way run of decisions inside the span at each corner, against the detector's limit of 24.
+
+    The parameter files come from the model bench's block simulations at
+    each corner (make longest-run). The model is trimmed at each corner as
+    the production trim does, with the 500 fF bench imbalance, so that the
+    span is the trimmed one, and runs with its noise on, 8 outputs of
+    conv_len 1000 at each input given as dC from the trimmed zero.
+    """
+    rows, worst = [], {}
+    for corner in LONGEST_CORNERS:
+        found = sorted((LONGEST_RUN / corner).glob("*.params"))
+        if len(found) != 1:
+            raise SweepError(f"no single parameter file in {LONGEST_RUN / corner}: run make longest-run")
+        part = Part(found[0], work / "longest" / corner)
+        trim(part)
+        longest = []
+        model.run(found[0], [BUILT_IN + dc for dc in LONGEST_INPUTS], CONV_LEN, LONGEST_OUTPUTS, part.codes(),
+                  SEED, work / "longest" / corner, jobs=len(LONGEST_INPUTS), longest=longest)
+        print(f"* {corner}: {codes_note(part)}")
+        for dc, length in zip(LONGEST_INPUTS, longest):
+            rows.append((corner, f"{dc * 1e15:+.0f}", length))
+        worst[corner] = max(longest)
+        print(f"* {corner}: " + "  ".join(f"{dc * 1e15:+.0f} fF {length}" for dc, length in zip(LONGEST_INPUTS, longest)))
+    write_records("longest_run.csv", "make longest-run", ("corner", "dc_ff", "longest_run"), rows,
+                  (f"parameter files of the model bench's block simulations at each corner, conv_len {CONV_LEN}, "
+                   f"{LONGEST_OUTPUTS} outputs at each input, trimmed at {BUILT_IN * 1e15:.0f} fF at each corner, "
+                   f"dC from the trimmed zero, noise on, seed {SEED}",
+                   "longest run of decisions one way over the outputs of each input; the overload detector's "
+                   "limit is 24"))
+    print(f"longest_run_in_span = {max(worst.values())}")
+
+
+STEP_FROM, STEP_TO = 0.0, 400e-15
+STEP_WORDS         = 4
+
+
+def sweep_step(work, params):
+    """Data words after a step of the input from 0 to +400 fF at conv_len 1000, none discarded.
+
+    The step comes at a drdy, so the first word after it averages the last
+    conversion before the step with the first one after it.
+    """
+    params = Path(params)
+    results = model.run(params, [STEP_FROM, STEP_TO], CONV_LEN, STEP_WORDS, model.MID_CODES, SEED,
+                        work / "step", jobs=1, discard=0)
+    before = [output.data for output in results[0]]
+    after = [output.data for output in results[1]]
+    settled = float(np.mean(after[2:]))
+    rows = [(index - len(before) + 1, f"{dc * 1e15:.0f}", word, f"{100 * (word - settled) / (data_per_farad(CONV_LEN) * transfer.SPAN):.4f}")
+            for index, (dc, word) in enumerate([(STEP_FROM, word) for word in before] + [(STEP_TO, word) for word in after])]
+    for row in rows:
+        print(f"* word {row[0]:+d} at {row[1]} fF: {row[2]}  ({row[3]}% of span from the settled mean)")
+    write_records("model_step.csv", f"python3 -m hodec.sweeps step --params {shown(params)}",
+                  ("word", "dc_ff", "data", "from_settled_pct"), rows,
+                  (f"{shown(params)}, conv_len {CONV_LEN}, mid codes, noise on, seed {SEED}; the input steps at "
+                   "the drdy of word 0, so word 1 is the first with a conversion at the new input",
+                   "settled mean: words 3 and 4 after the step"))
+
+
 SWEEPS = {"inl": sweep_inl, "resolution": sweep_resolution, "temperature": sweep_temperature,
-          "budget": sweep_budget}
+          "budget": sweep_budget, "longest": sweep_longest,
+          "step": sweep_step}
 
 
 def main(argv=None):
