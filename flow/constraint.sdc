@@ -43,7 +43,7 @@ set_input_delay -clock clk -min 0.0                    $control_inputs
 # Outputs
 # -----------------------------------------------------------------------------
 set phases [get_ports {prst ex trp trn dmp up dn irst}]
-set words  [get_ports {count[*] data[*] drdy}]
+set words  [get_ports {count[*] data[*] drdy ovr}]
 
 set_load 0.010 [all_outputs]
 
