@@ -181,6 +181,53 @@ The SC clocks (CKA while CLK is high, CKB while it is low) are made from CLK
 by a non-overlap generator of kit cells inside the core. They run also during
 reset, because an SC resistor carries no current while its clocks stand.
 
+A conversion lasts conv_len chop periods (10 ms at conv_len = 1000), and
+drdy rises once at the end of each, from the third conversion after reset or
+a change of conv_len. The data word is the mean of the weighted sums of the
+conversion just ended and the one before it, so its window spans two
+conversions (20 ms at conv_len = 1000), and a step of the input settles in
+two words: the first word after the step averages one conversion on each
+side of it, the second holds only the new input. The model's words around a
+step from 0 to +400 fF at the drdy of word 0 (`make model-step` at tt, the
+parameter file of commit 12047bb, conv_len 1000, offset code 0 and gain code
+32, noise on, records/model_step.csv) are listed below, as a share of the
+span from the mean of words 3 and 4.
+
+.. list-table:: Data words of the model after a step from 0 to +400 fF
+   :header-rows: 1
+
+   * - Word
+     - Input of its newest conversion
+     - data
+     - From the settled mean
+   * - -1
+     - 0
+     - +777
+     - -38.740%
+   * - 0
+     - 0
+     - -855
+     - -38.743%
+   * - 1
+     - +400 fF
+     - +11 175 123
+     - -19.372%
+   * - 2
+     - +400 fF
+     - +22 351 965
+     - +0.002%
+   * - 3
+     - +400 fF
+     - +22 351 780
+     - +0.001%
+   * - 4
+     - +400 fF
+     - +22 350 282
+     - -0.001%
+
+The word's scale and width are those of section 2 at every conv_len; the
+window has not changed.
+
 5. Blocks
 =========
 
@@ -245,6 +292,27 @@ of 149.9 to 152.2 nA with a sigma of 0.51% (sample standard deviation),
 against 142.3 to 159.0 nA and 3.7% with the previous amplifier. Sixteen
 samples gave 0.55%, which section 14 lists as unmet. The loop settles from
 rest in 41 us, inside the settle of 8 chop periods.
+
+The down sink mirrors a copy of the up source through an NMOS pair, whose
+flicker was nearly all of the slope current's (.noise at tt, 10 Hz: 7.9e-25
+A^2/Hz on the down sink against 1.6e-26 on the up source). Each NMOS stack
+now sits on 1 MOhm of res_high_po (RN, RD; 0.15 V at 150 nA, gm R near 2),
+and the VCN diodes on a third (RV), so the cascodes keep their margin. The
+sink's flicker at 10 Hz fell to 1.2e-25 A^2/Hz; its white density at the
+pulse rate stayed (6.5e-26 against 5.9e-26 A^2/Hz), because the inner nodes
+of the long stacks shunt the degeneration at 800 kHz (HODEC design
+failures, note 48). In the model bench's block runs (schematic, commit
+12047bb) the running loop gives 149.35 and 149.37 nA up and down at tt,
+166.70 and 166.70 nA at ss_cold and 132.23 and 132.27 nA at ff_hot, and
+iref_step's overshoot stays at 0.32 to 0.85% over the three corners and
+0.21 to 1.76% over the four crossings, with the loop settled in 39.4 to
+42.1 us (`signoff sim` of iref_step on that commit). The supply current at
+tt is unchanged at 71.22 uA (supply bench on that commit, against 71.2 uA
+before), since the resistors carry the branches' own currents. At 1.8 V and
+one data word a conversion at conv_len = 1000 (10 ms), the energy per
+conversion step, supply power times the output period over 2 to the
+resolution, fell from 20.5 pJ at 15.93 bits to 14.9 pJ at 16.39 bits (worst
+of -400 and +400 fF on the model bench at tt, commits c06f117 and 12047bb).
 
 The comparator trips above VCM, because the strobe kicks the integrator
 output down by 33 to 47 mV while the latch decides, and VCM is held by the
@@ -399,6 +467,11 @@ below.
      - 1
      - out
      - one-clock pulse when count and data are new
+   * - ovr
+     - 1
+     - out
+     - set with count and data when the word's window holds an overloaded
+       conversion or the one after it
 
 After reset the integrator is held in reset and nothing is counted for 8 chop
 periods, while the front end and the SC clocks run. Conversions then follow
@@ -416,10 +489,29 @@ next conversion then spends its first decisions bringing the integrator back,
 so its plain count could fall short of full scale. When a conversion ends in a
 run of 24 decisions of one sign (four whole samples), the count of the
 following conversion is therefore given as 12 L in its own sign. The longest
-run inside the span was 17, in model runs at tt with inputs at the ends
-of the span and conv_len = 40, which were not kept. This margin has not been
-checked on transistors. data is not clipped this way. It follows the weighted
-decisions, whose weights are small at the start of a conversion.
+run inside the span is 17 decisions at every corner (`make longest-run` on
+commit 67ab244: the model trimmed at tt, ss_cold and ff_hot with each
+corner's block simulations, 8 words of conv_len 1000 at each of nine inputs
+across the trimmed span, noise on, records/longest_run.csv), at +-500 fF;
+at +-400 fF it is 10. This margin has not been checked on transistors. data
+is not clipped this way. It follows the weighted decisions, whose weights
+are small at the start of a conversion.
+
+An overload need not end a conversion to spoil its words: a 1 ms excursion
+to 0.8 pF in the middle of a conv_len 1000 conversion clips the integrator
+and loses about 320 decisions of charge (count 1216 against 1536 in the
+logic bench, which runs the model), yet the conversion ends inside the span.
+So a conversion is marked overloaded whenever a run of one sign reaches 24
+decisions at any point in it, and ovr is set with the words of that
+conversion and of the two after it: the next word still averages it, and
+the conversion after it starts from where it left the integrator. ovr is
+cleared by reset and by the settle after a change of conv_len. The logic
+bench checks ovr on every word whose value its inputs settle (33 set and 42
+clear on commit 3909a81): held overloads of both signs at conv_len 1, 2 and
+4, pulses of +-0.8 pF over eight samples inside one conversion of conv_len
+8, pulses of +-0.45 pF that stay inside the span, and the 1 ms excursion
+above; with the latch taken out it reports six failures. The reset test
+rails the loop and checks that reset clears ovr.
 
 8. Verification
 ===============
@@ -1117,6 +1209,42 @@ to the bottom at ss_cold and eleven to the top at ff_hot, and the offset
 search at the low MIM corner ends at code 62 of 63, where 63 steps of 8.12 fF
 reach 511.5 fF.
 
+An imbalance halfway between two offset codes leaves half an offset step
+whichever code the trim takes, plus the drift to the corner. `make
+offset-between` (records/transistor.toml, schematic with the extracted OTA,
+commit b9fe426, records/offset_between.csv) finds the two codes that
+straddle the 500 fF bench imbalance at each MIM corner, moves the bench
+imbalance to their midpoint, trims there at 25 C and 1.8 V, and measures
+both codes at the corner with the settle run on the trimmed codes. The
+worse code's residue is listed below.
+
+.. list-table:: Offset with the imbalance between two codes
+   :header-rows: 1
+
+   * - Corner
+     - Codes, imbalance, step
+     - Residue at 25 C
+     - Drift
+     - At the corner (limit 0.6%)
+   * - ss_cold
+     - 45 and 46, 497.90 fF, 11.00 fF
+     - 0.5471%
+     - +0.0078%
+     - 0.5549%
+   * - ff_hot
+     - 61 and 62, 499.27 fF, 8.12 fF
+     - -0.4073%
+     - -0.0017%
+     - 0.4090%
+
+The half step at the high MIM corner sets the figure: 0.55% of the 0.6%
+allowed, which the six offset bits cannot lower (HODEC architecture, section
+8.4). The drift term is 0.008% at ss_cold. The trim bench of the sign-off
+settles on the untrimmed codes before it measures at the corner, and its
+first frames there still carry about 0.003 DAC steps of that settle at
+ss_cold, which the run above avoids by settling on the trimmed codes and
+keeping the second of two measurements of each code.
+
 11. Real-number model
 =====================
 
@@ -1126,14 +1254,29 @@ arrays, demodulator, slope DAC, integrator and comparator. It is driven by the
 control logic itself (rtl/hodec_ctrl.sv) and runs in Icarus. It carries the
 preamplifier's finite gain, compression, settling and reset residue, the
 integrator's finite gain, offset and output swing, the up and down DAC
-charges, the comparator's trip point and the noise of each block, drawn once
-a sample from a fixed seed. Its parameters come from block simulations at the
+charges, the comparator's trip point and the noise of each block, drawn from
+a fixed seed. Its parameters come from block simulations at the
 same corner, which the model bench writes as a file of `name = value` lines
 in SI units.
 
 The noise of each block is an estimate from .noise and kT/C at the corner,
 because ngspice has no periodic noise analysis and its devices are silent in
 transient. The noise figures of the model are therefore estimates.
+
+The slope current carries three terms, each from .noise of slope_dac at the
+corner. Each source has its own white density, drawn anew for every pulse,
+and its own flicker: the up source from its PMOS stack, the down sink from
+its PMOS stack and NMOS mirror, both with their gate held. These add charge
+to each decision, so they reach the count at any input. The reference loop
+(its amplifier, the mirror's reference side and the switched-capacitor
+resistor, taken as the resistor 1 / (f Cr) it stands for) moves the gate
+that both sources share, so its share is one relative change of both
+currents: a gain noise that scales the count and is nil at zero input. It is
+read device by device from the closed loop, the flicker of the chopped tails
+and loads left out, and carried as its thermal density below the loop's
+noise bandwidth (1.7e-25 A^2/Hz on the up current below 20 kHz at tt) and
+the flicker of its unchopped devices. Its density at the pulse rate
+(2.3e-28 A^2/Hz at tt) is far below the sources' own and is left out.
 
 The sweeps below run the model outside CI, with its noise on and a fixed
 seed. Each sweep first trims the model as the production trim does (section
@@ -1226,7 +1369,12 @@ each conversion length are listed below.
 
 At 100 Hz the model resolves 15.05 bits at tt in this sweep, which meets the
 stretch row of 15 bits with little room. The noise grows with the input, from
-14.0 aF rms at the trimmed zero to 29.6 aF at the worse end.
+14.0 aF rms at the trimmed zero to 29.6 aF at the worse end. These sweeps
+were run with the model of commit 742b05e and have not been rerun since: the
+model of commit c06f117 draws the slope noise anew for every pulse and gives
+each source its own density (HODEC design failures, note 47), and slope_dac
+changed in commit 12047bb, so their figures overstate today's noise. The
+model bench and the noise budget below hold today's figures.
 
 .. figure:: model_noise.png
    :width: 90%
@@ -1293,6 +1441,66 @@ The processor time of the sweeps is listed below.
      - 3.5 min
    * - sweep-temperature, after sweep-params
      - 1.4 min
+
+11.4 Noise budget
+-----------------
+
+`make noise-budget` runs the model at the model bench's inputs (-400, 0 and
++400 fF, offset code 0, gain code 32, no trim), 64 data words of conv_len
+1000 at each with seed 7, first with all noise and then with each block's
+noise entries set to zero in turn. It reads the committed parameter file of
+`make model-params` (tt, schematic with the extracted OTA). The run of
+commit a89c89a on the parameter file of commit 12047bb gave the spreads below
+(records/noise_budget.csv), with the resolution of the data word and, in
+brackets, that of one conversion's weighted sum with each polarity's mean
+taken out.
+
+.. list-table:: Noise budget of the model at tt (64 words at each input)
+   :header-rows: 1
+
+   * - Case
+     - -400 fF
+     - 0 fF (idle pattern)
+     - +400 fF
+   * - all noise
+     - 11.50 aF, 16.41 (16.88) bits
+     - 15.98 aF, 15.93 (16.36) bits
+     - 11.44 aF, 16.42 (16.91) bits
+   * - no preamplifier noise
+     - 11.87 aF, 16.36 (16.82) bits
+     - 16.60 aF, 15.88 (16.37) bits
+     - 9.92 aF, 16.62 (17.13) bits
+   * - no demodulator noise
+     - 12.09 aF, 16.34 (16.83) bits
+     - 12.85 aF, 16.25 (16.63) bits
+     - 11.17 aF, 16.45 (16.95) bits
+   * - no integrator noise
+     - 11.69 aF, 16.39 (16.88) bits
+     - 13.32 aF, 16.20 (16.77) bits
+     - 10.19 aF, 16.58 (17.03) bits
+   * - no slope-source noise
+     - 10.32 aF, 16.57 (17.02) bits
+     - 10.93 aF, 16.48 (17.05) bits
+     - 9.61 aF, 16.67 (17.20) bits
+   * - no reference-loop noise
+     - 8.81 aF, 16.79 (17.38) bits
+     - 14.73 aF, 16.05 (16.46) bits
+     - 10.19 aF, 16.58 (17.04) bits
+   * - comparator
+     - not run: the model has no comparator noise
+     -
+     -
+
+Taken as the root of the difference of squares, the shares at -400 and +400
+fF are 5.1 and 6.2 aF for the slope sources, 7.4 and 5.2 aF for the
+reference loop, 5.2 aF for the integrator and 5.7 aF for the preamplifier at
++400 fF, and 2.5 aF for the demodulator at +400 fF; the other shares at -400
+fF are within the sampling spread of 64 words (about 9% of the rms, one
+sigma), since each case draws its noise anew through a loop whose decisions
+differ. No block holds most of the floor any longer. At 0 fF the idle
+pattern of the first-order loop sets the spread, and zeroing one block's
+noise moves it either way (HODEC design review, section 18), so no share is
+formed there.
 
 12. Overload
 ============
@@ -1598,8 +1806,10 @@ switches, the edges of the DAC steering, mismatch and the kT/C of the offset
 drive. Its integrator swing is an estimate from a DC sweep of the open-loop
 integrator (about 0 to 1.79 V at tt, schematic, in the parameter file of
 `make model-params` on commit 742b05e). Its slope-current noise comes from a
-deck of the source stacks with their cascodes held on, scaled by 1 + 1/N for
-the reference side of the mirror, without the loop amplifier.
+deck of the source stacks with their cascodes held on, and a static .noise
+of the closed reference loop with the switched-capacitor resistor as a
+resistor and the chopper held, whose chopped devices' flicker is left out;
+the chopping's own residue and the sampled noise of Cr are not simulated.
 
 The resolution at 100 Hz meets the binding 14 bits with about 1 bit to spare,
 but the stretch row of 15 bits only by 0.01 to 0.22 bits in the sign-off run,

@@ -264,3 +264,77 @@ about 250 time points a microsecond and the conversion about 110. The cases belo
        (HODEC datasheet section 8), 31.5 minutes and 175.5 processor
        minutes on 8 cores; the wall time is still over its limit (HODEC
        design failures, note 46)
+
+6. Review of the slope-current noise, the zero and the overload flag
+====================================================================
+
+The model of commit bfe1c59 spread by 24 to 26 aF rms at tt, and gave the
+slope sources nearly all of it. The cases below come from the HODEC design
+review's sections 17 to 20 and from what the work on them met.
+
+.. list-table:: Cases of the review of the noise floor, the zero and the overload flag
+   :header-rows: 1
+   :widths: 28 10 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The model drew one white slope-noise value for a whole run of equal
+       decisions, read the strobe period as half a clock, and gave both
+       sources the larger density, so the slope noise it blamed was
+       overstated (HODEC design failures, note 47).
+     - Attempts would have gone to a block that was not the floor
+     - Every pulse draws anew, the period comes from known strobes, each
+       source has its own density and flicker, and the reference loop's
+       share is one gain noise common to both (commit c06f117).
+     - tests/test_model_runs.py (white noise of one source against its
+       analytic spread, each flicker term, the loop term nil at zero
+       input); model bench at tt: 15.93 and 16.04 bits at -400 and +400 fF
+       on the unchanged circuit
+   * - The slope-noise aims judged through the zero's idle pattern
+       (section 18).
+     - Attempts spent on the wrong block
+     - The model bench prints the resolution at each input and that of one
+       conversion's weighted sum; the slope-noise cure and the noise budget
+       are judged at -400 and +400 fF, with the 0 fF figure printed beside
+       them.
+     - model bench of commit 12047bb: 16.39/16.46, 16.50/16.58 and
+       16.16/16.34 bits at -400/+400 fF at tt, ss_cold and ff_hot; the
+       noise budget of commit a89c89a (HODEC datasheet section 11.4)
+   * - The down sink's NMOS mirror held the slope current's flicker.
+     - The floor above its budget at every corner
+     - 1 MOhm of res_high_po under each NMOS stack and under the VCN diodes
+       (commit 12047bb): the sink's flicker at 10 Hz falls from 7.9e-25 to
+       1.2e-25 A^2/Hz; its white density at 800 kHz stays, set by the top
+       device of each stack.
+     - iref_step at three corners and four crossings (overshoot 0.21 to
+       1.76%), supply at tt (71.22 uA), model bench at three corners
+   * - The demodulator's planted fault must stay far below the resolution
+       row after each cure (section 17).
+     - A later cure could let the fault pass
+     - Its faulted model bench was run after the slope-noise cure: 12.37,
+       12.18 and 13.24 bits at tt, ss_cold and ff_hot, worst of three
+       inputs, so the slip stays. At -400 and +400 fF alone it gives 13.67
+       to 14.18 bits, so once the zero is cured the catch rests within
+       about 0.5 bit of the row and the slip must be replaced then.
+     - faulted model bench at three corners on commit a89c89a with the
+       fault's patch applied (by hand, run folder not kept)
+   * - An overload inside a long conversion that ends in the span went
+       unflagged (section 19).
+     - The flag missed the overloads a sensor meets most
+     - ovr latches whenever a one-way run reaches the limit of 24 during a
+       conversion and is set with the words of that conversion and the two
+       after it (commit 3909a81).
+     - the logic bench, with overload pulses of both signs inside one
+       conversion, in-span pulses, held overloads of both signs and a 1 ms
+       excursion in a conv_len 1000 conversion; the reset test clears ovr
+       after a railed loop
+   * - The idle pattern of the first-order loop at zero input (noise-free
+       spread 4.1 aF at 0 fF, 19.4 aF at +0.05 fF and 8.9 aF at x = 1/2 at
+       tt on the model of commit 12047bb).
+     - The resolution at the sensor's rest point rests on the noise
+     - Not cured. A forced-decision dither was tried and made it worse
+       (HODEC design failures, note 50); the case stays open in
+       signoff/pending.
+     - model runs without noise at conv_len 1000, by hand

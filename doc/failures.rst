@@ -406,3 +406,62 @@ minutes, within the 180 minutes of processor time and 1.5 minutes over the
 file, so the three conversion runs, each about 16 minutes long, start behind
 the seven trim runs of about 11 minutes, at 7.5 to 11.1 minutes into the
 rows, and end the rows at 26.9 minutes.
+
+47. Slope noise of the model drawn too large
+============================================
+
+The model drew the white noise of a slope pulse once, when up or dn changed.
+A run of k equal decisions keeps up or dn high for k clocks, so it held one
+draw for all of them, and the charge variance of the run came out k times
+too large. Before the first clock the strobe was unknown, and an edge to X
+counted as a strobe, so the measured strobe period stayed at half a clock
+and doubled the noise power of every pulse. Both sources also took the
+larger of the two densities. The model now draws every pulse anew, reads
+the period from known strobes only, and gives each source its own density.
+At tt with the parameter file of the schematic then in use, the model
+bench's resolution at -400 and +400 fF rose from 15.25 and 15.20 bits (the
+earlier model, 16 outputs) to 15.93 and 16.04 bits (commit c06f117), with
+no change to the circuit. tests/test_model_runs.py holds a case that compares
+the spread of one source's white noise with its analytic value.
+
+48. The down sink's mirror held the slope current's flicker
+===========================================================
+
+.noise of the slope sources at tt gave 7.9e-25 A^2/Hz at 10 Hz for the down
+sink against 1.6e-26 for the up source: the sink mirrors the up source's
+copy through an NMOS pair whose flicker is about fifty times larger. 1 MOhm
+of res_high_po under each NMOS stack (0.15 V, gm R near 2) cut its flicker
+at 10 Hz to 1.2e-25 and its flicker coefficient from 7.6e-24 to 9.4e-25
+A^2. The white density at the pulse rate did not fall (5.9e-26 to 6.5e-26
+A^2/Hz): at 800 kHz the capacitance of the stacks' inner nodes shunts the
+degeneration, so the top device of each stack sets it. A 2 MOhm resistor
+would cut the flicker 14 times but takes 0.3 V of the sink's 0.9 V.
+
+49. The reference loop's noise read without its chopper
+=======================================================
+
+The first deck of the reference loop's noise held the chopper in one state
+and summed every device: its flicker at 10 Hz on the slope current came out
+at 2.4e-22 A^2/Hz, a hundred times the sources' own, almost all from the two
+tail sources and the two loads that the chopper swaps. The deck now writes
+each device's share of the gate noise, and the chopped devices' flicker is
+left out, since the chopper moves it to half the clock rate; their thermal
+noise stays in. The loop's share is then a gain noise of 1.7e-25 A^2/Hz
+below 20 kHz, 1.5e-25 A^2 of flicker coefficient, and 2.3e-28 A^2/Hz at the
+pulse rate, which the model leaves out.
+
+50. A dither that made the zero worse
+=====================================
+
+To break the idle pattern at zero input (HODEC architecture, section 8.1),
+the logic forced the first decision of one sample in four to a
+pseudo-random direction from a 15-bit LFSR. The count stays exact, since a
+forced decision is counted like any other. In the model at tt without noise
+(32 outputs of conv_len 1000, parameter file of commit 12047bb), the spread
+at 0 fF rose from 4.1 to 17.5 aF, at +0.05 fF it stayed at 20 aF, at x = 1/2
+(53.7 fF) it fell only from 8.9 to 8.3 aF, and at +-400 fF it rose from 0.3
+to 2.3 aF. The phase of the loop's two-decision cycle at zero input has no
+restoring force, so the kicks turn its slow drift into a random walk, which
+the window still sees as a change of the integrator's state across the
+conversion. The dither was not kept. This is the first recorded attempt at
+the zero; the idle pattern stays open in signoff/pending.
