@@ -87,8 +87,14 @@ def recovery(counts, ideal, tolerance):
 
 
 def flagged_words(total, overloaded):
-    """Expected ovr of each word: those of the railed conversions and of the two after the last one."""
-    return [number <= overloaded + 2 for number in range(1, total + 1)]
+    """Expected ovr of each word: those of the overloaded conversions and of the two after the last one.
+
+    The first conversion after the return starts with the integrator at its
+    rail and brings it back with decisions of the same sign as the run that
+    railed it, so that run is still at the limit and this conversion is
+    overloaded too: the overloaded conversions are the first overloaded + 1.
+    """
+    return [number <= overloaded + 3 for number in range(1, total + 1)]
 
 
 def flag_mismatches(flags, expected):

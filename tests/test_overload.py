@@ -58,17 +58,17 @@ def test_data_error_is_a_share_of_the_data_span():
         overload.data_error_pct([], 0, 4)
 
 
-def test_flag_covers_the_railed_words_and_the_two_after():
-    assert overload.flagged_words(7, 3) == [True] * 5 + [False] * 2
-    assert overload.flagged_words(4, 1) == [True, True, True, False]
+def test_flag_covers_the_overloaded_words_and_the_two_after():
+    assert overload.flagged_words(7, 3) == [True] * 6 + [False]
+    assert overload.flagged_words(5, 1) == [True, True, True, True, False]
 
 
 def test_flag_mismatches_count_both_ways():
     expected = overload.flagged_words(7, 3)
     assert overload.flag_mismatches(expected, expected) == 0
-    # the second transitional word left unflagged, and a clean word flagged
-    assert overload.flag_mismatches([True] * 4 + [False] * 3, expected) == 1
-    assert overload.flag_mismatches([True] * 6 + [False], expected) == 1
-    assert overload.flag_mismatches([False] * 7, expected) == 5
+    # the last transitional word left unflagged, and a clean word flagged
+    assert overload.flag_mismatches([True] * 5 + [False] * 2, expected) == 1
+    assert overload.flag_mismatches([True] * 7, expected) == 1
+    assert overload.flag_mismatches([False] * 7, expected) == 6
     with pytest.raises(measure.MeasureError, match="flags"):
         overload.flag_mismatches([True] * 6, expected)
