@@ -693,80 +693,93 @@ make target.
    * - layout, layout-image
      - the preamp_ota GDS from its Magic script, and its picture (section 6)
 
-The sign-off run of commit cb4be13 (`bash .ci/run` on a clean clone,
-with an empty HOME and CI=true, on 8 cores) took 1889 s
-(31.5 minutes) of wall time and 175.5 minutes of processor time, the user
-and system time of every process that .ci/run waited for, as its own `times`
-printed it. Clean clones of commit bfe1c59 took 41.3 and 43.4 minutes, with
-287 and 269 minutes of processor time, with twelve and eight workers, and
-CI's own run of the next commit took 48 minutes. The command
-benches print their own processor time as cpu_min, and each deck bench
-prints the analysis time of its ngspice run through hodec/cputime.py.
+The sign-off run of commit c6200a9 (`bash .ci/run` on a clean clone,
+with an empty HOME and CI=true, on 8 cores) took 2485 s (41.4 minutes) of
+wall time and 223.4 minutes of processor time, the user and system time of
+every process that .ci/run waited for, as its own `times` printed it. The
+run of commit cb4be13 had taken 31.5 minutes and 175.5 processor minutes,
+clean clones of commit bfe1c59 41.3 and 43.4 minutes with 287 and 269
+processor minutes, and CI's own run of the commit after it 48 minutes. The
+command benches print their own processor time as cpu_min, and each deck
+bench prints the analysis time of its ngspice run through hodec/cputime.py.
 `python3 scripts/cpu_table.py build/signoff` adds them up by bench, and
-gave the table below for that run.
+gave the table below, beside the run of commit cb4be13.
 
-.. list-table:: Processor time of the sign-off run of commit cb4be13
+.. list-table:: Processor time of the sign-off runs of commits c6200a9 and cb4be13
    :header-rows: 1
 
    * - Bench
      - Runs
-     - Processor time
+     - c6200a9
+     - cb4be13
    * - trim
      - 3 corners and 4 samples at 85 C
-     - 71.3 min (9.6 to 10.6 min each)
+     - 81.4 min (11.2 to 12.3 min each)
+     - 71.3 min
    * - conversion
      - 3 corners, one run of 284 us each
-     - 47.7 min (15.2 to 16.8 min each)
+     - 61.9 min (19.9 to 21.4 min each)
+     - 47.7 min
    * - model
      - 3 corners
-     - 20.1 min (6.6 to 6.8 min each)
+     - 23.6 min (7.7 to 8.1 min each)
+     - 20.1 min
    * - model, demod_narrow_sample_cap fault
      - 3 corners
+     - 25.4 min
      - 14.7 min
    * - flow
      - once
-     - 12.6 min (7.5 min of wall time)
+     - 18.5 min
+     - 12.6 min
    * - supply
      - tt
+     - 3.3 min
      - 2.5 min
    * - iref_step
      - 3 corners
+     - 1.3 min
      - 1.5 min
    * - logic
      - once, and once with the planted fault
+     - 2.3 min
      - 1.4 min
    * - ota_ac, integ_ac, startup
      - 3 corners each, and ota_ac 6 times more in preamp_ota.toml
      - 0.1 min of analysis
+     - 0.1 min
    * - all benches
      - 38 runs
+     - 217.8 min
      - 171.9 min
    * - the rest
      - builds, unit tests, DRC, LVS and extraction of the drawn OTA, the
        deck benches' set-up, and signoff itself
+     - 5.6 min
      - 3.6 min
 
-The trim, conversion, model and supply benches hold 156 of the 172 bench
-minutes, most of it in runs of the whole analog core. ngspice spends 90%
-of a conversion run in its own code, 77% of the analysis in loading the device
-matrix, and about 0.1% in the co-simulated logic (perf over 25 s of a run at
-tt). A conversion run at tt stopped at 82 us (by hand, folded OTA, commit
-e260bd6) had taken 20,507 time points, and a whole run of 124 us at tt on
-commit e6c332d took 25,043, so the settle needs about 250
-time points a microsecond against about 110 in the conversion. A conversion bench that settles once a corner therefore takes
-about 16 minutes a corner, against 24 to 32 minutes for three runs a corner
-in the sign-off runs of commits c91775d and 44b43d9.
+The whole-circuit runs took 14 to 30% more processor time than in the run
+of commit cb4be13, and the flow, whose logic gained one output, 47% more.
+The circuit is not the cause: 20 us of the conversion deck at tt took 63.9 s
+of analysis and 22,311 iterations with the slope_dac of commit 12047bb and
+66.5 s and 22,318 iterations with its resistors taken out (the sign-off
+run's own deck, stopped at 20 us, by hand, on an idle machine), and the
+supply bench took 167 s alone on the machine during design against 195 s in
+the sign-off run. The runs are slower when the eight cores are all busy, by
+more in this run than in the one before. The model's own share rose by
+about 1 minute a corner, since it draws the slope noise for every pulse and
+runs the reference loop's noise deck, and its faulted run by 3.6 minutes a
+corner, whose tenfold noise takes more of its real-number runs.
 
 signoff gives one worker a core and starts the runs of the rows in the order
 of the locked limits file, so the conversion runs start behind the seven trim
-runs, at 7.5, 10.8 and 11.1 minutes into the rows, and end at 24.3 to 26.9
-minutes. The rows took 27.0 minutes, the two planted faults of the macro 3.0
-minutes with four workers each, and everything before them 1.5 minutes.
-The run was 1.5 minutes over the 30 minutes that CI may take at most, and
-6.5 minutes over the 25 it aims at, while its processor time is within the
-180 minutes it may take and 25.5 over the 150 it aims at. This is listed in
-signoff/pending as ci.time. The model bench, 6.6 to 6.8 minutes a corner in
-this run, is still over the 5 minutes that the architecture budgets for it.
+runs, at 8.9, 12.9 and 13.1 minutes into the rows, and end at 30.5 to 33.8
+minutes. The rows took 33.8 minutes, the two planted faults of the macro 4.7
+minutes, and everything before them 3.0 minutes. The run was 11.4
+minutes over the 30 minutes that CI may take at most and 43.4 minutes over
+the 180 processor minutes it may take. This is listed in signoff/pending as
+ci.time. The model bench, 7.7 to 8.1 minutes a corner in this run, is still
+over the 5 minutes that the architecture budgets for it.
 
 9. Results
 ==========
@@ -777,28 +790,59 @@ made it. The source is the real-number model, the schematic, or the extracted
 layout. In signoff/hodec.toml the drawn preamp_ota is simulated from its
 extracted layout and every other cell from its schematic with junction areas
 and estimated wire loads, which the table gives as "schematic, OTA
-extracted". The sign-off run of commit cb4be13 (`bash .ci/run` on a clean
+extracted". The sign-off run of commit c6200a9 (`bash .ci/run` on a clean
 clone) ended SIGNOFF PASS for preamp_ota.toml and SIGNOFF OPEN for
 hodec.toml, where every row of the specification was met and the three rows
 of the second-order mode, which is not built yet, are listed in
 signoff/pending. Every planted fault was caught. The drawn OTA's gain is now
 held in its own configuration too (preamp_gain_extracted).
 
-Three kinds of figure moved against the run of commit c91775d. The trim's
-mismatch rows moved (offset 0.24% to 0.23% worst, gain 0.31% to 0.27%
-worst) because the folded extraction gives each device one mismatch draw
-scaled by its finger count, where each finger had its own. The model's
-agreement at tt moved from 0.075% to 0.078% with the folded extraction's
-transistor steps (+7.4440 to +7.4432 DAC steps at +400 fF). The model's
-resolution at ff_hot moved from 15.50 to 15.13 bits and its INL from 0.0048%
-to 0.0043%. The folded extraction moved the noise-free preamplifier offset
-of the block deck at ff_hot from 6.2 pV to -0.5 pV, a numerical difference,
-and the model's seeded noise then falls on other decisions. Over the 32
-outputs at each input the spread at -400 fF went from 1259 to 1843 data
-steps, at +400 fF from 1422 to 1621, and at 0 fF it stayed 1208. A run of the
-model bench at ff_hot on commit e6c332d gave 15.50 bits again. A resolution
-from 32 outputs of one noise realisation can therefore move by a few tenths
-of a bit with the realisation alone.
+Against the run of commit cb4be13 the model's figures moved, because its
+slope noise is now drawn for every pulse and apart for each source, with the
+reference loop's share as a gain noise (commit c06f117, HODEC design
+failures note 47), and because the down sink's flicker was cut (commit
+12047bb, note 48). The resolution rose from 15.22, 15.01 and 15.13 bits to
+15.74, 16.21 and 16.16 bits at tt, ss_cold and ff_hot. At tt the worst of
+the three inputs is now 0 fF, where the idle pattern of the first-order
+loop sets the spread (section 11.4); the inputs read as below. The INL and
+the model's agreement moved within a few thousandths of a percent with the
+new draws and the slope currents of the changed slope_dac. The gain error
+at ss_cold moved from 0.64% to 0.27% (residue -0.46% at 25 C, drift
++0.19%), and the worst of the four gain mismatch samples from 0.27% to
+0.45% (its residue after trim -0.35%, drift -0.11%): the degeneration
+resistors carry part of the down sink's mirror ratio and bring mismatch
+draws of their own. The offsets, the conversion and every block figure are
+as before. The flow gained the ovr output; its slacks moved by less than
+0.15 ns.
+
+.. list-table:: Model resolution at each input (sign-off run of c6200a9)
+   :header-rows: 1
+
+   * - Corner
+     - -400 fF
+     - 0 fF (idle pattern)
+     - +400 fF
+     - one conversion's weighted sum, -400 / 0 / +400 fF
+   * - tt
+     - 16.39 bits (11.6 aF)
+     - 15.74 bits (18.3 aF)
+     - 16.46 bits (11.1 aF)
+     - 16.65 / 16.28 / 17.06 bits
+   * - ss_cold
+     - 16.50 bits (10.8 aF)
+     - 16.21 bits (13.2 aF)
+     - 16.58 bits (10.2 aF)
+     - 16.65 / 16.59 / 17.06 bits
+   * - ff_hot
+     - 16.16 bits (13.6 aF)
+     - 16.17 bits (13.6 aF)
+     - 16.34 bits (12.0 aF)
+     - 16.47 / 16.45 / 16.92 bits
+
+The demodulator's planted fault gave 12.37, 12.18 and 13.24 bits at tt,
+ss_cold and ff_hot (worst of the three inputs), and 13.67 to 14.18 bits at
+-400 and +400 fF alone, in the run of the fault on the tree of commit
+a89c89a; the sign-off run caught it at 12.18 bits at ss_cold.
 
 .. list-table:: Rows of the specification
    :header-rows: 1
@@ -812,192 +856,191 @@ of a bit with the realisation alone.
      - Run
    * - resolution
      - at least 14 bits
-     - 15.22 bits
-     - 15.01 bits
-     - 15.13 bits
+     - 15.74 bits
+     - 16.21 bits
+     - 16.16 bits
      - model
-     - sign-off, cb4be13
+     - sign-off, c6200a9
    * - resolution_stretch (printed, gates nothing)
      - at least 15 bits
-     - 15.22 bits
-     - 15.01 bits
-     - 15.13 bits
+     - 15.74 bits
+     - 16.21 bits
+     - 16.16 bits
      - model
-     - sign-off, cb4be13
+     - sign-off, c6200a9
    * - inl
      - at most 0.05% of span
-     - 0.0044%
-     - 0.0053%
-     - 0.0043%
+     - 0.0023%
+     - 0.0028%
+     - 0.0031%
      - model
-     - sign-off, cb4be13
+     - sign-off, c6200a9
    * - model_agreement
      - at most 1% of span
      - 0.078%
-     - 0.024%
-     - 0.095%
+     - 0.031%
+     - 0.101%
      - model against schematic, OTA extracted
-     - sign-off, cb4be13
+     - sign-off, c6200a9
    * - preamp_gain
      - at least 66 dB
      - 70.9 dB
      - 71.3 dB
      - 70.3 dB
      - schematic, OTA extracted
-     - sign-off, cb4be13
+     - sign-off, c6200a9
    * - preamp_pm
      - at least 55 deg
      - 88.6 deg
      - 88.5 deg
      - 88.5 deg
      - schematic, OTA extracted
-     - sign-off, cb4be13
+     - sign-off, c6200a9
    * - preamp_cm_pm
      - at least 55 deg
      - 81.9 deg
      - 82.0 deg
      - 81.7 deg
      - schematic, OTA extracted
-     - sign-off, cb4be13
+     - sign-off, c6200a9
    * - preamp_pm_extracted
      - at least 55 deg
      - 88.6 deg
      - 88.5 deg
      - 88.5 deg
      - extracted, drawn cell alone
-     - sign-off, cb4be13
+     - sign-off, c6200a9
    * - preamp_gain_extracted
      - at least 66 dB
      - 70.9 dB
      - 71.3 dB
      - 70.3 dB
      - extracted, drawn cell alone
-     - sign-off, cb4be13
+     - sign-off, c6200a9
    * - offset
      - at most 0.6% of span
      - 0.19%
      - 0.38%
      - 0.33%
      - schematic, OTA extracted
-     - sign-off, cb4be13
+     - sign-off, c6200a9
    * - offset_mismatch (4 samples, tt, measured at 85 C)
      - at most 0.6% of span
      - 0.23% worst
      -
      -
      - schematic, OTA extracted
-     - sign-off, cb4be13
+     - sign-off, c6200a9
    * - gain_error
      - at most 1% of span
-     - 0.16%
-     - 0.64%
+     - 0.15%
+     - 0.27%
      - 0.45%
      - schematic, OTA extracted
-     - sign-off, cb4be13
+     - sign-off, c6200a9
    * - gain_mismatch (4 samples, tt, measured at 85 C)
      - at most 1% of span
-     - 0.27% worst
+     - 0.45% worst
      -
      -
      - schematic, OTA extracted
-     - sign-off, cb4be13
+     - sign-off, c6200a9
    * - supply_current
      - at most 300 uA at tt
      - 71.2 uA
      -
      -
      - schematic, OTA extracted
-     - sign-off, cb4be13
+     - sign-off, c6200a9
    * - conversion_typical (count error)
      - at most 4 at tt
      - 2.77
      -
      -
      - schematic, OTA extracted
-     - sign-off, cb4be13
+     - sign-off, c6200a9
    * - conversion_order
      - at least 1
      - 28
      - 24
      - 34
      - schematic, OTA extracted
-     - sign-off, cb4be13
+     - sign-off, c6200a9
    * - integrator_pm
      - at least 55 deg
      - 75.8 deg
      - 80.2 deg
      - 67.0 deg
      - schematic
-     - sign-off, cb4be13
+     - sign-off, c6200a9
    * - iref_overshoot
      - at most 10%
      - 0.54%
      - 0.32%
      - 0.85%
      - schematic
-     - sign-off, cb4be13
+     - sign-off, c6200a9
    * - bias_startup
      - 0.5 to 2
      - 0.99
      - 0.78
      - 1.32
      - schematic
-     - sign-off, cb4be13
+     - sign-off, c6200a9
    * - logic_bench (failures)
      - 0
      - 0
      -
      -
      - control logic around the model, Icarus
-     - sign-off, cb4be13
+     - sign-off, c6200a9
    * - logic_reset (unknown outputs)
      - 0
      - 0
      -
      -
      - control logic, Icarus
-     - sign-off, cb4be13
+     - sign-off, c6200a9
    * - flow_violations
      - 0
      - 0 (DRC 0, antenna 0)
      -
      -
      - routed control logic, slow and fast corners
-     - sign-off, cb4be13
+     - sign-off, c6200a9
    * - flow_setup_slack
      - at least 0 ns
-     - 183.68 ns at slow (186.12 ns at fast)
+     - 183.56 ns at slow (186.04 ns at fast)
      -
      -
      - routed control logic, worst of slow and fast with a 5% derate
-     - sign-off, cb4be13
+     - sign-off, c6200a9
    * - flow_hold_slack
      - at least 0 ns
-     - 0.097 ns at fast (0.732 ns at slow)
+     - 0.100 ns at fast (0.536 ns at slow)
      -
      -
      - routed control logic, worst of slow and fast with a 5% derate
-     - sign-off, cb4be13
+     - sign-off, c6200a9
 
 The logic and flow rows run once, at the tt entry, because Icarus has no
 process corner and the flow script times its own slow and fast corners. The
 supply current and the count error are judged at tt only.
 
 The stretch row of 15 bits is printed and gates nothing. It was met at every
-corner of this run, by 0.01 bits at ss_cold. The resolution is formed from
-the rms of 32 outputs at each input, which carries a sampling spread of about
-13% (one sigma), or about 0.18 bits. Earlier versions of the model bench gave
-14.7 to 15.2 bits during design, in runs that were not kept. Outside
-sign-off, the resolution sweep of section 11 gives the model 15.05 bits at tt
-and conv_len = 1000 with the trimmed codes.
+corner of this run, by 0.74 bits at tt. The resolution is formed from the rms
+of 32 outputs at each input, which carries a sampling spread of about 13%
+(one sigma), or about 0.18 bits. At -400 and +400 fF it reads 16.16 to 16.58
+bits, above the 15.4 bits that the design aims at every corner and the 16
+bits it aims at tt.
 
 The integrator steps behind model_agreement are listed below, in DAC steps
 per chop period at offset code 0 and gain code 32. The model takes its slope
 currents from the running reference loop (149.35 nA at tt, 166.70 nA at
 ss_cold and 132.23 nA at ff_hot for the up source), and its step lies within
-0.21% of the transistors' at every corner and imbalance.
+0.22% of the transistors' at every corner and imbalance.
 
-.. list-table:: Integrator step per chop period, model and transistors (sign-off run of cb4be13)
+.. list-table:: Integrator step per chop period, model and transistors (sign-off run of c6200a9)
    :header-rows: 1
 
    * - dC
@@ -1008,26 +1051,26 @@ ss_cold and 132.23 nA at ff_hot for the up source), and its step lies within
      - ff_hot model
      - ff_hot transistors
    * - -400 fF
-     - -7.4504
-     - -7.4355
-     - -6.3028
-     - -6.2986
-     - -8.9282
-     - -8.9098
+     - -7.4508
+     - -7.4358
+     - -6.3038
+     - -6.3003
+     - -8.9283
+     - -8.9089
    * - 0
      - -0.0001
      - +0.0000
-     - +0.0001
      - -0.0001
      - -0.0001
+     - -0.0000
      - +0.0000
    * - +400 fF
-     - +7.4504
-     - +7.4432
-     - +6.3029
-     - +6.3074
-     - +8.9283
-     - +8.9243
+     - +7.4507
+     - +7.4446
+     - +6.3037
+     - +6.3097
+     - +8.9282
+     - +8.9246
 
 The flow's own power estimate for the routed control logic is 19.9 uW at the
 slow corner (1.60 V) and 29.9 uW at the fast one (1.95 V), from OpenSTA's
@@ -1508,13 +1551,14 @@ formed there.
 An input beyond the span drives the integrator to its rail, because one
 sample can carry at most six decisions (x = 6 at dC of about 0.62 pF). The counts
 and data words then stay at or beyond full scale and never fold back, and the
-converter recovers once the input returns inside the span.
+converter recovers once the input returns inside the span. ovr marks the
+words that an overload has touched (section 7).
 
-The overload run (`make overload` on commit 960d449, one ngspice run at tt
+The overload run (`make overload` on commit c6200a9, one ngspice run at tt
 through records/transistor.toml, extracted preamp_ota and every other cell as
 schematic) holds the bridge at 0.8 pF through the settle and three
 conversions of four chop periods. Inside the preamplifier reset at the start
-of the fourth conversion the bridge steps back to 0, and three more
+of the fourth conversion the bridge steps back to 0, and four more
 conversions follow. At conv_len = 4 full scale (dC = 0.5 pF) is a count of
 38.5 and a data word of 462, and a conversion holds at most 48 decisions. The
 conversions are listed below.
@@ -1524,57 +1568,62 @@ conversions are listed below.
 
    * - Conversion
      - dC
-     - Polarity
      - count
      - data
-     - drdy
+     - ovr
    * - 1
      - 0.8 pF
-     - +1
      - +48
      - +288
-     - 0
+     - 1
    * - 2
      - 0.8 pF
-     - -1
      - +48
      - +561
-     - 0
+     - 1
    * - 3
      - 0.8 pF
-     - +1
      - +48
-     - +551
+     - +546
      - 1
    * - 4
      - 0
-     - -1
      - -48
-     - +270
+     - +260
      - 1
    * - 5
      - 0
-     - +1
      - 0
-     - -8
+     - -12
      - 1
    * - 6
      - 0
-     - -1
      - 0
-     - 0
+     - +1
      - 1
+   * - 7
+     - 0
+     - 0
+     - 0
+     - 0
 
-Every conversion at 0.8 pF counts +48, and the data word is 551 once drdy is
-asserted, so neither folds back. The data word of the first conversion
-averages with the word cleared at reset, and drdy is low for the first two. The
-first conversion after the return starts with the integrator at its rail.
-Its decisions bring the integrator back, and because the conversion before
-it ended saturated its count is given as full scale in its own sign, which is
--48 (section 7). From the second conversion after the return the count is 0.
-The data word of the second conversion is -8 (0.87% of span), because it
-averages in the first conversion's weighted sum of -16, and from the third it
-is 0. The bench prints the figures below.
+Every conversion at 0.8 pF counts +48, and the ready data words stay above
+full scale, so neither folds back. The data word of the first conversion
+averages with the word cleared at reset, and drdy is low for the first two.
+The first conversion after the return starts with the integrator at its
+rail. Its decisions bring the integrator back with the sign of the run that
+railed it, so that run stays at the limit and the conversion is itself
+overloaded; because the conversion before it ended saturated its count is
+given as full scale in its own sign, which is -48 (section 7). From the
+second conversion after the return the count is 0. The data word of the
+second conversion is -12 (1.30% of span), because it averages in the first
+conversion's weighted sum, the third is +1 and the fourth 0. ovr is set
+with the words of the four overloaded conversions and of the two after the
+last, and clear from the seventh. The bench prints the figures below; they
+were taken on the tree of commit 3909a81, whose expectation of ovr had left
+the first conversion after the return out and so counted one mismatch, and
+the run on commit c6200a9 repeats them with the expectation corrected (HODEC
+design failures, note 51).
 
 .. list-table:: Overload figures
    :header-rows: 1
@@ -1586,7 +1635,7 @@ is 0. The bench prints the figures below.
    * - Counts at 0.8 pF of the wrong sign (overload_wrong_sign)
      - 0
    * - Least ready data word at 0.8 pF above full scale (overload_data_margin)
-     - 89
+     - 84
    * - Conversions after the return with a count error above 4
        (recovery_conversions)
      - 1
@@ -1595,9 +1644,14 @@ is 0. The bench prints the figures below.
      - 0
    * - Worst data error from the second conversion after the return, share
        of span (recovered_data_error_pct)
-     - 0.867%
+     - 1.300%
+   * - Worst data error from the third word after the return
+       (unflagged_data_error_pct; that word is flagged as well)
+     - 0.108%
+   * - Words whose ovr differs from the expectation (ovr_mismatches)
+     - 1 against the uncorrected expectation, 0 against the corrected one
    * - Processor time
-     - 17.4 min
+     - 27.1 min
 
 13. Crossings
 =============
@@ -1811,12 +1865,21 @@ of the closed reference loop with the switched-capacitor resistor as a
 resistor and the chopper held, whose chopped devices' flicker is left out;
 the chopping's own residue and the sampled noise of Cr are not simulated.
 
-The resolution at 100 Hz meets the binding 14 bits with about 1 bit to spare,
-but the stretch row of 15 bits only by 0.01 to 0.22 bits in the sign-off run,
-and earlier versions of the model bench gave as little as 14.7 bits. The architecture's noise budget
-estimated 16.5 bits.
+The resolution at 100 Hz meets the binding 14 bits with 1.74 bits to spare
+and the stretch row of 15 bits with 0.74 to 1.21 bits in the sign-off run of
+commit c6200a9. At zero input and near simple fractions of a decision per
+sample the first-order loop leaves an idle pattern longer than a
+conversion: without noise the model spreads by 4.1 aF at 0 fF, 19.4 aF at
++0.05 fF and 8.9 aF at x = 1/2 (tt, 32 words of conv_len 1000, parameter
+file of commit 12047bb), against 0.3 aF at +-400 fF, so the spread at the
+trimmed zero rests on the noise. This is listed in signoff/pending as
+zero.idle_pattern. The kit's res_high_po model is noiseless in ngspice, so
+the .noise of the slope sources leaves out the thermal noise of the
+degeneration resistors, about 1.5e-26 A^2/Hz at low frequency on the down
+sink (HODEC design failures, note 52); the model's white density for that
+sink, taken at the pulse rate, is 6.5e-26 A^2/Hz and holds it.
 
 The whole-circuit runs are long (section 8). The sign-off of both
-configurations took 31.5 minutes of wall time and 175.5 minutes of
-processor time on 8 cores (commit cb4be13), against at most 30 minutes and
+configurations took 41.4 minutes of wall time and 223.4 minutes of
+processor time on 8 cores (commit c6200a9), against at most 30 minutes and
 180 processor minutes, with aims of 25 and 150.

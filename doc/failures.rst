@@ -465,3 +465,30 @@ restoring force, so the kicks turn its slow drift into a random walk, which
 the window still sees as a change of the integrator's state across the
 conversion. The dither was not kept. This is the first recorded attempt at
 the zero; the idle pattern stays open in signoff/pending.
+
+51. The overload record expected too few flagged words
+======================================================
+
+The overload record's expectation of ovr took the three conversions at
+0.8 pF as the only overloaded ones, and so flagged words 1 to 5. The run
+printed ovr on words 1 to 6 and counted one mismatch. The first conversion
+after the return brings the railed integrator back with decisions of the
+same sign as the run that railed it, so that run stays at its limit and the
+conversion is overloaded by the flag's own definition; word 6 still holds
+the conversion after it. The expectation now counts that conversion too.
+The logic bench was right throughout: its held overloads expect the same.
+
+52. The degeneration resistors are silent in .noise
+===================================================
+
+The kit's res_high_po model in ngspice sets isnoisy=0 on both of its
+resistors, so the .noise of the slope sources, which reads the down sink
+with RN and RD under its stacks, leaves out their thermal noise. By hand,
+4kT/R of 1 MOhm is 1.66e-26 A^2/Hz, and with gm R near 2 about 0.44 of it
+reaches the output from each of the two resistors, about 1.5e-26 A^2/Hz
+below the frequency where the stacks' inner nodes shunt the degeneration.
+The model takes each source's white density at the pulse rate, 6.5e-26
+A^2/Hz for the down sink at tt, which is above the sink's low-frequency
+floor with the resistors' share added, so the model's estimate still holds
+it; the .noise figures of the sink below 100 kHz do not. A noisy stand-in
+for the resistors in the noise deck was not built.

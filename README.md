@@ -15,7 +15,7 @@ the reference across a switched-capacitor resistor.
   [excite]--EXP/EXN-->( bridge )--INP/INN-->[preamp_ota + gain_array x2]--vop/von-->[demod]--vx-->[integrator]--vint-->[comparator]--CMP--+
      |                               ^                                                   ^                                              |
      +--attenuated drive------->[offset_array]                                      [slope_dac] <-- UP/DN --------------[hodec_ctrl]<---+
-  [bias] --> IB to preamp_ota, integrator, slope_dac                                                                         | count, data, drdy
+  [bias] --> IB to preamp_ota, integrator, slope_dac                                                                         | count, data, drdy, ovr
 ```
 
 The design, its ports and its timing are described in the HODEC datasheet.
@@ -25,8 +25,8 @@ are in doc/.
 
 ## Results
 
-The table below holds the figures of the sign-off run of commit cb4be13
-(`bash .ci/run` on a clean clone, 31.5 minutes of wall time and 175.5
+The table below holds the figures of the sign-off run of commit c6200a9
+(`bash .ci/run` on a clean clone, 41.4 minutes of wall time and 223.4
 minutes of processor time on 8 cores). The drawn preamplifier OTA is
 simulated from its extracted layout, with the parallel fingers of each device
 folded into one instance, and every other cell from its schematic with
@@ -37,10 +37,10 @@ distance of the worst corner from the limit.
 
 | Row | Limit | tt | ss_cold | ff_hot | Margin | Bench |
 |---|---|---|---|---|---|---|
-| resolution | at least 14 bits | 15.22 | 15.01 | 15.13 | 1.01 bits | model |
-| resolution_stretch | at least 15 bits, printed only | 15.22 | 15.01 | 15.13 | 0.01 bits | model |
-| inl | at most 0.05% | 0.0044% | 0.0053% | 0.0043% | 0.045% | model |
-| model_agreement | at most 1% | 0.078% | 0.024% | 0.095% | 0.90% | model |
+| resolution | at least 14 bits | 15.74 | 16.21 | 16.16 | 1.74 bits | model |
+| resolution_stretch | at least 15 bits, printed only | 15.74 | 16.21 | 16.16 | 0.74 bits | model |
+| inl | at most 0.05% | 0.0023% | 0.0028% | 0.0031% | 0.047% | model |
+| model_agreement | at most 1% | 0.078% | 0.031% | 0.101% | 0.90% | model |
 | conversion_typical | at most 4 at tt | 2.77 | | | 1.23 | conversion |
 | conversion_order | at least 1 | 28 | 24 | 34 | 23 | conversion |
 | preamp_gain | at least 66 dB | 70.9 dB | 71.3 dB | 70.3 dB | 4.3 dB | ota_ac |
@@ -50,8 +50,8 @@ distance of the worst corner from the limit.
 | preamp_gain_extracted | at least 66 dB | 70.9 dB | 71.3 dB | 70.3 dB | 4.3 dB | ota_ac, drawn cell alone |
 | offset | at most 0.6% | 0.19% | 0.38% | 0.33% | 0.22% | trim |
 | offset_mismatch, 4 samples at 85 C | at most 0.6% | 0.23% worst | | | 0.37% | trim |
-| gain_error | at most 1% | 0.16% | 0.64% | 0.45% | 0.36% | trim |
-| gain_mismatch, 4 samples at 85 C | at most 1% | 0.27% worst | | | 0.73% | trim |
+| gain_error | at most 1% | 0.15% | 0.27% | 0.45% | 0.55% | trim |
+| gain_mismatch, 4 samples at 85 C | at most 1% | 0.45% worst | | | 0.55% | trim |
 | supply_current | at most 300 uA at tt | 71.2 uA | | | 229 uA | supply |
 | integrator_pm | at least 55 deg | 75.8 deg | 80.2 deg | 67.0 deg | 12.0 deg | integ_ac |
 | iref_overshoot | at most 10% | 0.54% | 0.32% | 0.85% | 9.2% | iref_step |
@@ -59,29 +59,34 @@ distance of the worst corner from the limit.
 | logic_bench | 0 failures | 0 | | | | logic |
 | logic_reset | 0 unknown outputs | 0 | | | | logic |
 | flow_violations | 0 | 0 | | | | flow |
-| flow_setup_slack | at least 0 ns | 183.7 ns (slow) | | | 183.7 ns | flow |
-| flow_hold_slack | at least 0 ns | 0.097 ns (fast) | | | 0.097 ns | flow |
+| flow_setup_slack | at least 0 ns | 183.6 ns (slow) | | | 183.6 ns | flow |
+| flow_hold_slack | at least 0 ns | 0.100 ns (fast) | | | 0.100 ns | flow |
 
 The drawn OTA's configuration ended SIGNOFF PASS, with no DRC error, an LVS
 match, and both of its planted faults caught (the layout fault by LVS, the
-cascode bias slip by preamp_gain_extracted at 55.8 dB). The macro's
-configuration ended SIGNOFF OPEN: every row of the specification was met,
-the three rows of the second-order mode, which is not built yet, are listed
-in signoff/pending, and its two planted faults were caught by the rows
-resolution (12.11 bits at worst) and logic_bench. The stretch row of 15 bits
-was met at every corner, but by only 0.01 bits at ss_cold, which is less
-than the sampling spread of a resolution taken from 32 outputs (about 0.18
-bits), so it is not a guaranteed figure. The resolution at ff_hot moved from
-15.50 bits in the run of commit c91775d with the noise realisation (HODEC
-datasheet section 9).
+cascode bias slip by preamp_gain_extracted). The macro's configuration ended
+SIGNOFF OPEN: every row of the specification was met, the three rows of the
+second-order mode, which is not built yet, are listed in signoff/pending, and
+its two planted faults were caught by the rows resolution (12.18 bits at
+worst; 12.37, 12.18 and 13.24 at tt, ss_cold and ff_hot) and logic_bench (68
+failures). The model's resolution is the worst of -400, 0 and +400 fF; at tt
+that is the 0 fF figure, set by the idle pattern of the first-order loop,
+while -400 and +400 fF read 16.39 and 16.46 bits (HODEC datasheet section
+9). The model figures rose from 15.22, 15.01 and 15.13 bits in the run of
+commit cb4be13 because the model's slope noise is now drawn as the circuit
+makes it (commit c06f117) and the down sink's flicker was cut (commit
+12047bb). The gain_mismatch row moved from 0.27% to 0.45% because the
+added resistors change the mismatch draws of the samples. The conversion
+figures are unchanged.
 
 The conversion bench applies no trim. The supply current holds the analog
 core and its phase buffers, not the control logic, which runs in d_cosim.
-The flow's own power estimate for the routed logic is 19.9 uW at the slow
-corner and 29.9 uW at the fast one, about 15 uA more at most. CI's time is
-still over its limit of 30 minutes (section 8 of the datasheet), and that and
-the slope-current spread over mismatch against its design aim are listed
-with their reasons in signoff/pending, which CI prints.
+The flow's own power estimate for the routed logic is 19.7 uW at the slow
+corner and 29.7 uW at the fast one, about 15 uA more at most. CI's time is
+over its limits of 30 minutes and 180 processor minutes (section 8 of the
+datasheet); that, the slope-current spread over mismatch against its design
+aim and the idle pattern at zero input are listed with their reasons in
+signoff/pending, which CI prints.
 
 ## Set-up
 
@@ -116,9 +121,10 @@ macro, each with one signoff worker a core of the machine. At its end it
 prints its wall time and the processor time of every process it ran.
 
 The longer runs recorded in the datasheet are make targets outside CI:
-`conversions`, `overload`, `trim-ranges`, `crossings`, `crossings-trim` and
-`comparator` on transistors, and `sweep-params` followed by `sweep-inl`,
-`sweep-resolution` and `sweep-temperature` on the model. Their results are
+`conversions`, `overload`, `offset-between`, `trim-ranges`, `crossings`,
+`crossings-trim` and `comparator` on transistors, `noise-budget`,
+`longest-run` and `model-step` on the model, and `sweep-params` followed by
+`sweep-inl`, `sweep-resolution` and `sweep-temperature` on the model. Their results are
 kept in records/ and the datasheet. `make plots` redraws the datasheet's plots in doc/ from those
 records and needs matplotlib (`python3 -m pip install matplotlib`), which CI
 does not install.
