@@ -1619,11 +1619,11 @@ second conversion after the return the count is 0. The data word of the
 second conversion is -12 (1.30% of span), because it averages in the first
 conversion's weighted sum, the third is +1 and the fourth 0. ovr is set
 with the words of the four overloaded conversions and of the two after the
-last, and clear from the seventh. The bench prints the figures below; they
-were taken on the tree of commit 3909a81, whose expectation of ovr had left
-the first conversion after the return out and so counted one mismatch, and
-the run on commit c6200a9 repeats them with the expectation corrected (HODEC
-design failures, note 51).
+last, and clear from the seventh. The bench prints the figures below (run of
+commit c6200a9). An earlier run on the tree of commit 3909a81 printed the
+same counts, words and flags, and one mismatch against an expectation of ovr
+that had left the first conversion after the return out (HODEC design
+failures, note 51).
 
 .. list-table:: Overload figures
    :header-rows: 1
@@ -1649,9 +1649,9 @@ design failures, note 51).
        (unflagged_data_error_pct; that word is flagged as well)
      - 0.108%
    * - Words whose ovr differs from the expectation (ovr_mismatches)
-     - 1 against the uncorrected expectation, 0 against the corrected one
+     - 0
    * - Processor time
-     - 27.1 min
+     - 21.1 min
 
 13. Crossings
 =============
