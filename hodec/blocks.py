@@ -293,9 +293,12 @@ def loop_deck(setup, folder, lines):
     ngspice has no periodic noise analysis, so the switched-capacitor
     resistor is replaced by the resistor it stands for, 1 / (f CR), whose
     thermal noise 4kT/R is what the sampled resistor gives below half the
-    clock, and the chopper's divider is replaced by a fixed state. The
-    chopped loads then show their flicker unchopped, so the loop's flicker
-    read here is an upper bound.
+    clock, and the chopper's divider is replaced by a fixed state. The deck
+    writes each device's share of the gate noise, so that loop_noise can
+    leave out the flicker of the devices that the chopper swaps, which it
+    moves to half the clock rate. The bench reference, the common mode and
+    the bias current come through the same source impedances as in
+    dac_deck.
     """
     gate = device(lines, "XMU1").split()[2]
     node = device(lines, "XMRC").split()[1]     # the filter node that the resistor discharges
@@ -315,10 +318,13 @@ def loop_deck(setup, folder, lines):
         "model reference loop noise",
         *setup.includes(),
         "vdd vdd 0 {vdd}",
-        "vref vref 0 0.9",
-        "vcm vcm 0 0.9",
+        "vrefs refsrc 0 0.9",
+        "rref refsrc vref 1k",
+        "vcms cmsrc 0 0.9",
+        "rcm cmsrc vcm 1k",
         "vx vx 0 0.9",
         "ibdac vdd ib 2u",
+        "rbdac vdd ib 10meg",
         f"rsc s_{node} 0 {resistance:.6g}",
         "vnoise nref 0 dc 0 ac 1",
         "rnoise nref 0 1k",
@@ -472,7 +478,11 @@ def loop_noise(path, lines, gm, pulse_hz):
     current), the frequency where that falls to half (the loop's noise
     bandwidth), the flicker coefficient K (A^2) of the devices that are not
     chopped, and the density at the pulse rate. The sources' own devices are
-    left out, since slope_deck reads them.
+    left out, since slope_deck reads them. ngspice names a transistor's
+    shares onoise.m.<instance>.<model>.<part> and a resistor's
+    onoise_<instance>, with _thermal and _1overf parts; every resistor here
+    has only thermal noise, and the switched-capacitor resistor rsc must be
+    among them.
     """
     switches = {line.split()[0].upper() for line in lines
                 if line.upper().startswith("XM") and line.split()[2].upper() in ("Q", "QB")}
@@ -491,12 +501,10 @@ def loop_noise(path, lines, gm, pulse_hz):
     frequency = data[:, 0]
     thermal = np.zeros_like(frequency)
     flicker = np.zeros_like(frequency)
-    counted = 0
+    counted, seen_sc = 0, False
     for column, name in enumerate(header):
         parts = name.split(".")
-        if not name.startswith("onoise.") or len(parts) < 2:
-            continue
-        if parts[1] == "m":
+        if name.startswith("onoise.") and len(parts) > 1 and parts[1] == "m":
             if len(parts) < 4:
                 raise SimulationError(f"{path}: unread noise vector {name}")
             device_name = parts[2][1:].upper()          # the deck adds an x to each copied name
@@ -510,9 +518,15 @@ def loop_noise(path, lines, gm, pulse_hz):
             else:
                 thermal += density
             counted += 1
-        elif len(parts) == 2:                            # a resistor, the switched-capacitor one among them
-            thermal += data[:, column] ** 2
-            counted += 1
+        elif name.startswith("onoise_r") and not name.endswith(("_thermal", "_1overf")):
+            resistor = name[len("onoise_"):].split(".")
+            own = len(resistor) > 1 and OWN.match(resistor[1][1:])
+            if resistor[0] != "rnoise" and not own:     # rnoise only closes the dummy input
+                thermal += data[:, column] ** 2
+                counted += 1
+                seen_sc = seen_sc or resistor[0] == "rsc"
+    if not seen_sc:
+        raise SimulationError(f"{path}: no noise of the switched-capacitor resistor rsc")
     if counted < 10:
         raise SimulationError(f"{path}: only {counted} noise contributions read")
     thermal, flicker = gm ** 2 * thermal, gm ** 2 * flicker

@@ -123,11 +123,11 @@ def over_states(run):
     states = []
     inside = None                    # samples inside the span since the last beyond it; None from the reset
     for this in run:
+        levels = samples_of(this)
         longest = beyond = 0
-        for level in samples_of(this):
+        for level in levels:
             longest = longest + 1 if abs(level) >= RAILING else 0
             beyond = max(beyond, longest)
-        levels = samples_of(this)
         recovered = inside is None or inside >= RECOVERY_SAMPLES
         if beyond >= RAILED_SAMPLES:
             states.append(True)

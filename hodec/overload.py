@@ -161,8 +161,8 @@ def main(argv=None):
     print(f"recovery_conversions = {recovery(back, ideal, COUNT_TOLERANCE)}")
     print(f"recovered_error = {max(abs(count - ideal) for count in back[1:]):.2f}")
     print(f"recovered_data_error_pct = {data_error_pct(words[OVERLOADED + 1:total], ideal_word, CONV_LEN):.3f}")
-    print(f"unflagged_data_error_pct = "
-          f"{data_error_pct(words[OVERLOADED + 2:total], ideal_word, CONV_LEN):.3f}")
+    unflagged = [word for word, flagged in zip(words[:total], flagged_words(total, OVERLOADED)) if not flagged]
+    print(f"unflagged_data_error_pct = {data_error_pct(unflagged, ideal_word, CONV_LEN):.3f}")
     print(f"ovr_mismatches = {flag_mismatches(flags, flagged_words(total, OVERLOADED))}")
     print(f"cpu_min = {cpu_minutes():.2f}")
     return 0

@@ -248,9 +248,6 @@ module hodec_ctrl_tb;
             fail($sformatf("conversion 1 starts after %0d clocks, not %0d", clocks, expected_clocks));
     endtask
 
-    // Runs one conversion of length chop periods and prints its result. The
-    // sample tracked in the last half period is dumped in the next
-    // conversion, so the imbalance of the next one is set at its start.
     // A pulse of the input inside a conversion, printed with it. The sample
     // dumped in half period k is tracked in half period k - 1, so samples
     // first to last - 1 of the conversion see the pulse's level.
@@ -271,6 +268,9 @@ module hodec_ctrl_tb;
         convert(length, ready, next_imbalance);
     endtask
 
+    // Runs one conversion of length chop periods and prints its result. The
+    // sample tracked in the last half period is dumped in the next
+    // conversion, so the imbalance of the next one is set at its start.
     task automatic convert(int length, logic ready, real next_imbalance);
         real imbalance;
         int  pulses;
@@ -400,23 +400,15 @@ module hodec_ctrl_tb;
         conv_len        = 12'd8;
         apply_reset();
         wait_start(16 * SETTLE);
-        convert(8, 1'b0, 0.0);
-        convert(8, 1'b0, 0.0);
+        repeat (2) convert(8, 1'b0, 0.0);
         convert_pulse(8, 1'b1, 0.8 * PF, 4, 12, 0.0);
-        convert(8, 1'b1, 0.0);
-        convert(8, 1'b1, 0.0);
-        convert(8, 1'b1, 0.0);
-        convert(8, 1'b1, 0.0);
+        repeat (4) convert(8, 1'b1, 0.0);
         convert_pulse(8, 1'b1, -0.8 * PF, 5, 13, 0.0);
-        convert(8, 1'b1, 0.0);
-        convert(8, 1'b1, 0.0);
-        convert(8, 1'b1, 0.0);
-        convert(8, 1'b1, 0.0);
+        repeat (4) convert(8, 1'b1, 0.0);
         convert_pulse(8, 1'b1, 0.45 * PF, 4, 12, 0.0);
         convert(8, 1'b1, 0.0);
         convert_pulse(8, 1'b1, -0.45 * PF, 2, 14, 0.0);
-        convert(8, 1'b1, 0.0);
-        convert(8, 1'b1, 0.0);
+        repeat (2) convert(8, 1'b1, 0.0);
 
         // a 1 ms excursion to 0.8 pF in the middle of a 10 ms conversion,
         // which clips the integrator and ends inside the span
@@ -424,12 +416,9 @@ module hodec_ctrl_tb;
         conv_len        = 12'd1000;
         apply_reset();
         wait_start(16 * SETTLE);
-        convert(1000, 1'b0, 0.0);
-        convert(1000, 1'b0, 0.0);
+        repeat (2) convert(1000, 1'b0, 0.0);
         convert_pulse(1000, 1'b1, 0.8 * PF, 900, 1100, 0.0);
-        convert(1000, 1'b1, 0.0);
-        convert(1000, 1'b1, 0.0);
-        convert(1000, 1'b1, 0.0);
+        repeat (3) convert(1000, 1'b1, 0.0);
 
         // longest conversion, at full scale and clipped
         model.imbalance = longest[0];
