@@ -294,12 +294,14 @@ samples gave 0.55%, which section 14 lists as unmet. The loop settles from
 rest in 41 us, inside the settle of 8 chop periods.
 
 The down sink mirrors a copy of the up source through an NMOS pair, whose
-flicker was nearly all of the slope current's (.noise at tt, 10 Hz: 7.9e-25
-A^2/Hz on the down sink against 1.6e-26 on the up source). Each NMOS stack
+flicker was nearly all of the slope current's (.noise of the model bench's
+slope deck at tt, schematic, commit c06f117, at 10 Hz: 7.9e-25 A^2/Hz on the
+down sink against 1.6e-26 on the up source). Each NMOS stack
 now sits on 1 MOhm of res_high_po (RN, RD; 0.15 V at 150 nA, gm R near 2),
 and the VCN diodes on a third (RV), so the cascodes keep their margin. The
-sink's flicker at 10 Hz fell to 1.2e-25 A^2/Hz; its white density at the
-pulse rate stayed (6.5e-26 against 5.9e-26 A^2/Hz), because the inner nodes
+sink's flicker at 10 Hz fell to 1.2e-25 A^2/Hz (the same deck with the
+resistors, by hand); its white density at the pulse rate stayed (6.5e-26
+against 5.9e-26 A^2/Hz, model bench of commit 12047bb), because the inner nodes
 of the long stacks shunt the degeneration at 800 kHz (HODEC design
 failures, note 48). In the model bench's block runs (schematic, commit
 12047bb) the running loop gives 149.35 and 149.37 nA up and down at tt,
@@ -307,8 +309,8 @@ failures, note 48). In the model bench's block runs (schematic, commit
 iref_step's overshoot stays at 0.32 to 0.85% over the three corners and
 0.21 to 1.76% over the four crossings, with the loop settled in 39.4 to
 42.1 us (`signoff sim` of iref_step on that commit). The supply current at
-tt is unchanged at 71.22 uA (supply bench on that commit, against 71.2 uA
-before), since the resistors carry the branches' own currents. At 1.8 V and
+tt is unchanged at 71.22 uA (supply bench on that commit, schematic with
+the extracted OTA, against 71.2 uA before), since the resistors carry the branches' own currents. At 1.8 V and
 one data word a conversion at conv_len = 1000 (10 ms), the energy per
 conversion step, supply power times the output period over 2 to the
 resolution, fell from 20.5 pJ at 15.93 bits to 14.9 pJ at 16.39 bits (worst
@@ -770,6 +772,16 @@ more in this run than in the one before. The model's own share rose by
 about 1 minute a corner, since it draws the slope noise for every pulse and
 runs the reference loop's noise deck, and its faulted run by 3.6 minutes a
 corner, whose tenfold noise takes more of its real-number runs.
+
+ngspice spends 90% of a conversion run in its own code, 77% of the analysis
+in loading the device matrix, and about 0.1% in the co-simulated logic (perf
+over 25 s of a run at tt). A conversion run at tt stopped at 82 us (by hand,
+folded OTA, commit e260bd6) had taken 20,507 time points, and a whole run of
+124 us at tt on commit e6c332d took 25,043, so the settle needs about 250
+time points a microsecond against about 110 in the conversion. A conversion
+bench that settles once a corner therefore takes one long run a corner,
+against three runs a corner in the sign-off runs of commits c91775d and
+44b43d9.
 
 signoff gives one worker a core and starts the runs of the rows in the order
 of the locked limits file, so the conversion runs start behind the seven trim
@@ -1317,8 +1329,9 @@ that both sources share, so its share is one relative change of both
 currents: a gain noise that scales the count and is nil at zero input. It is
 read device by device from the closed loop, the flicker of the chopped tails
 and loads left out, and carried as its thermal density below the loop's
-noise bandwidth (1.7e-25 A^2/Hz on the up current below 20 kHz at tt) and
-the flicker of its unchopped devices. Its density at the pulse rate
+noise bandwidth (1.7e-25 A^2/Hz on the up current below 20 kHz at tt, block
+deck of the model bench, schematic) and the flicker of its unchopped
+devices. Its density at the pulse rate
 (2.3e-28 A^2/Hz at tt) is far below the sources' own and is left out.
 
 The sweeps below run the model outside CI, with its noise on and a fixed
@@ -1873,11 +1886,10 @@ conversion: without noise the model spreads by 4.1 aF at 0 fF, 19.4 aF at
 +0.05 fF and 8.9 aF at x = 1/2 (tt, 32 words of conv_len 1000, parameter
 file of commit 12047bb), against 0.3 aF at +-400 fF, so the spread at the
 trimmed zero rests on the noise. This is listed in signoff/pending as
-zero.idle_pattern. The kit's res_high_po model is noiseless in ngspice, so
-the .noise of the slope sources leaves out the thermal noise of the
-degeneration resistors, about 1.5e-26 A^2/Hz at low frequency on the down
-sink (HODEC design failures, note 52); the model's white density for that
-sink, taken at the pulse rate, is 6.5e-26 A^2/Hz and holds it.
+zero.idle_pattern. The model takes each source's white density at the
+pulse rate, where it is highest (6.5e-26 A^2/Hz for the down sink at tt,
+against a floor of 2.2e-26 at 100 kHz), so it overstates the white noise
+that the count sees near the conversion's own band.
 
 The whole-circuit runs are long (section 8). The sign-off of both
 configurations took 41.4 minutes of wall time and 223.4 minutes of

@@ -442,12 +442,13 @@ would cut the flicker 14 times but takes 0.3 V of the sink's 0.9 V.
 
 The first deck of the reference loop's noise held the chopper in one state
 and summed every device: its flicker at 10 Hz on the slope current came out
-at 2.4e-22 A^2/Hz, a hundred times the sources' own, almost all from the two
-tail sources and the two loads that the chopper swaps. The deck now writes
+at 2.4e-22 A^2/Hz, some three hundred times the down sink's own, almost all
+from the two tail sources and the two loads that the chopper swaps. The deck now writes
 each device's share of the gate noise, and the chopped devices' flicker is
 left out, since the chopper moves it to half the clock rate; their thermal
-noise stays in. The loop's share is then a gain noise of 1.7e-25 A^2/Hz
-below 20 kHz, 1.5e-25 A^2 of flicker coefficient, and 2.3e-28 A^2/Hz at the
+noise stays in. The loop's share at tt is then a gain noise of 1.7e-25
+A^2/Hz below 20 kHz, 1.5e-25 A^2 of flicker coefficient (1.4e-25 after the
+mend of note 52), and 2.3e-28 A^2/Hz at the
 pulse rate, which the model leaves out.
 
 50. A dither that made the zero worse
@@ -478,17 +479,22 @@ conversion is overloaded by the flag's own definition; word 6 still holds
 the conversion after it. The expectation now counts that conversion too.
 The logic bench was right throughout: its held overloads expect the same.
 
-52. The degeneration resistors are silent in .noise
-===================================================
+52. The reference loop's noise read without its resistors
+=========================================================
 
-The kit's res_high_po model in ngspice sets isnoisy=0 on both of its
-resistors, so the .noise of the slope sources, which reads the down sink
-with RN and RD under its stacks, leaves out their thermal noise. By hand,
-4kT/R of 1 MOhm is 1.66e-26 A^2/Hz, and with gm R near 2 about 0.44 of it
-reaches the output from each of the two resistors, about 1.5e-26 A^2/Hz
-below the frequency where the stacks' inner nodes shunt the degeneration.
-The model takes each source's white density at the pulse rate, 6.5e-26
-A^2/Hz for the down sink at tt, which is above the sink's low-frequency
-floor with the resistors' share added, so the model's estimate still holds
-it; the .noise figures of the sink below 100 kHz do not. A noisy stand-in
-for the resistors in the noise deck was not built.
+ngspice names a transistor's share of the noise onoise.m.<instance>...,
+but a resistor's onoise_<instance>, and the reader of the loop's device
+summary took only the first form. The switched-capacitor resistor, the kit
+resistors of slope_dac and the bench's source resistors were left out
+without a word, though the deck's comments said the first was counted. At
+tt the switched-capacitor resistor gives 2.8e-28 A^2/Hz on the up current,
+0.2% of the loop's thermal plateau, so the figures hardly moved; a circuit
+whose resistor mattered would have been misjudged. The reader now takes
+both forms, fails when the switched-capacitor resistor is missing, and has
+a short test with known shares. The same review gave the loop deck the
+source impedances of the running-loop deck (1 kOhm on the reference and the
+common mode, 10 MOhm beside the bias current); with both mends the loop's
+plateau at tt moved from 1.670e-25 to 1.691e-25 A^2/Hz and its flicker
+coefficient from 1.455e-25 to 1.391e-25 A^2 (make model-params). The
+sources' own noise deck reads the whole output spectrum, so the
+degeneration resistors' thermal noise is in it.
