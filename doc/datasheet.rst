@@ -188,9 +188,9 @@ conversion just ended and the one before it, so its window spans two
 conversions (20 ms at conv_len = 1000), and a step of the input settles in
 two words: the first word after the step averages one conversion on each
 side of it, the second holds only the new input. The model's words around a
-step from 0 to +400 fF at the drdy of word 0 (`make model-step` at tt, the
-parameter file of commit 12047bb, conv_len 1000, offset code 0 and gain code
-32, noise on, records/model_step.csv) are listed below, as a share of the
+step from 0 to +400 fF at the drdy of word 0 (`make model-step` at tt on
+commit 287506d with its parameter file, conv_len 1000, offset code 0 and
+gain code 32, noise on, records/model_step.csv) are listed below, as a share of the
 span from the mean of words 3 and 4.
 
 .. list-table:: Data words of the model after a step from 0 to +400 fF
@@ -202,27 +202,27 @@ span from the mean of words 3 and 4.
      - From the settled mean
    * - -1
      - 0
-     - +777
-     - -38.740%
+     - +179
+     - -38.741%
    * - 0
      - 0
-     - -855
-     - -38.743%
+     - -1146
+     - -38.744%
    * - 1
      - +400 fF
-     - +11 175 123
-     - -19.372%
+     - +11 175 345
+     - -19.371%
    * - 2
      - +400 fF
-     - +22 351 965
+     - +22 351 979
      - +0.002%
    * - 3
      - +400 fF
-     - +22 351 780
+     - +22 351 673
      - +0.001%
    * - 4
      - +400 fF
-     - +22 350 282
+     - +22 350 318
      - -0.001%
 
 The word's scale and width are those of section 2 at every conv_len; the
@@ -492,7 +492,7 @@ so its plain count could fall short of full scale. When a conversion ends in a
 run of 24 decisions of one sign (four whole samples), the count of the
 following conversion is therefore given as 12 L in its own sign. The longest
 run inside the span is 17 decisions at every corner (`make longest-run` on
-commit 67ab244: the model trimmed at tt, ss_cold and ff_hot with each
+commit 67ab244, and the same on commit 287506d: the model trimmed at tt, ss_cold and ff_hot with each
 corner's block simulations, 8 words of conv_len 1000 at each of nine inputs
 across the trimmed span, noise on, records/longest_run.csv), at +-500 fF;
 at +-400 fF it is 10. This margin has not been checked on transistors. data
@@ -695,83 +695,99 @@ make target.
    * - layout, layout-image
      - the preamp_ota GDS from its Magic script, and its picture (section 6)
 
-The sign-off run of commit c6200a9 (`bash .ci/run` on a clean clone,
-with an empty HOME and CI=true, on 8 cores) took 2485 s (41.4 minutes) of
-wall time and 223.4 minutes of processor time, the user and system time of
-every process that .ci/run waited for, as its own `times` printed it. The
-run of commit cb4be13 had taken 31.5 minutes and 175.5 processor minutes,
-clean clones of commit bfe1c59 41.3 and 43.4 minutes with 287 and 269
-processor minutes, and CI's own run of the commit after it 48 minutes. The
-command benches print their own processor time as cpu_min, and each deck
-bench prints the analysis time of its ngspice run through hodec/cputime.py.
-`python3 scripts/cpu_table.py build/signoff` adds them up by bench, and
-gave the table below, beside the run of commit cb4be13.
+The sign-off run of commit 287506d (`bash .ci/run` on a clean clone beside
+the project, with an empty HOME and CI=true, on 8 cores) took 2344 s (39.1
+minutes) of wall time and 211.2 minutes of processor time, the user and
+system time of every process that .ci/run waited for, as its own `times`
+printed it. The run of commit c6200a9, whose circuit is the same, took 41.4
+minutes and 223.4 processor minutes, the run of commit cb4be13 31.5 minutes
+and 175.5 processor minutes, clean clones of commit bfe1c59 41.3 and 43.4
+minutes with 287 and 269 processor minutes, and CI's own run of the commit
+after it 48 minutes. The command benches print their own processor time as
+cpu_min, and each deck bench prints the analysis time of its ngspice run
+through hodec/cputime.py. `python3 scripts/cpu_table.py build/signoff` adds
+them up by bench, and gave the table below, beside the runs of commits
+c6200a9 and cb4be13.
 
-.. list-table:: Processor time of the sign-off runs of commits c6200a9 and cb4be13
+.. list-table:: Processor time of the sign-off runs of commits 287506d, c6200a9 and cb4be13
    :header-rows: 1
 
    * - Bench
      - Runs
+     - 287506d
      - c6200a9
      - cb4be13
    * - trim
      - 3 corners and 4 samples at 85 C
-     - 81.4 min (11.2 to 12.3 min each)
+     - 77.5 min (10.5 to 11.9 min each)
+     - 81.4 min
      - 71.3 min
    * - conversion
      - 3 corners, one run of 284 us each
-     - 61.9 min (19.9 to 21.4 min each)
+     - 54.9 min (18.0 to 18.6 min each)
+     - 61.9 min
      - 47.7 min
    * - model
      - 3 corners
-     - 23.6 min (7.7 to 8.1 min each)
+     - 24.5 min (8.1 to 8.3 min each)
+     - 23.6 min
      - 20.1 min
    * - model, demod_narrow_sample_cap fault
      - 3 corners
+     - 25.9 min
      - 25.4 min
      - 14.7 min
    * - flow
      - once
+     - 15.9 min
      - 18.5 min
      - 12.6 min
    * - supply
      - tt
+     - 2.8 min
      - 3.3 min
      - 2.5 min
    * - iref_step
      - 3 corners
      - 1.3 min
+     - 1.3 min
      - 1.5 min
    * - logic
      - once, and once with the planted fault
+     - 2.6 min
      - 2.3 min
      - 1.4 min
    * - ota_ac, integ_ac, startup
      - 3 corners each, and ota_ac 6 times more in preamp_ota.toml
      - 0.1 min of analysis
      - 0.1 min
+     - 0.1 min
    * - all benches
      - 38 runs
+     - 205.6 min
      - 217.8 min
      - 171.9 min
    * - the rest
      - builds, unit tests, DRC, LVS and extraction of the drawn OTA, the
        deck benches' set-up, and signoff itself
      - 5.6 min
+     - 5.6 min
      - 3.6 min
 
-The whole-circuit runs took 14 to 30% more processor time than in the run
-of commit cb4be13, and the flow, whose logic gained one output, 47% more.
-The circuit is not the cause: 20 us of the conversion deck at tt took 63.9 s
-of analysis and 22,311 iterations with the slope_dac of commit 12047bb and
-66.5 s and 22,318 iterations with its resistors taken out (the sign-off
-run's own deck, stopped at 20 us, by hand, on an idle machine), and the
-supply bench took 167 s alone on the machine during design against 195 s in
-the sign-off run. The runs are slower when the eight cores are all busy, by
-more in this run than in the one before. The model's own share rose by
-about 1 minute a corner, since it draws the slope noise for every pulse and
-runs the reference loop's noise deck, and its faulted run by 3.6 minutes a
-corner, whose tenfold noise takes more of its real-number runs.
+The whole-circuit runs took 9 to 30% more processor time than in the run
+of commit cb4be13, and the flow, whose logic gained one output, 26 to 47%
+more; the same benches on the same circuit differ by up to 18% between the
+runs of commits c6200a9 and 287506d. The circuit is not the cause: 20 us of
+the conversion deck at tt took 63.9 s of analysis and 22,311 iterations with
+the slope_dac of commit 12047bb and 66.5 s and 22,318 iterations with its
+resistors taken out (the sign-off run's own deck of commit c6200a9, stopped
+at 20 us, by hand, on an idle machine), and the supply bench took 167 s
+alone on the machine during design against 195 s in the run of commit
+c6200a9. The runs are slower when the eight cores are all busy, by more in
+these runs than in the one of commit cb4be13. The model's own share rose by
+about 1.3 minutes a corner, since it draws the slope noise for every pulse
+and runs the reference loop's noise deck, and its faulted run by 3.7
+minutes a corner, whose tenfold noise takes more of its real-number runs.
 
 ngspice spends 90% of a conversion run in its own code, 77% of the analysis
 in loading the device matrix, and about 0.1% in the co-simulated logic (perf
@@ -785,13 +801,14 @@ against three runs a corner in the sign-off runs of commits c91775d and
 
 signoff gives one worker a core and starts the runs of the rows in the order
 of the locked limits file, so the conversion runs start behind the seven trim
-runs, at 8.9, 12.9 and 13.1 minutes into the rows, and end at 30.5 to 33.8
-minutes. The rows took 33.8 minutes, the two planted faults of the macro 4.7
-minutes, and everything before them 3.0 minutes. The run was 11.4
-minutes over the 30 minutes that CI may take at most and 43.4 minutes over
-the 180 processor minutes it may take. This is listed in signoff/pending as
-ci.time. The model bench, 7.7 to 8.1 minutes a corner in this run, is still
-over the 5 minutes that the architecture budgets for it.
+runs, at 8.5, 12.1 and 12.6 minutes into the rows of the run of commit
+287506d, and end at 27.1 to 31.1 minutes. The rows took 31.1 minutes, the
+two planted faults of the macro 5.1 minutes, and everything before them 2.9
+minutes. The run was 9.1 minutes over the 30 minutes that CI may take at
+most and 31.2 minutes over the 180 processor minutes it may take. This is
+listed in signoff/pending as ci.time. The model bench, 8.1 to 8.3 minutes a
+corner in this run, is still over the 5 minutes that the architecture
+budgets for it.
 
 9. Results
 ==========
@@ -802,8 +819,8 @@ made it. The source is the real-number model, the schematic, or the extracted
 layout. In signoff/hodec.toml the drawn preamp_ota is simulated from its
 extracted layout and every other cell from its schematic with junction areas
 and estimated wire loads, which the table gives as "schematic, OTA
-extracted". The sign-off run of commit c6200a9 (`bash .ci/run` on a clean
-clone) ended SIGNOFF PASS for preamp_ota.toml and SIGNOFF OPEN for
+extracted". The sign-off run of commit 287506d (`bash .ci/run` on a clean
+clone beside the project) ended SIGNOFF PASS for preamp_ota.toml and SIGNOFF OPEN for
 hodec.toml, where every row of the specification was met and the three rows
 of the second-order mode, which is not built yet, are listed in
 signoff/pending. Every planted fault was caught. The drawn OTA's gain is now
@@ -814,9 +831,13 @@ slope noise is now drawn for every pulse and apart for each source, with the
 reference loop's share as a gain noise (commit c06f117, HODEC design
 failures note 47), and because the down sink's flicker was cut (commit
 12047bb, note 48). The resolution rose from 15.22, 15.01 and 15.13 bits to
-15.74, 16.21 and 16.16 bits at tt, ss_cold and ff_hot. At tt the worst of
-the three inputs is now 0 fF, where the idle pattern of the first-order
-loop sets the spread (section 11.4); the inputs read as below. The INL and
+15.96, 16.09 and 16.11 bits at tt, ss_cold and ff_hot. At every corner the
+worst of the three inputs is now 0 fF, where the idle pattern of the
+first-order loop sets the spread (section 11.4); the inputs read as below.
+The run of commit c6200a9, before the reference loop's noise reader counted
+its resistors (HODEC design failures, note 52), gave 15.74, 16.21 and 16.16
+bits: the loop's entries moved by 1 to 4%, and the seeded noise then falls
+on other decisions. The INL and
 the model's agreement moved within a few thousandths of a percent with the
 new draws and the slope currents of the changed slope_dac. The gain error
 at ss_cold moved from 0.64% to 0.27% (residue -0.46% at 25 C, drift
@@ -827,7 +848,7 @@ draws of their own. The offsets, the conversion and every block figure are
 as before. The flow gained the ovr output; its slacks moved by less than
 0.15 ns.
 
-.. list-table:: Model resolution at each input (sign-off run of c6200a9)
+.. list-table:: Model resolution at each input (sign-off run of 287506d)
    :header-rows: 1
 
    * - Corner
@@ -837,24 +858,26 @@ as before. The flow gained the ovr output; its slacks moved by less than
      - one conversion's weighted sum, -400 / 0 / +400 fF
    * - tt
      - 16.39 bits (11.6 aF)
-     - 15.74 bits (18.3 aF)
-     - 16.46 bits (11.1 aF)
-     - 16.65 / 16.28 / 17.06 bits
+     - 15.96 bits (15.7 aF)
+     - 16.40 bits (11.6 aF)
+     - 16.67 / 16.36 / 17.03 bits
    * - ss_cold
-     - 16.50 bits (10.8 aF)
-     - 16.21 bits (13.2 aF)
+     - 16.48 bits (10.9 aF)
+     - 16.09 bits (14.3 aF)
      - 16.58 bits (10.2 aF)
-     - 16.65 / 16.59 / 17.06 bits
+     - 16.63 / 16.29 / 17.09 bits
    * - ff_hot
-     - 16.16 bits (13.6 aF)
-     - 16.17 bits (13.6 aF)
+     - 16.35 bits (12.0 aF)
+     - 16.11 bits (14.1 aF)
      - 16.34 bits (12.0 aF)
-     - 16.47 / 16.45 / 16.92 bits
+     - 16.61 / 16.39 / 16.90 bits
 
-The demodulator's planted fault gave 12.37, 12.18 and 13.24 bits at tt,
-ss_cold and ff_hot (worst of the three inputs), and 13.67 to 14.18 bits at
--400 and +400 fF alone, in the run of the fault on the tree of commit
-a89c89a; the sign-off run caught it at 12.18 bits at ss_cold.
+The demodulator's planted fault gave 12.46, 12.32 and 13.81 bits at tt,
+ss_cold and ff_hot (worst of the three inputs) in the sign-off run of
+commit 287506d, which caught it at 12.32 bits at ss_cold. At -400 and +400
+fF alone it gave 13.61 to 14.19 bits, and at ff_hot its worst input, -400
+fF, is only 0.19 bit below the row, so a cure of the zero would leave the
+catch on tt and ss_cold alone (HODEC design review, section 17).
 
 .. list-table:: Rows of the specification
    :header-rows: 1
@@ -868,181 +891,181 @@ a89c89a; the sign-off run caught it at 12.18 bits at ss_cold.
      - Run
    * - resolution
      - at least 14 bits
-     - 15.74 bits
-     - 16.21 bits
-     - 16.16 bits
+     - 15.96 bits
+     - 16.09 bits
+     - 16.11 bits
      - model
-     - sign-off, c6200a9
+     - sign-off, 287506d
    * - resolution_stretch (printed, gates nothing)
      - at least 15 bits
-     - 15.74 bits
-     - 16.21 bits
-     - 16.16 bits
+     - 15.96 bits
+     - 16.09 bits
+     - 16.11 bits
      - model
-     - sign-off, c6200a9
+     - sign-off, 287506d
    * - inl
      - at most 0.05% of span
-     - 0.0023%
+     - 0.0024%
      - 0.0028%
-     - 0.0031%
+     - 0.0030%
      - model
-     - sign-off, c6200a9
+     - sign-off, 287506d
    * - model_agreement
      - at most 1% of span
      - 0.078%
      - 0.031%
      - 0.101%
      - model against schematic, OTA extracted
-     - sign-off, c6200a9
+     - sign-off, 287506d
    * - preamp_gain
      - at least 66 dB
      - 70.9 dB
      - 71.3 dB
      - 70.3 dB
      - schematic, OTA extracted
-     - sign-off, c6200a9
+     - sign-off, 287506d
    * - preamp_pm
      - at least 55 deg
      - 88.6 deg
      - 88.5 deg
      - 88.5 deg
      - schematic, OTA extracted
-     - sign-off, c6200a9
+     - sign-off, 287506d
    * - preamp_cm_pm
      - at least 55 deg
      - 81.9 deg
      - 82.0 deg
      - 81.7 deg
      - schematic, OTA extracted
-     - sign-off, c6200a9
+     - sign-off, 287506d
    * - preamp_pm_extracted
      - at least 55 deg
      - 88.6 deg
      - 88.5 deg
      - 88.5 deg
      - extracted, drawn cell alone
-     - sign-off, c6200a9
+     - sign-off, 287506d
    * - preamp_gain_extracted
      - at least 66 dB
      - 70.9 dB
      - 71.3 dB
      - 70.3 dB
      - extracted, drawn cell alone
-     - sign-off, c6200a9
+     - sign-off, 287506d
    * - offset
      - at most 0.6% of span
      - 0.19%
      - 0.38%
      - 0.33%
      - schematic, OTA extracted
-     - sign-off, c6200a9
+     - sign-off, 287506d
    * - offset_mismatch (4 samples, tt, measured at 85 C)
      - at most 0.6% of span
      - 0.23% worst
      -
      -
      - schematic, OTA extracted
-     - sign-off, c6200a9
+     - sign-off, 287506d
    * - gain_error
      - at most 1% of span
      - 0.15%
      - 0.27%
      - 0.45%
      - schematic, OTA extracted
-     - sign-off, c6200a9
+     - sign-off, 287506d
    * - gain_mismatch (4 samples, tt, measured at 85 C)
      - at most 1% of span
      - 0.45% worst
      -
      -
      - schematic, OTA extracted
-     - sign-off, c6200a9
+     - sign-off, 287506d
    * - supply_current
      - at most 300 uA at tt
      - 71.2 uA
      -
      -
      - schematic, OTA extracted
-     - sign-off, c6200a9
+     - sign-off, 287506d
    * - conversion_typical (count error)
      - at most 4 at tt
      - 2.77
      -
      -
      - schematic, OTA extracted
-     - sign-off, c6200a9
+     - sign-off, 287506d
    * - conversion_order
      - at least 1
      - 28
      - 24
      - 34
      - schematic, OTA extracted
-     - sign-off, c6200a9
+     - sign-off, 287506d
    * - integrator_pm
      - at least 55 deg
      - 75.8 deg
      - 80.2 deg
      - 67.0 deg
      - schematic
-     - sign-off, c6200a9
+     - sign-off, 287506d
    * - iref_overshoot
      - at most 10%
      - 0.54%
      - 0.32%
      - 0.85%
      - schematic
-     - sign-off, c6200a9
+     - sign-off, 287506d
    * - bias_startup
      - 0.5 to 2
      - 0.99
      - 0.78
      - 1.32
      - schematic
-     - sign-off, c6200a9
+     - sign-off, 287506d
    * - logic_bench (failures)
      - 0
      - 0
      -
      -
      - control logic around the model, Icarus
-     - sign-off, c6200a9
+     - sign-off, 287506d
    * - logic_reset (unknown outputs)
      - 0
      - 0
      -
      -
      - control logic, Icarus
-     - sign-off, c6200a9
+     - sign-off, 287506d
    * - flow_violations
      - 0
      - 0 (DRC 0, antenna 0)
      -
      -
      - routed control logic, slow and fast corners
-     - sign-off, c6200a9
+     - sign-off, 287506d
    * - flow_setup_slack
      - at least 0 ns
      - 183.56 ns at slow (186.04 ns at fast)
      -
      -
      - routed control logic, worst of slow and fast with a 5% derate
-     - sign-off, c6200a9
+     - sign-off, 287506d
    * - flow_hold_slack
      - at least 0 ns
      - 0.100 ns at fast (0.536 ns at slow)
      -
      -
      - routed control logic, worst of slow and fast with a 5% derate
-     - sign-off, c6200a9
+     - sign-off, 287506d
 
 The logic and flow rows run once, at the tt entry, because Icarus has no
 process corner and the flow script times its own slow and fast corners. The
 supply current and the count error are judged at tt only.
 
 The stretch row of 15 bits is printed and gates nothing. It was met at every
-corner of this run, by 0.74 bits at tt. The resolution is formed from the rms
+corner of this run, by 0.96 bits at tt. The resolution is formed from the rms
 of 32 outputs at each input, which carries a sampling spread of about 13%
-(one sigma), or about 0.18 bits. At -400 and +400 fF it reads 16.16 to 16.58
+(one sigma), or about 0.18 bits. At -400 and +400 fF it reads 16.34 to 16.58
 bits, above the 15.4 bits that the design aims at every corner and the 16
 bits it aims at tt.
 
@@ -1052,7 +1075,7 @@ currents from the running reference loop (149.35 nA at tt, 166.70 nA at
 ss_cold and 132.23 nA at ff_hot for the up source), and its step lies within
 0.22% of the transistors' at every corner and imbalance.
 
-.. list-table:: Integrator step per chop period, model and transistors (sign-off run of c6200a9)
+.. list-table:: Integrator step per chop period, model and transistors (sign-off run of 287506d)
    :header-rows: 1
 
    * - dC
@@ -1070,11 +1093,11 @@ ss_cold and 132.23 nA at ff_hot for the up source), and its step lies within
      - -8.9283
      - -8.9089
    * - 0
-     - -0.0001
+     - +0.0001
      - +0.0000
      - -0.0001
      - -0.0001
-     - -0.0000
+     - +0.0000
      - +0.0000
    * - +400 fF
      - +7.4507
@@ -1505,8 +1528,8 @@ The processor time of the sweeps is listed below.
 +400 fF, offset code 0, gain code 32, no trim), 64 data words of conv_len
 1000 at each with seed 7, first with all noise and then with each block's
 noise entries set to zero in turn. It reads the committed parameter file of
-`make model-params` (tt, schematic with the extracted OTA). The run of
-commit a89c89a on the parameter file of commit 12047bb gave the spreads below
+`make model-params` (tt, schematic with the extracted OTA). The run on
+commit 287506d, on the parameter file of that commit, gave the spreads below
 (records/noise_budget.csv), with the resolution of the data word and, in
 brackets, that of one conversion's weighted sum with each polarity's mean
 taken out.
@@ -1519,25 +1542,25 @@ taken out.
      - 0 fF (idle pattern)
      - +400 fF
    * - all noise
-     - 11.50 aF, 16.41 (16.88) bits
-     - 15.98 aF, 15.93 (16.36) bits
-     - 11.44 aF, 16.42 (16.91) bits
+     - 12.18 aF, 16.33 (16.84) bits
+     - 20.92 aF, 15.55 (16.06) bits
+     - 11.66 aF, 16.39 (16.88) bits
    * - no preamplifier noise
-     - 11.87 aF, 16.36 (16.82) bits
-     - 16.60 aF, 15.88 (16.37) bits
-     - 9.92 aF, 16.62 (17.13) bits
+     - 11.25 aF, 16.44 (16.82) bits
+     - 16.69 aF, 15.87 (16.33) bits
+     - 10.61 aF, 16.53 (17.06) bits
    * - no demodulator noise
-     - 12.09 aF, 16.34 (16.83) bits
-     - 12.85 aF, 16.25 (16.63) bits
-     - 11.17 aF, 16.45 (16.95) bits
+     - 11.54 aF, 16.40 (16.87) bits
+     - 13.98 aF, 16.13 (16.55) bits
+     - 11.67 aF, 16.39 (16.86) bits
    * - no integrator noise
-     - 11.69 aF, 16.39 (16.88) bits
-     - 13.32 aF, 16.20 (16.77) bits
-     - 10.19 aF, 16.58 (17.03) bits
+     - 12.68 aF, 16.27 (16.82) bits
+     - 14.26 aF, 16.10 (16.71) bits
+     - 9.76 aF, 16.64 (17.11) bits
    * - no slope-source noise
-     - 10.32 aF, 16.57 (17.02) bits
+     - 10.29 aF, 16.57 (17.01) bits
      - 10.93 aF, 16.48 (17.05) bits
-     - 9.61 aF, 16.67 (17.20) bits
+     - 9.88 aF, 16.63 (17.18) bits
    * - no reference-loop noise
      - 8.81 aF, 16.79 (17.38) bits
      - 14.73 aF, 16.05 (16.46) bits
@@ -1548,15 +1571,17 @@ taken out.
      -
 
 Taken as the root of the difference of squares, the shares at -400 and +400
-fF are 5.1 and 6.2 aF for the slope sources, 7.4 and 5.2 aF for the
-reference loop, 5.2 aF for the integrator and 5.7 aF for the preamplifier at
-+400 fF, and 2.5 aF for the demodulator at +400 fF; the other shares at -400
-fF are within the sampling spread of 64 words (about 9% of the rms, one
-sigma), since each case draws its noise anew through a loop whose decisions
-differ. No block holds most of the floor any longer. At 0 fF the idle
-pattern of the first-order loop sets the spread, and zeroing one block's
-noise moves it either way (HODEC design review, section 18), so no share is
-formed there.
+fF are 6.5 and 6.2 aF for the slope sources, 8.4 and 5.7 aF for the
+reference loop, 4.7 and 4.8 aF for the preamplifier, 3.9 aF for the
+demodulator at -400 fF and 6.4 aF for the integrator at +400 fF; the other
+two shares are within the sampling spread of 64 words (about 9% of the rms,
+one sigma), since each case draws its noise anew through a loop whose
+decisions differ. No block holds most of the floor any longer. At 0 fF the
+idle pattern of the first-order loop sets the spread, and zeroing one
+block's noise moves it either way (HODEC design review, section 18), so no
+share is formed there. The run of commit a89c89a on the parameter file of
+commit 12047bb, before the loop's noise reader counted its resistors, gave
+11.50, 15.98 and 11.44 aF with all noise.
 
 12. Overload
 ============
@@ -1878,9 +1903,9 @@ of the closed reference loop with the switched-capacitor resistor as a
 resistor and the chopper held, whose chopped devices' flicker is left out;
 the chopping's own residue and the sampled noise of Cr are not simulated.
 
-The resolution at 100 Hz meets the binding 14 bits with 1.74 bits to spare
-and the stretch row of 15 bits with 0.74 to 1.21 bits in the sign-off run of
-commit c6200a9. At zero input and near simple fractions of a decision per
+The resolution at 100 Hz meets the binding 14 bits with 1.96 bits to spare
+and the stretch row of 15 bits with 0.96 to 1.11 bits in the sign-off run of
+commit 287506d. At zero input and near simple fractions of a decision per
 sample the first-order loop leaves an idle pattern longer than a
 conversion: without noise the model spreads by 4.1 aF at 0 fF, 19.4 aF at
 +0.05 fF and 8.9 aF at x = 1/2 (tt, 32 words of conv_len 1000, parameter
@@ -1892,6 +1917,6 @@ against a floor of 2.2e-26 at 100 kHz), so it overstates the white noise
 that the count sees near the conversion's own band.
 
 The whole-circuit runs are long (section 8). The sign-off of both
-configurations took 41.4 minutes of wall time and 223.4 minutes of
-processor time on 8 cores (commit c6200a9), against at most 30 minutes and
+configurations took 39.1 minutes of wall time and 211.2 minutes of
+processor time on 8 cores (commit 287506d), against at most 30 minutes and
 180 processor minutes, with aims of 25 and 150.

@@ -315,11 +315,13 @@ review's sections 17 to 20 and from what the work on them met.
      - A later cure could let the fault pass
      - Its faulted model bench was run after the slope-noise cure: 12.37,
        12.18 and 13.24 bits at tt, ss_cold and ff_hot, worst of three
-       inputs, so the slip stays. At -400 and +400 fF alone it gives 13.67
-       to 14.18 bits, so once the zero is cured the catch rests within
-       about 0.5 bit of the row and the slip must be replaced then.
-     - faulted model bench at three corners on commit a89c89a with the
-       fault's patch applied (by hand, run folder not kept)
+       inputs (tree of commit a89c89a, by hand), and 12.46, 12.32 and 13.81
+       bits in the sign-off run of commit 287506d, so the slip stays for
+       now. At -400 and +400 fF alone it gives 13.61 to 14.19 bits, and at
+       ff_hot its worst input is 0.19 bit below the row, so the catch at
+       that corner already rests on the sampling spread, and the slip must
+       be replaced before the zero is cured. Not done here.
+     - faults of the sign-off run of commit 287506d
    * - An overload inside a long conversion that ends in the span went
        unflagged (section 19).
      - The flag missed the overloads a sensor meets most

@@ -25,9 +25,9 @@ are in doc/.
 
 ## Results
 
-The table below holds the figures of the sign-off run of commit c6200a9
-(`bash .ci/run` on a clean clone, 41.4 minutes of wall time and 223.4
-minutes of processor time on 8 cores). The drawn preamplifier OTA is
+The table below holds the figures of the sign-off run of commit 287506d
+(`bash .ci/run` on a clean clone beside the project, 39.1 minutes of wall
+time and 211.2 minutes of processor time on 8 cores). The drawn preamplifier OTA is
 simulated from its extracted layout, with the parallel fingers of each device
 folded into one instance, and every other cell from its schematic with
 junction areas and estimated wire loads. The model rows come from the
@@ -37,9 +37,9 @@ distance of the worst corner from the limit.
 
 | Row | Limit | tt | ss_cold | ff_hot | Margin | Bench |
 |---|---|---|---|---|---|---|
-| resolution | at least 14 bits | 15.74 | 16.21 | 16.16 | 1.74 bits | model |
-| resolution_stretch | at least 15 bits, printed only | 15.74 | 16.21 | 16.16 | 0.74 bits | model |
-| inl | at most 0.05% | 0.0023% | 0.0028% | 0.0031% | 0.047% | model |
+| resolution | at least 14 bits | 15.96 | 16.09 | 16.11 | 1.96 bits | model |
+| resolution_stretch | at least 15 bits, printed only | 15.96 | 16.09 | 16.11 | 0.96 bits | model |
+| inl | at most 0.05% | 0.0024% | 0.0028% | 0.0030% | 0.047% | model |
 | model_agreement | at most 1% | 0.078% | 0.031% | 0.101% | 0.90% | model |
 | conversion_typical | at most 4 at tt | 2.77 | | | 1.23 | conversion |
 | conversion_order | at least 1 | 28 | 24 | 34 | 23 | conversion |
@@ -67,15 +67,15 @@ match, and both of its planted faults caught (the layout fault by LVS, the
 cascode bias slip by preamp_gain_extracted). The macro's configuration ended
 SIGNOFF OPEN: every row of the specification was met, the three rows of the
 second-order mode, which is not built yet, are listed in signoff/pending, and
-its two planted faults were caught by the rows resolution (12.18 bits at
-worst; 12.37, 12.18 and 13.24 at tt, ss_cold and ff_hot) and logic_bench (68
-failures). The model's resolution is the worst of -400, 0 and +400 fF; at tt
-that is the 0 fF figure, set by the idle pattern of the first-order loop,
-while -400 and +400 fF read 16.39 and 16.46 bits (HODEC datasheet section
-9). The model figures rose from 15.22, 15.01 and 15.13 bits in the run of
-commit cb4be13 because the model's slope noise is now drawn as the circuit
-makes it (commit c06f117) and the down sink's flicker was cut (commit
-12047bb). The gain_mismatch row moved from 0.27% to 0.45% because the
+its two planted faults were caught by the rows resolution (12.32 bits at
+worst; 12.46, 12.32 and 13.81 at tt, ss_cold and ff_hot, so at ff_hot by
+only 0.19 bit) and logic_bench (68 failures). The model's resolution is the
+worst of -400, 0 and +400 fF; at every corner that is the 0 fF figure, set
+by the idle pattern of the first-order loop, while -400 and +400 fF read
+16.34 to 16.58 bits (HODEC datasheet section 9). The model figures rose from
+15.22, 15.01 and 15.13 bits in the run of commit cb4be13 because the model's
+slope noise is now drawn as the circuit makes it (commit c06f117) and the
+down sink's flicker was cut (commit 12047bb). The gain_mismatch row moved from 0.27% to 0.45% because the
 added resistors change the mismatch draws of the samples. The conversion
 figures are unchanged.
 
