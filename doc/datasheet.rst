@@ -1592,7 +1592,7 @@ and data words then stay at or beyond full scale and never fold back, and the
 converter recovers once the input returns inside the span. ovr marks the
 words that an overload has touched (section 7).
 
-The overload run (`make overload` on commit c6200a9, one ngspice run at tt
+The overload run (`make overload` on commit 287506d, one ngspice run at tt
 through records/transistor.toml, extracted preamp_ota and every other cell as
 schematic) holds the bridge at 0.8 pF through the settle and three
 conversions of four chop periods. Inside the preamplifier reset at the start
@@ -1658,10 +1658,12 @@ second conversion is -12 (1.30% of span), because it averages in the first
 conversion's weighted sum, the third is +1 and the fourth 0. ovr is set
 with the words of the four overloaded conversions and of the two after the
 last, and clear from the seventh. The bench prints the figures below (run of
-commit c6200a9). An earlier run on the tree of commit 3909a81 printed the
-same counts, words and flags, and one mismatch against an expectation of ovr
-that had left the first conversion after the return out (HODEC design
-failures, note 51).
+commit 287506d). The runs on commit c6200a9 and on the tree of commit
+3909a81 printed the same counts, words and flags; the latter counted one
+mismatch against an expectation of ovr that had left the first conversion
+after the return out (HODEC design failures, note 51), and both took the
+unflagged data error from the third word after the return, 0.108%, which
+the flag covers.
 
 .. list-table:: Overload figures
    :header-rows: 1
@@ -1683,13 +1685,13 @@ failures, note 51).
    * - Worst data error from the second conversion after the return, share
        of span (recovered_data_error_pct)
      - 1.300%
-   * - Worst data error from the third word after the return
-       (unflagged_data_error_pct; that word is flagged as well)
-     - 0.108%
+   * - Worst data error of the words with ovr clear after the return
+       (unflagged_data_error_pct)
+     - 0
    * - Words whose ovr differs from the expectation (ovr_mismatches)
      - 0
    * - Processor time
-     - 21.1 min
+     - 23.7 min
 
 13. Crossings
 =============
