@@ -195,16 +195,22 @@ pending:
 	@echo "signoff/pending, rows still open:"
 	@cat signoff/pending
 
-# signoff takes one worker a core of the machine. The unit tests run beside
-# the short configuration of the drawn block, then the whole macro alone.
+# signoff takes one worker a core of the machine. The unit tests and the short
+# configuration of the drawn block (about 3 minutes) run beside the whole
+# macro, whose rows take the cores as they free, so that the drawn block's
+# run is off the critical path. Each run's verdict is judged on its own, and
+# the macro's verdict is printed last.
 check: all
 	@$(MAKE) --no-print-directory pending
 	@mkdir -p build/check
+	@rm -f build/check/test.status build/check/preamp_ota.status
 	@$(PYTHON) -m pytest -q tests > build/check/test.log 2>&1; echo $$? > build/check/test.status & \
-	signoff run signoff/preamp_ota.toml; drawn=$$?; wait; \
+	signoff run signoff/preamp_ota.toml > build/check/preamp_ota.log 2>&1; echo $$? > build/check/preamp_ota.status & \
+	signoff run signoff/hodec.toml 2>&1 | tee build/check/hodec.log; macro=$${PIPESTATUS[0]}; wait; \
+	echo "---- signoff/preamp_ota.toml"; cat build/check/preamp_ota.log; \
 	echo "---- unit tests"; cat build/check/test.log; \
-	test $$drawn -eq 0 -a "$$(cat build/check/test.status)" = 0
-	signoff run signoff/hodec.toml
+	echo "---- signoff/hodec.toml, its verdict again"; tail -n 1 build/check/hodec.log; \
+	test "$$(cat build/check/preamp_ota.status)" = 0 -a "$$(cat build/check/test.status)" = 0 -a $$macro -eq 0
 
 clean:
 	rm -rf build
