@@ -657,8 +657,8 @@ must turn a passing check into a failing one.
        the layout
      - LVS (preamp_ota.toml)
    * - demod_narrow_sample_cap
-     - the demodulator's flying capacitor drawn 2.221 um wide instead of
-       22.21 um, so Cs is about 0.1 pF
+     - the demodulator's flying capacitor drawn 2.221 um square instead of
+       22.21 um, so Cs is about 10 fF
      - resolution row (hodec.toml), through the model's kT/C estimate
    * - logic_tracking_at_boundary
      - the tracking polarity of the control logic turned at the conversion

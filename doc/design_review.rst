@@ -340,3 +340,34 @@ review's sections 17 to 20 and from what the work on them met.
        (HODEC design failures, note 50); the case stays open in
        signoff/pending.
      - model runs without noise at conv_len 1000, by hand
+
+7. Review of the sign-off budget, second pass
+=============================================
+
+The sign-off run of commit 287506d took 39.1 minutes and 211.2 processor
+minutes on 8 cores. Its rows ran for 31.1 minutes, because the three
+conversion runs of about 18 minutes each started behind the seven trims,
+8.5 to 12.6 minutes in, and the drawn block's configuration ran for 2.8
+minutes before them. The cases below come from the HODEC design review's
+sections 16, 17 and 20 and from what this pass met.
+
+.. list-table:: Cases of the second review of the sign-off budget
+   :header-rows: 1
+   :widths: 28 10 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The demodulator's planted slip (Cs a tenth of its size) was caught
+       at ff_hot by 0.19 bit and at -400 and +400 fF not at all, so a cure
+       of the zero would have let it pass there (section 17).
+     - A later cure could let the fault pass
+     - The slip is now a decimal point lost in the side that both
+       dimensions of Cs take, so Cs is about 10 fF. Its model bench gave
+       9.41, 9.40 and 10.31 bits at tt, ss_cold and ff_hot, worst of three
+       inputs, and 10.42 to 11.16 bits at -400 and +400 fF alone, with the
+       INL row missed as well (0.106 to 0.146%), so the catch no longer
+       rests on the zero or on the noise floor.
+     - `signoff sim signoff/hodec.toml model` on the tree of commit 028fd12
+       with the patch applied, by hand; faults of the sign-off run
