@@ -561,7 +561,8 @@ benches do. The benches are listed below.
    * - conversion
      - command (hodec.conversion), whole circuit with the logic in d_cosim,
        one run a corner: the settle, then conversions of four chop periods
-       judged at dC = -400, 0 and +400 fF in turn
+       judged at dC = -400, 0 and +400 fF in turn, with changeovers of one
+       chop period between them
      - count_error, order_margin
    * - trim
      - command (hodec.trim), front end alone, offset then gain search at
@@ -601,19 +602,27 @@ and 9.7201 DAC steps with the 500 fF imbalance, a residue of 0.0324 steps at
 offset code 54 in both, and DAC steps of 61.76 and 61.72 mV. This comparison
 was run at tt only.
 
-The conversion bench settles once a corner and runs five conversions of four
-chop periods. Conversions 1, 3 and 5, of polarity +1, are judged at -400, 0
-and +400 fF. Conversions 2 and 4, of polarity -1, are changeovers and are not
-judged. In each changeover the four bridge capacitors are changed 0.3 clocks
-after the preamplifier reset closes at the start of its last half period, so
-every sample of the next judged conversion is tracked on the new bridge, and
-the bench refuses a run whose polarities or changeover ends are out of place.
-Run by `signoff sim signoff/hodec.toml conversion` on commit 351f483, one
-corner at a time with the extracted OTA, it gave the counts below, against
-the first conversions of three separate runs a corner before. Each run of
-284 us took 17.2 to 17.8 minutes of processor time, against 24 to 32 minutes
-for the three runs of a corner in the sign-off runs of commits c91775d and
-44b43d9.
+The conversion bench settles once a corner and runs five conversions.
+Conversions 1, 3 and 5, of polarity +1 and four chop periods, are judged at
+-400, 0 and +400 fF. Conversions 2 and 4, of polarity -1, are changeovers of
+one chop period, the shortest conversion, and are not judged: conv_len is
+set to 1 in the last half period of the judged conversion before them, and
+the logic takes it at the boundary. In each changeover the four bridge
+capacitors are changed, and conv_len set back to 4, 0.3 clocks after the
+preamplifier reset closes at the start of its last half period, so every
+sample of the next judged conversion is tracked on the new bridge, and the
+bench refuses a run whose polarities or changeover ends are out of place.
+The run is 224 us long instead of 284 us with changeovers of four chop
+periods. At tt (`signoff sim signoff/hodec.toml conversion --corner tt` on
+the tree of commit 5aa310a, by hand, schematic with the extracted OTA) it
+gave counts of -28, 0 and +30, a count_error of 2.769 and an order_margin of
+28, the same count_error and margin as with changeovers of four chop periods,
+in 15.8 minutes of processor time on a machine with four other runs going.
+The table below is the earlier comparison, made on commit 351f483 with
+changeovers of four chop periods, against the first conversions of three
+separate runs a corner. Each run of 284 us took 17.2 to 17.8 minutes of
+processor time, against 24 to 32 minutes for the three runs of a corner in
+the sign-off runs of commits c91775d and 44b43d9.
 
 .. list-table:: Conversion bench, one run a corner against three
    :header-rows: 1

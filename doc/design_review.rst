@@ -371,3 +371,17 @@ sections 16, 17 and 20 and from what this pass met.
        rests on the zero or on the noise floor.
      - `signoff sim signoff/hodec.toml model` on the tree of commit 028fd12
        with the patch applied, by hand; faults of the sign-off run
+   * - Each changeover of the conversion bench ran four chop periods that
+       nothing judges, 80 of the 284 us of a conversion run, on the
+       critical path of the sign-off (section 16).
+     - A fifth of the longest runs spent on conversions nobody reads
+     - The changeovers take conv_len 1, the shortest conversion: the bench
+       sets the conv_len pins in the last half period of each judged
+       conversion and sets them back with the bridge in the changeover's own
+       last half period, and refuses a run whose changeovers end anywhere
+       else. The judged conversions keep their length, polarity, bridge
+       change and settle.
+     - tests/test_conversion.py (lengths, stops inside the reset pulses, a
+       run with changeovers of four chop periods refused), and the
+       conversion rows; at tt the counts are -28, 0 and +30 with the same
+       count_error of 2.769 and order_margin of 28 as before

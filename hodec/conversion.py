@@ -4,11 +4,14 @@
 """Whole circuit with the control logic in d_cosim, at three imbalances.
 
 The bench is one ngspice run: reset, the settle of 8 chop periods, then five
-conversions of conv_len chop periods. Conversions 1, 3 and 5 (polarity +1)
-are judged at -400, 0 and +400 fF. Conversions 2 and 4 are changeovers: the
-bridge moves to the next imbalance inside the preamplifier reset that opens
-their last half period, so every sample of the next judged conversion is
-tracked on the new bridge.
+conversions. Conversions 1, 3 and 5 (polarity +1, conv_len chop periods) are
+judged at -400, 0 and +400 fF. Conversions 2 and 4 are changeovers of one
+chop period, the shortest conversion, which only turn the polarity back:
+conv_len is set to 1 in the last half period of the judged conversion before
+(the logic takes it at the boundary) and back in the changeover's own last
+half period, where the bridge moves to the next imbalance inside the
+preamplifier reset, so every sample of the next judged conversion is tracked
+on the new bridge.
 
 With --conversions N each imbalance is a run of its own instead, with its own
 settle and N conversions, and all N are printed and judged.
@@ -27,6 +30,8 @@ from .ngspice import LONG_RUN_OPTIONS, ROOT, Setup, SimulationError, cpu_minutes
 
 IMBALANCES = (-400e-15, 0.0, 400e-15)
 CONV_LEN   = 4
+CHANGEOVER = 1             # chop periods of a changeover conversion
+LENGTH_BITS = 12
 RESET_END  = 2e-6
 COSIM      = ROOT / "build/rtl/hodec_cosim.vvp"
 
@@ -49,8 +54,23 @@ def bench_minutes():
 RUN_MINUTES = bench_minutes() - 5
 
 
+def lengths_of(conv_len, conversions):
+    """Chop periods of conversions 1 to conversions: one conv_len for all, or a sequence of them."""
+    if isinstance(conv_len, int):
+        return [conv_len] * conversions
+    lengths = list(conv_len)
+    if len(lengths) < conversions:
+        raise ValueError(f"{len(lengths)} conversion lengths given for {conversions} conversions")
+    return lengths[:conversions]
+
+
+def sequence_lengths(conv_len, imbalances=IMBALANCES):
+    """Lengths of the judged conversions and the changeovers between them."""
+    return [conv_len if number % 2 else CHANGEOVER for number in range(1, 2 * len(imbalances))]
+
+
 def stop_time(conv_len, conversions):
-    chops = transfer.SETTLE_CHOPS + conversions * conv_len
+    chops = transfer.SETTLE_CHOPS + sum(lengths_of(conv_len, conversions))
     return RESET_END + chops * transfer.CHOP_PERIOD * transfer.CLOCK_PERIOD + 2e-6
 
 
@@ -85,10 +105,14 @@ def reset_pulse(half, reset_end=RESET_END):
 
 
 def last_half(conversion, conv_len):
-    """Index of the last half period of a conversion (1 is the first after the settle)."""
+    """Index of the last half period of a conversion (1 is the first after the settle).
+
+    conv_len is the length of every conversion, or a sequence of the lengths
+    of conversions 1, 2 and on.
+    """
     if conversion < 1:
         raise ValueError(f"conversion {conversion}: the first after the settle is 1")
-    return 2 * (transfer.SETTLE_CHOPS + conversion * conv_len) - 1
+    return 2 * (transfer.SETTLE_CHOPS + sum(lengths_of(conv_len, conversion))) - 1
 
 
 def change_time(conversion, conv_len=CONV_LEN, reset_end=RESET_END):
@@ -118,7 +142,8 @@ def harness(setup):
     return text.replace("$ROOT/build/rtl/hodec_cosim.vvp", "./hodec_cosim.vvp")
 
 
-def deck(setup, imbalance, conv_len, conversions, extra=(), control=("run",), title=None):
+def deck(setup, imbalance, conv_len, conversions, extra=(), control=("run",), title=None, lengths=None):
+    """The bench deck; lengths, if given, are those of the conversions, whose first is conv_len."""
     return "\n".join([
         title or f"conversion at dC = {imbalance * 1e15:g} fF",
         *setup.includes(),
@@ -128,7 +153,7 @@ def deck(setup, imbalance, conv_len, conversions, extra=(), control=("run",), ti
         *extra,
         f".param dc={imbalance:g} conv_len={conv_len} reset_end={RESET_END:g}",
         LONG_RUN_OPTIONS,
-        f".tran 20n {stop_time(conv_len, conversions):g} 0 50n",
+        f".tran 20n {stop_time(lengths or conv_len, conversions):g} 0 50n",
         ".save v(xcore.vint) v(xcore.vx) v(CMP)",
         ".control", *control, ".endc",
         ".end",
@@ -206,21 +231,36 @@ def bridge(imbalance):
             f"alter cref_p {reference:.6g}", f"alter cref_n {reference:.6g}"]
 
 
-def sequence_control(imbalances, conv_len):
-    """Control lines that stop in each changeover and step the bridge to the next imbalance.
+def length(value, vdd):
+    """alter commands that set the conv_len pins to a value."""
+    return [f"alter vlen{bit} dc={vdd * (value >> bit & 1):g}" for bit in range(LENGTH_BITS)]
 
-    A stop stays armed once met, so it is deleted before the next is set.
-    ngspice reports the first stop with the text that the failed dynamic gmin
-    stepping of the operating point left ("Too many iterations without
-    convergence") and the later ones as "pause requested"; each is the stop.
+
+def sequence_control(imbalances, conv_len, vdd):
+    """Control lines that shorten each changeover and step the bridge to the next imbalance in it.
+
+    In the last half period of each judged conversion but the last, conv_len
+    is set to the changeover's length; in the changeover's last half period
+    the bridge steps and conv_len is set back. Each stop lands in the
+    preamplifier reset that opens the half period. A stop stays armed once
+    met, so it is deleted before the next is set. ngspice reports the first
+    stop with the text that the failed dynamic gmin stepping of the operating
+    point left ("Too many iterations without convergence") and the later ones
+    as "pause requested"; each is the stop.
     """
+    lengths = sequence_lengths(conv_len, imbalances)
     lines = []
     for index, imbalance in enumerate(imbalances[1:], start=1):
         changeover = judged(index) - 1
-        lines += [f"stop when time > {change_time(changeover, conv_len):.7g}",
+        lines += [f"stop when time > {change_time(changeover - 1, lengths):.7g}",
                   "run" if index == 1 else "resume",
                   "delete all",
+                  *length(CHANGEOVER, vdd),
+                  f"stop when time > {change_time(changeover, lengths):.7g}",
+                  "resume",
+                  "delete all",
                   *bridge(imbalance),
+                  *length(conv_len, vdd),
                   "let changed = time[length(time) - 1]",
                   f"echo bridge at {imbalance * 1e15:+.0f} fF from $&changed s"]
     return [*lines, "resume"]
@@ -229,14 +269,16 @@ def sequence_control(imbalances, conv_len):
 def simulate_sequence(setup, conv_len=CONV_LEN, imbalances=IMBALANCES, minutes=RUN_MINUTES):
     """One ngspice run through the imbalances in turn; returns its log."""
     conversions = judged(len(imbalances) - 1)
+    lengths = sequence_lengths(conv_len, imbalances)
     names = ", ".join(f"{imbalance * 1e15:+.0f}" for imbalance in imbalances)
-    text = deck(setup, imbalances[0], conv_len, conversions, control=sequence_control(imbalances, conv_len),
-                title=f"conversions at dC = {names} fF in turn")
+    text = deck(setup, imbalances[0], conv_len, conversions, control=sequence_control(imbalances, conv_len, setup.vdd),
+                title=f"conversions at dC = {names} fF in turn", lengths=lengths)
     name = f"dC {names} fF"
     job = start(text, setup, "sequence", line_buffered=True)
-    stop = stop_time(conv_len, conversions)
-    print(f"one ngspice run at {setup.corner} in {setup.folder}: settle, then {conversions} conversions of "
-          f"{conv_len} chop periods at dC = {names} fF in turn, {stop * 1e6:.0f} us", flush=True)
+    stop = stop_time(lengths, conversions)
+    print(f"one ngspice run at {setup.corner} in {setup.folder}: settle, then conversions of "
+          f"{', '.join(map(str, lengths))} chop periods, judged at dC = {names} fF in turn, "
+          f"{stop * 1e6:.0f} us", flush=True)
     return wait({name: job}, stop, conversions, minutes)[name]
 
 
@@ -248,13 +290,14 @@ def sequence_counts(text, conv_len=CONV_LEN, imbalances=IMBALANCES):
     """
     entries = measure.conversion_counts(text)
     conversions = judged(len(imbalances) - 1)
+    lengths = sequence_lengths(conv_len, imbalances)
     measure.count_of(entries, conversions)
     for number, polarity, _, stamp in entries[:conversions]:
         wanted = 1 if number % 2 else -1
         if polarity != wanted:
             raise measure.MeasureError(f"conversion {number} is of polarity {polarity:+d}, not {wanted:+d}")
         if number % 2 == 0:
-            lead = stamp * 1e-9 - change_time(number, conv_len)
+            lead = stamp * 1e-9 - change_time(number, lengths)
             if not 0 < lead < transfer.HALF_PERIOD * transfer.CLOCK_PERIOD:
                 raise measure.MeasureError(f"conversion {number} ended {lead * 1e9:.0f} ns after its bridge change, "
                                            f"not within its last half period")
@@ -308,7 +351,8 @@ def main(argv=None):
         return 1
 
     if args.conversions is None:
-        print(f"* judged conversions 1, 3, 5 (polarity +1); changeovers 2, 4 (polarity -1) count "
+        print(f"* judged conversions 1, 3, 5 (polarity +1, {args.conv_len} chop periods); changeovers 2, 4 "
+              f"(polarity -1, {CHANGEOVER} chop period) count "
               f"{'  '.join(f'{count:+d}' for count in changeovers)}")
     show(counts, args.conv_len)
     print(f"cpu_min = {cpu_minutes():.2f}")

@@ -19,6 +19,15 @@ def stamp(number, conv_len=conversion.CONV_LEN):
     return round((overload.boundary(number, conv_len) + T / 2) * 1e9)
 
 
+SEQUENCE = conversion.sequence_lengths(conversion.CONV_LEN)
+
+
+def sequence_stamp(number):
+    """End of a conversion of the bench's sequence (4, 1, 4, 1, 4 chop periods), in whole ns."""
+    chops = transfer.SETTLE_CHOPS + sum(SEQUENCE[:number])
+    return round((overload.FIRST_SLOT + chops * transfer.CHOP_PERIOD * T + T / 2) * 1e9)
+
+
 def log(polarities, stamps, counts):
     return "".join(f"hodec conversion {number} polarity {polarity:+d} count {count} data 0 drdy 0 at {when} ns\n"
                    for number, (polarity, when, count) in enumerate(zip(polarities, stamps, counts), start=1))
@@ -82,24 +91,58 @@ def test_settle_has_no_conversion_to_change_in():
 # -----------------------------------------------------------------------------
 # One run through the imbalances
 # -----------------------------------------------------------------------------
-def test_control_changes_the_bridge_in_each_changeover():
-    lines = conversion.sequence_control(conversion.IMBALANCES, 4)
+def test_changeovers_are_one_chop_period():
+    assert SEQUENCE == [4, 1, 4, 1, 4]
+    assert conversion.sequence_lengths(10) == [10, 1, 10, 1, 10]
+    # settle 8, then 14 chop periods, 2 us before and after
+    assert conversion.stop_time(SEQUENCE, 5) == pytest.approx(2e-6 + 22 * 16 * T + 2e-6)
+    assert conversion.last_half(3, SEQUENCE) == 2 * (8 + 9) - 1
+    with pytest.raises(ValueError):
+        conversion.last_half(6, SEQUENCE)
+
+
+def test_control_shortens_each_changeover_and_changes_the_bridge_in_it():
+    lines = conversion.sequence_control(conversion.IMBALANCES, 4, 1.8)
     stops = [float(line.split(">")[1]) for line in lines if line.startswith("stop when time >")]
-    assert stops == pytest.approx([conversion.change_time(2, 4), conversion.change_time(4, 4)])
+    assert stops == pytest.approx([conversion.change_time(number, SEQUENCE) for number in (1, 2, 3, 4)])
     assert lines[-1] == "resume"
     assert "alter csense_p 2.2e-12" in lines and "alter cref_n 1.8e-12" in lines
     assert lines.index("alter csense_p 2e-12") < lines.index("alter csense_p 2.2e-12")
+    # conv_len 1 (bit 0 alone) in each judged conversion, 4 (bit 2 alone) back in each changeover
+    first, second = lines.index("alter vlen0 dc=1.8"), lines.index("alter vlen2 dc=1.8")
+    assert first < lines.index("alter csense_p 2e-12") < second
+    assert lines.count("alter vlen0 dc=1.8") == 2 and lines.count("alter vlen2 dc=1.8") == 2
+    assert lines.count("alter vlen11 dc=0") == 4
+    # each length change comes after its stop and before the run resumes
+    for index, line in enumerate(lines):
+        if line == "alter vlen0 dc=1.8":
+            assert lines[index - 2] in ("run", "resume") and lines[index - 1] == "delete all"
+
+
+def test_each_stop_lands_in_the_reset_of_a_last_half_period():
+    for number in (1, 2, 3, 4):
+        pulse = conversion.reset_pulse(conversion.last_half(number, SEQUENCE))
+        assert inside(conversion.change_time(number, SEQUENCE), pulse)
+        end = overload.FIRST_SLOT + (transfer.SETTLE_CHOPS + sum(SEQUENCE[:number])) * transfer.CHOP_PERIOD * T
+        assert end - 8 * T < conversion.change_time(number, SEQUENCE) < end - 6 * T
 
 
 def test_sequence_judges_the_odd_conversions():
-    text = log([1, -1, 1, -1, 1], [stamp(number) for number in range(1, 6)], [-28, -13, 2, 16, 30])
+    text = log([1, -1, 1, -1, 1], [sequence_stamp(number) for number in range(1, 6)], [-28, -3, 2, 4, 30])
     counts, changeovers = conversion.sequence_counts(text)
     assert counts == {-400e-15: -28, 0.0: 2, 400e-15: 30}
-    assert changeovers == [-13, 16]
+    assert changeovers == [-3, 4]
+
+
+def test_sequence_refuses_changeovers_of_the_judged_length():
+    # a run whose changeovers kept conv_len: conversion 2 ends three chop periods after its bridge change
+    text = log([1, -1, 1, -1, 1], [stamp(number) for number in range(1, 6)], [-28, -13, 2, 16, 30])
+    with pytest.raises(measure.MeasureError, match="bridge change"):
+        conversion.sequence_counts(text)
 
 
 def test_sequence_refuses_a_wrong_polarity():
-    text = log([-1, 1, -1, 1, -1], [stamp(number) for number in range(1, 6)], [-28, -13, 2, 16, 30])
+    text = log([-1, 1, -1, 1, -1], [sequence_stamp(number) for number in range(1, 6)], [-28, -3, 2, 4, 30])
     with pytest.raises(measure.MeasureError, match="polarity"):
         conversion.sequence_counts(text)
 
@@ -107,12 +150,12 @@ def test_sequence_refuses_a_wrong_polarity():
 def test_sequence_refuses_a_changeover_that_misses_its_change():
     # a settle one chop period longer than the bench assumes
     late = round(transfer.CHOP_PERIOD * T * 1e9)
-    text = log([1, -1, 1, -1, 1], [stamp(number) + late for number in range(1, 6)], [-28, -13, 2, 16, 30])
+    text = log([1, -1, 1, -1, 1], [sequence_stamp(number) + late for number in range(1, 6)], [-28, -3, 2, 4, 30])
     with pytest.raises(measure.MeasureError, match="bridge change"):
         conversion.sequence_counts(text)
 
 
 def test_sequence_needs_five_conversions():
-    text = log([1, -1, 1], [stamp(number) for number in range(1, 4)], [-28, -13, 2])
+    text = log([1, -1, 1], [sequence_stamp(number) for number in range(1, 4)], [-28, -3, 2])
     with pytest.raises(measure.MeasureError):
         conversion.sequence_counts(text)
