@@ -808,6 +808,23 @@ bench that settles once a corner therefore takes one long run a corner,
 against three runs a corner in the sign-off runs of commits c91775d and
 44b43d9.
 
+A run of the conversion deck of the sign-off run of commit 287506d at tt,
+stopped at 130 us (by hand, with that run's cells and logic image), took
+26,547 time points: about 200 a microsecond through the settle and 212 in the first conversion, so in this
+circuit the settle costs no more than a conversion. 64% of the time points
+lie within 4 ns after one of the bench clock's two edges, where the non-overlap
+generator, the phase buffers and the switches move, and the step then takes
+about 20 time points to grow back to 50 ns. ngspice lowers trtol from 7 to 1
+for the whole circuit when the deck holds an XSPICE device, as the
+co-simulated logic is, and not in the trim and model front-end sessions,
+whose logic phases come from sources. The first 10 us of the same deck took
+1,891 accepted time points and 29.2 s of analysis as run, and 1,050 and
+17.7 s with trtol held at 7 (`set xtrtol=7`, by hand). The benches keep the
+accuracy as it is. With the comparator strobed in conversions only (a logic
+image built by hand), 30 us of the settle took 4,892 time points against
+5,909, but the supply bench reads its current in the settle, so that change
+was not made.
+
 signoff gives one worker a core and starts the runs of the rows in the order
 of the locked limits file, so the conversion runs start behind the seven trim
 runs, at 8.5, 12.1 and 12.6 minutes into the rows of the run of commit
