@@ -16,7 +16,7 @@ RESET_TEST  = build/rtl/hodec_reset_tb.vvp
 
 .PHONY: all netlist rtl logic flow layout extracted layout-image test convert signoff pending check clean
 .PHONY: comparator crossings crossings-trim conversions trim-ranges offset-between overload model model-params
-.PHONY: sweep-params sweep-inl sweep-resolution sweep-temperature noise-budget longest-run model-step plots
+.PHONY: sweep-params sweep-inl sweep-resolution sweep-temperature noise-budget longest-run model-step zero plots
 
 all: netlist rtl layout extracted
 
@@ -186,6 +186,13 @@ model-step: all
 longest-run: all
 	signoff sim records/model.toml model_params --corner tt,ss_cold,ff_hot -j 3 --out build/records/model-params
 	$(PYTHON) -m hodec.sweeps longest
+
+# Spread of the data word at zero input and at x = 1/2, 1/3 and 1/4 of a
+# decision a sample, noise-free at each corner and with noise at tt,
+# recorded in records/zero.csv.
+zero: all
+	signoff sim records/model.toml model_params --corner tt,ss_cold,ff_hot -j 3 --out build/records/model-params
+	$(PYTHON) -m hodec.sweeps zero
 
 # needs matplotlib, which CI does not install
 plots:

@@ -369,9 +369,70 @@ def sweep_step(work, params):
                    "settled mean: words 3 and 4 after the step"))
 
 
+ZERO_FRACTIONS = (1 / 2, 1 / 3, 1 / 4)     # decisions a sample
+ZERO_NUDGE     = 0.05e-15
+ZERO_ENDS      = (-400e-15, 400e-15)
+ZERO_OUTPUTS   = 32
+ZERO_NOISY     = 64
+ZERO_AIM_AF    = 2.0
+
+
+def decisions_per_farad(counts_low, counts_high, low, high, conv_len):
+    """Decisions a sample per farad of dC, from the mean counts at two inputs."""
+    samples = 2 * conv_len
+    return (np.mean(counts_high) - np.mean(counts_low)) / samples / (high - low)
+
+
+def zero_inputs(rate):
+    """Inputs of the zero sweep: 0, a nudge above it, and x = 1/2, 1/3, 1/4 of a decision a sample."""
+    named = [("zero", 0.0), ("zero + 0.05 fF", ZERO_NUDGE)]
+    named += [(f"x = 1/{round(1 / fraction)}", fraction / rate) for fraction in ZERO_FRACTIONS]
+    return named
+
+
+def sweep_zero(work, params=None):
+    """Spread of the data word at zero input and at simple fractions of a decision a sample.
+
+    Noise-free at each corner, with the parameter files of the model bench's
+    block simulations (make zero runs them), and with noise at tt, against
+    the span's ends. Mid codes and dC as on the model bench.
+    """
+    rows, worst = [], 0.0
+    for corner in LONGEST_CORNERS:
+        found = sorted((LONGEST_RUN / corner).glob("*.params"))
+        if len(found) != 1:
+            raise SweepError(f"no single parameter file in {LONGEST_RUN / corner}: run make zero")
+        folder = work / "zero" / corner
+        ends = model.run(found[0], list(ZERO_ENDS), CONV_LEN, ZERO_OUTPUTS, model.MID_CODES, SEED, folder,
+                         noise=False, jobs=len(ZERO_ENDS))
+        counts = [[output.count for output in got] for got in ends]
+        rate = decisions_per_farad(*counts, *ZERO_ENDS, CONV_LEN)
+        named = zero_inputs(rate) + [(f"{dc * 1e15:+.0f} fF", dc) for dc in ZERO_ENDS]
+        cases = [("off", ZERO_OUTPUTS)] + ([("on", ZERO_NOISY)] if corner == "tt" else [])
+        for noise, outputs in cases:
+            got = model.run(found[0], [dc for _, dc in named], CONV_LEN, outputs, model.MID_CODES, SEED, folder,
+                            noise=noise == "on", jobs=len(named))
+            for (name, dc), each in zip(named, got):
+                words = [output.data for output in each]
+                spread = float(np.std(noise_af(words, CONV_LEN), ddof=1))
+                rows.append((corner, name, f"{dc * 1e15:.4f}", noise, outputs, f"{spread:.2f}",
+                             min(words), max(words)))
+                print(f"* {corner}: {name:16s} {dc * 1e15:+9.4f} fF  noise {noise:3s}  {spread:7.2f} aF rms "
+                      f"of {outputs} words")
+                if noise == "off" and abs(dc) < 0.2 * transfer.SPAN:
+                    worst = max(worst, spread)
+    write_records("zero.csv", "make zero", ("corner", "input", "dc_ff", "noise", "words", "spread_af",
+                                            "data_min", "data_max"), rows,
+                  (f"parameter files of the model bench's block simulations at each corner, conv_len {CONV_LEN}, "
+                   f"mid codes, seed {SEED}; x is decisions a sample from the noise-free counts at -400 and +400 fF",
+                   f"aim: noise-free spread under {ZERO_AIM_AF:g} aF at zero and at x = 1/2, 1/3 and 1/4, and with "
+                   "noise no more than at the span's ends"))
+    print(f"zero_spread_af = {worst:.2f}")
+
+
 SWEEPS = {"inl": sweep_inl, "resolution": sweep_resolution, "temperature": sweep_temperature,
           "budget": sweep_budget, "longest": sweep_longest,
-          "step": sweep_step}
+          "step": sweep_step, "zero": sweep_zero}
 
 
 def main(argv=None):

@@ -90,3 +90,20 @@ def test_budget_case_zeroes_only_its_block(tmp_path, monkeypatch):
     assert list(seen["imbalances"]) == list(sweeps.model.STEP_POINTS)
     assert seen["outputs"] == sweeps.BUDGET_OUTPUTS == 64
     assert seen["seed"] == sweeps.BUDGET_SEED
+
+
+# -----------------------------------------------------------------------------
+# Zero sweep
+# -----------------------------------------------------------------------------
+def test_decisions_per_farad_from_counts():
+    # 9.6 decisions a sample per pF: 400 fF gives 3.84 a sample, 7680 in 1000 chop periods
+    rate = sweeps.decisions_per_farad([-7680, -7680], [7680, 7680], -400e-15, 400e-15, 1000)
+    assert rate == pytest.approx(9.6e12)
+
+
+def test_zero_inputs_at_simple_fractions():
+    named = dict(sweeps.zero_inputs(9.6e12))
+    assert list(named) == ["zero", "zero + 0.05 fF", "x = 1/2", "x = 1/3", "x = 1/4"]
+    assert named["zero"] == 0.0
+    assert named["x = 1/2"] == pytest.approx(52.083e-15, rel=1e-4)
+    assert named["x = 1/4"] == pytest.approx(26.042e-15, rel=1e-4)
