@@ -1935,11 +1935,63 @@ The resolution at 100 Hz meets the binding 14 bits with 1.96 bits to spare
 and the stretch row of 15 bits with 0.96 to 1.11 bits in the sign-off run of
 commit 287506d. At zero input and near simple fractions of a decision per
 sample the first-order loop leaves an idle pattern longer than a
-conversion: without noise the model spreads by 4.1 aF at 0 fF, 19.4 aF at
-+0.05 fF and 8.9 aF at x = 1/2 (tt, 32 words of conv_len 1000, parameter
-file of commit 12047bb), against 0.3 aF at +-400 fF, so the spread at the
-trimmed zero rests on the noise. This is listed in signoff/pending as
-zero.idle_pattern. The model takes each source's white density at the
+conversion, so the spread at the trimmed zero rests on the noise. `make
+zero` (records/zero.csv, run on the tree of commit bf1d002 with the
+parameter files that the model bench's block simulations wrote at each
+corner for make longest-run on commit 287506d, whose circuit is the same;
+mid codes, 32 words of conv_len 1000 without noise and 64 with noise) gave
+the spreads below. The aim is under
+2 aF without noise at 0 and at x = 1/2, 1/3 and 1/4 of a decision a sample,
+and with noise no more than at the span's ends. A comparator-threshold
+dither and the second-order loop were tried in the model (HODEC design
+failures, notes 53 and 54). This is listed in signoff/pending as
+zero.idle_pattern.
+
+.. list-table:: Spread of the data word near zero, model (make zero, commit bf1d002)
+   :header-rows: 1
+
+   * - Input
+     - tt, no noise
+     - ss_cold, no noise
+     - ff_hot, no noise
+     - tt, noise
+   * - 0 fF
+     - 4.08 aF
+     - 9.20 aF
+     - 12.58 aF
+     - 16.07 aF
+   * - +0.05 fF
+     - 19.38 aF
+     - 14.01 aF
+     - 4.51 aF
+     - 22.09 aF
+   * - x = 1/2 (53.7, 63.5, 44.8 fF)
+     - 12.88 aF
+     - 1.70 aF
+     - 1.67 aF
+     - 12.80 aF
+   * - x = 1/3
+     - 6.17 aF
+     - 0.83 aF
+     - 1.22 aF
+     - 7.91 aF
+   * - x = 1/4
+     - 6.68 aF
+     - 0.36 aF
+     - 0.97 aF
+     - 11.02 aF
+   * - -400 fF
+     - 0.34 aF
+     - 0.10 aF
+     - 0.26 aF
+     - 11.93 aF
+   * - +400 fF
+     - 0.33 aF
+     - 0.08 aF
+     - 0.25 aF
+     - 11.21 aF
+
+ The model takes each source's white density at the
 pulse rate, where it is highest (6.5e-26 A^2/Hz for the down sink at tt,
 against a floor of 2.2e-26 at 100 kHz), so it overstates the white noise
 that the count sees near the conversion's own band.

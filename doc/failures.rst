@@ -498,3 +498,45 @@ plateau at tt moved from 1.670e-25 to 1.691e-25 A^2/Hz and its flicker
 coefficient from 1.455e-25 to 1.391e-25 A^2 (make model-params). The
 sources' own noise deck reads the whole output spectrum, so the
 degeneration resistors' thermal noise is in it.
+
+53. A comparator-threshold dither left a floor at the zero
+==========================================================
+
+The second attempt at the idle pattern moved the comparator's trip point
+instead of forcing decisions, so every decision stays the loop's own and the
+count stays exact. A 23-bit LFSR gave a fresh 4-bit level before each strobe,
+and the threshold took the first difference of that level, -15 to +15 codes
+of 1/8 of a DAC step (about 7.8 mV a code at the integrator output), so the
+dither's sum cancels along the conversion. It ran only after a conversion
+whose count stayed under 4 decisions a sample, and never in the first
+conversion after a settle, so the longest one-way run at the span's ends
+stayed at 17. In the model (noise-free, 32 data words of conv_len 1000, mid
+codes, the parameter files of the model bench at each corner, on a patched
+tree of commit 028fd12) the worst spread at the low inputs fell from 19.4 to
+3.2 aF, and with noise at tt every low input came out at or below the span's
+ends (7.7 to 10.4 aF against 11.2 and 11.9 aF). The noise-free spread stayed
+above 2 aF at about half of the points, 2.4, 2.7 and 3.2 aF at 0 fF at tt,
+ss_cold and ff_hot, and rose from 0.3 to 1.4 to 2.1 aF at the span's ends
+where the dither is on. Ungated, the same dither lengthened the one-way runs
+near the span's ends to 23 and reached the limit of 24, with ovr on every
+word, at 450 fF at ff_hot. It would also need a 31-level
+threshold DAC whose step tracks the DAC step. The dither was not kept.
+
+54. The second-order loop at the zero overloads at the span's ends
+==================================================================
+
+The third attempt integrated each sample's residue once a sample after the
+sixth decision, the six decisions acting as a seven-level quantizer for that
+second integrator (HODEC architecture, section 8.2), with a gain of one and
+no noise or offset of its own, in the model only. With the window weight
+held for the six decisions of a sample, the noise-free spread fell to 0.06
+to 0.12 aF at 0, +0.05 and +0.5 fF, at x = 1/2, 1/3 and 1/4 and at -400 and
++400 fF at every corner, and with noise at tt to 8.7 to 11.0 aF at the low
+inputs against 13.1 and 10.4 aF at -400 and +400 fF (same runs as note 53).
+With the window weight of each decision it was worse than the first-order
+loop (30.6 aF at +0.05 fF). At x = 4.8 decisions a sample, the span's end
+with the untrimmed codes, the one-way runs reached the detector's limit of
+24 and set ovr on every word at all three corners. The loop is the
+second-order mode's to build, with a second-integrator gain below one; it was
+not kept here, and the zero stays open in signoff/pending with its three
+attempts (notes 50, 53 and 54).
