@@ -336,10 +336,14 @@ review's sections 17 to 20 and from what the work on them met.
        spread 4.1 aF at 0 fF, 19.4 aF at +0.05 fF and 8.9 aF at x = 1/2 at
        tt on the model of commit 12047bb).
      - The resolution at the sensor's rest point rests on the noise
-     - Not cured. A forced-decision dither was tried and made it worse
-       (HODEC design failures, note 50); the case stays open in
-       signoff/pending.
-     - model runs without noise at conv_len 1000, by hand
+     - Not cured. A forced-decision dither made it worse (HODEC design
+       failures, note 50), a comparator-threshold dither left 2.4 to 3.2
+       aF at 0 fF and needs a threshold DAC (note 53), and the second-order
+       loop removed the pattern in the model but overloaded at the span's
+       ends as tried (note 54). The case stays open in signoff/pending for
+       the second-order mode.
+     - `make zero` (records/zero.csv), noise-free at each corner and with
+       noise at tt
 
 7. Review of the sign-off budget, second pass
 =============================================
