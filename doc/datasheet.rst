@@ -704,84 +704,109 @@ make target.
    * - layout, layout-image
      - the preamp_ota GDS from its Magic script, and its picture (section 6)
 
-The sign-off run of commit 287506d (`bash .ci/run` on a clean clone beside
-the project, with an empty HOME and CI=true, on 8 cores) took 2344 s (39.1
-minutes) of wall time and 211.2 minutes of processor time, the user and
+The sign-off run of commit c789e37 (`bash .ci/run` on a clean clone beside
+the project, with an empty HOME and CI=true, on 8 cores) took 1869 s (31.2
+minutes) of wall time and 187.2 minutes of processor time, the user and
 system time of every process that .ci/run waited for, as its own `times`
-printed it. The run of commit c6200a9, whose circuit is the same, took 41.4
-minutes and 223.4 processor minutes, the run of commit cb4be13 31.5 minutes
-and 175.5 processor minutes, clean clones of commit bfe1c59 41.3 and 43.4
+printed it. The run of commit 287506d, whose circuit is the same, took 39.1
+minutes and 211.2 processor minutes, the run of commit c6200a9 41.4 minutes
+and 223.4 processor minutes, the run of commit cb4be13 31.5 minutes and
+175.5 processor minutes, clean clones of commit bfe1c59 41.3 and 43.4
 minutes with 287 and 269 processor minutes, and CI's own run of the commit
 after it 48 minutes. The command benches print their own processor time as
 cpu_min, and each deck bench prints the analysis time of its ngspice run
 through hodec/cputime.py. `python3 scripts/cpu_table.py build/signoff` adds
 them up by bench, and gave the table below, beside the runs of commits
-c6200a9 and cb4be13.
+287506d, c6200a9 and cb4be13.
 
-.. list-table:: Processor time of the sign-off runs of commits 287506d, c6200a9 and cb4be13
+.. list-table:: Processor time of the sign-off runs of commits c789e37, 287506d, c6200a9 and cb4be13
    :header-rows: 1
 
    * - Bench
      - Runs
+     - c789e37
      - 287506d
      - c6200a9
      - cb4be13
    * - trim
      - 3 corners and 4 samples at 85 C
+     - 80.9 min
      - 77.5 min (10.5 to 11.9 min each)
      - 81.4 min
      - 71.3 min
    * - conversion
-     - 3 corners, one run of 284 us each
+     - 3 corners, one run each (224 us in c789e37, 284 us before)
+     - 36.2 min (11.4 to 13.3 min each)
      - 54.9 min (18.0 to 18.6 min each)
      - 61.9 min
      - 47.7 min
    * - model
      - 3 corners
+     - 23.6 min
      - 24.5 min (8.1 to 8.3 min each)
      - 23.6 min
      - 20.1 min
    * - model, demod_narrow_sample_cap fault
      - 3 corners
+     - 20.0 min
      - 25.9 min
      - 25.4 min
      - 14.7 min
    * - flow
      - once
+     - 14.7 min
      - 15.9 min
      - 18.5 min
      - 12.6 min
    * - supply
      - tt
+     - 2.7 min
      - 2.8 min
      - 3.3 min
      - 2.5 min
    * - iref_step
      - 3 corners
+     - 1.5 min
      - 1.3 min
      - 1.3 min
      - 1.5 min
    * - logic
      - once, and once with the planted fault
+     - 2.2 min
      - 2.6 min
      - 2.3 min
      - 1.4 min
    * - ota_ac, integ_ac, startup
      - 3 corners each, and ota_ac 6 times more in preamp_ota.toml
      - 0.1 min of analysis
+     - 0.1 min of analysis
      - 0.1 min
      - 0.1 min
    * - all benches
      - 38 runs
+     - 181.9 min
      - 205.6 min
      - 217.8 min
      - 171.9 min
    * - the rest
      - builds, unit tests, DRC, LVS and extraction of the drawn OTA, the
        deck benches' set-up, and signoff itself
+     - 5.3 min
      - 5.6 min
      - 5.6 min
      - 3.6 min
+
+In the run of commit c789e37 the conversion runs were 224 us long, with
+changeovers of one chop period, against 284 us before, and took 18.7
+processor minutes less. The demodulator's new slip took 5.9 minutes less
+than the old, whose tenfold noise had lengthened its real-number runs. The
+drawn block's configuration ran beside the macro's in `make check`, but the
+macro's rows started only when it had ended, 2.7 minutes after the run
+began, as in the serial order before; the rows then took 24.9 minutes and
+the two planted faults of the macro 3.6 minutes. The conversion runs started
+8.4, 12.4 and 13.2 minutes into the rows, behind the seven trims, and ended
+21.7 to 24.9 minutes in. The run was 1.2 minutes over the 30 minutes that CI
+may take at most and 7.2 minutes over the 180 processor minutes.
 
 The whole-circuit runs took 9 to 30% more processor time than in the run
 of commit cb4be13, and the flow, whose logic gained one output, 26 to 47%
@@ -827,13 +852,13 @@ was not made.
 
 signoff gives one worker a core and starts the runs of the rows in the order
 of the locked limits file, so the conversion runs start behind the seven trim
-runs, at 8.5, 12.1 and 12.6 minutes into the rows of the run of commit
-287506d, and end at 27.1 to 31.1 minutes. The rows took 31.1 minutes, the
-two planted faults of the macro 5.1 minutes, and everything before them 2.9
-minutes. The run was 9.1 minutes over the 30 minutes that CI may take at
-most and 31.2 minutes over the 180 processor minutes it may take. This is
-listed in signoff/pending as ci.time. The model bench, 8.1 to 8.3 minutes a
-corner in this run, is still over the 5 minutes that the architecture
+runs: at 8.5, 12.1 and 12.6 minutes into the rows of the run of commit
+287506d, where they ended 27.1 to 31.1 minutes in, and at 8.4, 12.4 and
+13.2 minutes in the run of commit c789e37. The trims, 10.9 to 12.4
+processor minutes each, took 11.0 to 13.7 minutes of wall time while the
+model's runs shared the cores. The remaining excess of the run of commit c789e37 is
+listed in signoff/pending as ci.time. The model bench, 7.8 to 7.9 minutes a
+corner in that run, is still over the 5 minutes that the architecture
 budgets for it.
 
 9. Results
@@ -845,12 +870,15 @@ made it. The source is the real-number model, the schematic, or the extracted
 layout. In signoff/hodec.toml the drawn preamp_ota is simulated from its
 extracted layout and every other cell from its schematic with junction areas
 and estimated wire loads, which the table gives as "schematic, OTA
-extracted". The sign-off run of commit 287506d (`bash .ci/run` on a clean
+extracted". The sign-off run of commit c789e37 (`bash .ci/run` on a clean
 clone beside the project) ended SIGNOFF PASS for preamp_ota.toml and SIGNOFF OPEN for
 hodec.toml, where every row of the specification was met and the three rows
 of the second-order mode, which is not built yet, are listed in
 signoff/pending. Every planted fault was caught. The drawn OTA's gain is now
-held in its own configuration too (preamp_gain_extracted).
+held in its own configuration too (preamp_gain_extracted). Its figures equal
+those of the run of commit 287506d, except the conversion counts at ss_cold
+and ff_hot, whose judged conversions now follow changeovers of one chop
+period (section 8), and the demodulator's planted fault, which was replaced.
 
 Against the run of commit cb4be13 the model's figures moved, because its
 slope noise is now drawn for every pulse and apart for each source, with the
@@ -898,12 +926,13 @@ as before. The flow gained the ovr output; its slacks moved by less than
      - 16.34 bits (12.0 aF)
      - 16.61 / 16.39 / 16.90 bits
 
-The demodulator's planted fault gave 12.46, 12.32 and 13.81 bits at tt,
-ss_cold and ff_hot (worst of the three inputs) in the sign-off run of
-commit 287506d, which caught it at 12.32 bits at ss_cold. At -400 and +400
-fF alone it gave 13.61 to 14.19 bits, and at ff_hot its worst input, -400
-fF, is only 0.19 bit below the row, so a cure of the zero would leave the
-catch on tt and ss_cold alone (HODEC design review, section 17).
+The demodulator's planted fault, Cs drawn 2.221 um square, gave 9.41, 9.40
+and 10.31 bits at tt, ss_cold and ff_hot (worst of the three inputs) in the
+sign-off run of commit c789e37, and 10.42 to 11.16 bits at -400 and +400 fF
+alone, so its catch no longer rests on the zero or on the noise floor
+(HODEC design review, section 17). The slip it replaced, Cs a tenth of its
+size, gave 12.46, 12.32 and 13.81 bits in the run of commit 287506d, and at
+ff_hot only 0.19 bit below the row.
 
 .. list-table:: Rows of the specification
    :header-rows: 1
@@ -921,168 +950,168 @@ catch on tt and ss_cold alone (HODEC design review, section 17).
      - 16.09 bits
      - 16.11 bits
      - model
-     - sign-off, 287506d
+     - sign-off, c789e37
    * - resolution_stretch (printed, gates nothing)
      - at least 15 bits
      - 15.96 bits
      - 16.09 bits
      - 16.11 bits
      - model
-     - sign-off, 287506d
+     - sign-off, c789e37
    * - inl
      - at most 0.05% of span
      - 0.0024%
      - 0.0028%
      - 0.0030%
      - model
-     - sign-off, 287506d
+     - sign-off, c789e37
    * - model_agreement
      - at most 1% of span
      - 0.078%
      - 0.031%
      - 0.101%
      - model against schematic, OTA extracted
-     - sign-off, 287506d
+     - sign-off, c789e37
    * - preamp_gain
      - at least 66 dB
      - 70.9 dB
      - 71.3 dB
      - 70.3 dB
      - schematic, OTA extracted
-     - sign-off, 287506d
+     - sign-off, c789e37
    * - preamp_pm
      - at least 55 deg
      - 88.6 deg
      - 88.5 deg
      - 88.5 deg
      - schematic, OTA extracted
-     - sign-off, 287506d
+     - sign-off, c789e37
    * - preamp_cm_pm
      - at least 55 deg
      - 81.9 deg
      - 82.0 deg
      - 81.7 deg
      - schematic, OTA extracted
-     - sign-off, 287506d
+     - sign-off, c789e37
    * - preamp_pm_extracted
      - at least 55 deg
      - 88.6 deg
      - 88.5 deg
      - 88.5 deg
      - extracted, drawn cell alone
-     - sign-off, 287506d
+     - sign-off, c789e37
    * - preamp_gain_extracted
      - at least 66 dB
      - 70.9 dB
      - 71.3 dB
      - 70.3 dB
      - extracted, drawn cell alone
-     - sign-off, 287506d
+     - sign-off, c789e37
    * - offset
      - at most 0.6% of span
      - 0.19%
      - 0.38%
      - 0.33%
      - schematic, OTA extracted
-     - sign-off, 287506d
+     - sign-off, c789e37
    * - offset_mismatch (4 samples, tt, measured at 85 C)
      - at most 0.6% of span
      - 0.23% worst
      -
      -
      - schematic, OTA extracted
-     - sign-off, 287506d
+     - sign-off, c789e37
    * - gain_error
      - at most 1% of span
      - 0.15%
      - 0.27%
      - 0.45%
      - schematic, OTA extracted
-     - sign-off, 287506d
+     - sign-off, c789e37
    * - gain_mismatch (4 samples, tt, measured at 85 C)
      - at most 1% of span
      - 0.45% worst
      -
      -
      - schematic, OTA extracted
-     - sign-off, 287506d
+     - sign-off, c789e37
    * - supply_current
      - at most 300 uA at tt
      - 71.2 uA
      -
      -
      - schematic, OTA extracted
-     - sign-off, 287506d
+     - sign-off, c789e37
    * - conversion_typical (count error)
      - at most 4 at tt
      - 2.77
      -
      -
      - schematic, OTA extracted
-     - sign-off, 287506d
+     - sign-off, c789e37
    * - conversion_order
      - at least 1
      - 28
-     - 24
+     - 22
      - 34
      - schematic, OTA extracted
-     - sign-off, 287506d
+     - sign-off, c789e37
    * - integrator_pm
      - at least 55 deg
      - 75.8 deg
      - 80.2 deg
      - 67.0 deg
      - schematic
-     - sign-off, 287506d
+     - sign-off, c789e37
    * - iref_overshoot
      - at most 10%
      - 0.54%
      - 0.32%
      - 0.85%
      - schematic
-     - sign-off, 287506d
+     - sign-off, c789e37
    * - bias_startup
      - 0.5 to 2
      - 0.99
      - 0.78
      - 1.32
      - schematic
-     - sign-off, 287506d
+     - sign-off, c789e37
    * - logic_bench (failures)
      - 0
      - 0
      -
      -
      - control logic around the model, Icarus
-     - sign-off, 287506d
+     - sign-off, c789e37
    * - logic_reset (unknown outputs)
      - 0
      - 0
      -
      -
      - control logic, Icarus
-     - sign-off, 287506d
+     - sign-off, c789e37
    * - flow_violations
      - 0
      - 0 (DRC 0, antenna 0)
      -
      -
      - routed control logic, slow and fast corners
-     - sign-off, 287506d
+     - sign-off, c789e37
    * - flow_setup_slack
      - at least 0 ns
      - 183.56 ns at slow (186.04 ns at fast)
      -
      -
      - routed control logic, worst of slow and fast with a 5% derate
-     - sign-off, 287506d
+     - sign-off, c789e37
    * - flow_hold_slack
      - at least 0 ns
      - 0.100 ns at fast (0.536 ns at slow)
      -
      -
      - routed control logic, worst of slow and fast with a 5% derate
-     - sign-off, 287506d
+     - sign-off, c789e37
 
 The logic and flow rows run once, at the tt entry, because Icarus has no
 process corner and the flow script times its own slow and fast corners. The
@@ -1141,8 +1170,8 @@ the limit of 300 uA. The supply row itself holds the analog core and its
 phase buffers only (71.2 uA).
 
 The counts behind conversion_typical and conversion_order in the sign-off run
-of commit cb4be13 are listed below. They are those of conversions 1, 3 and 5
-of one run a corner (section 8).
+of commit c789e37 are listed below. They are those of conversions 1, 3 and 5
+of one run a corner, with changeovers of one chop period (section 8).
 
 .. list-table:: Counts of the conversion bench (schematic, OTA extracted)
    :header-rows: 1
@@ -1160,17 +1189,17 @@ of one run a corner (section 8).
    * - 0
      - 0
      - 0
-     - 0
+     - -2
      - 0
    * - +400 fF
      - +30.8
-     - +28
-     - +26
-     - +34
+     - +30
+     - +24
+     - +36
 
 The conversion bench applies no trim and runs at gain code 32, so its counts
 at ss_cold and ff_hot carry the gain of the capacitor corner (high MIM at
-ss_cold, low at ff_hot), with count errors of 6.8 and 3.2, and its count at
+ss_cold, low at ff_hot), with count errors of 6.8 and 5.2, and its count at
 tt is about 3% short of the ideal transfer (section 14). The count of one
 conversion also holds the offsets after the demodulator, which the mean of two
 conversions of opposite polarity removes. The supply current covers the
@@ -1997,6 +2026,6 @@ against a floor of 2.2e-26 at 100 kHz), so it overstates the white noise
 that the count sees near the conversion's own band.
 
 The whole-circuit runs are long (section 8). The sign-off of both
-configurations took 39.1 minutes of wall time and 211.2 minutes of
-processor time on 8 cores (commit 287506d), against at most 30 minutes and
+configurations took 31.2 minutes of wall time and 187.2 minutes of
+processor time on 8 cores (commit c789e37), against at most 30 minutes and
 180 processor minutes, with aims of 25 and 150.

@@ -374,7 +374,9 @@ sections 16, 17 and 20 and from what this pass met.
        INL row missed as well (0.106 to 0.146%), so the catch no longer
        rests on the zero or on the noise floor.
      - `signoff sim signoff/hodec.toml model` on the tree of commit 028fd12
-       with the patch applied, by hand; faults of the sign-off run
+       with the patch applied, by hand; faults of the sign-off run of
+       commit c789e37, which caught it at 9.40 bits (9.41, 9.40 and 10.31
+       at tt, ss_cold and ff_hot)
    * - Each changeover of the conversion bench ran four chop periods that
        nothing judges, 80 of the 284 us of a conversion run, on the
        critical path of the sign-off (section 16).
@@ -388,4 +390,16 @@ sections 16, 17 and 20 and from what this pass met.
      - tests/test_conversion.py (lengths, stops inside the reset pulses, a
        run with changeovers of four chop periods refused), and the
        conversion rows; at tt the counts are -28, 0 and +30 with the same
-       count_error of 2.769 and order_margin of 28 as before
+       count_error of 2.769 and order_margin of 28 as before, and the three
+       runs took 36.2 processor minutes against 54.9 in the sign-off run of
+       commit c789e37
+   * - The drawn block's configuration ran before the macro's, 2.7 minutes
+       on the critical path (section 20).
+     - Wall time over its limit
+     - `make check` starts both configurations and the unit tests together
+       and judges each verdict, the macro's printed last. The macro's rows
+       still started only when the drawn block's run had ended (HODEC design
+       failures, note 55), so the 2.7 minutes remain.
+     - the sign-off run of commit c789e37, 31.2 minutes and 187.2 processor
+       minutes on 8 cores, still over 30 minutes and 180 processor minutes
+       (ci.time in signoff/pending)

@@ -540,3 +540,35 @@ with the untrimmed codes, the one-way runs reached the detector's limit of
 second-order mode's to build, with a second-integrator gain below one; it was
 not kept here, and the zero stays open in signoff/pending with its three
 attempts (notes 50, 53 and 54).
+
+55. Sign-off over its limits, second pass
+=========================================
+
+The sign-off of commit 287506d took 39.1 minutes and 211.2 processor minutes
+on 8 cores. Three more cures were tried, each on its own bench first.
+
+- The conversion bench's changeovers, which nothing judges, ran four chop
+  periods each. They now take conv_len 1, so a corner's run is 224 us
+  instead of 284 us. At tt count_error and order_margin were unchanged (the
+  count at +400 fF moved from +28 to +30); in the sign-off run of commit
+  c789e37 the three runs took 36.2 processor minutes against 54.9, and the
+  counts at ss_cold and ff_hot moved by up to two, since conversions 3 and
+  5 start from another integrator state.
+- `make check` started the drawn block's configuration beside the macro's,
+  to take its 2.7 minutes off the critical path. In the run of commit
+  c789e37 the macro's rows still started only when the drawn block's run
+  had ended, so nothing was gained. The change costs nothing and is kept.
+- The flow on one thread instead of two, alone on the machine, took 14.05
+  processor minutes, with global and detailed routing 10% below the same
+  steps in the sign-off run of commit 287506d, but 14 minutes of wall time
+  against 9.3, which would have made it the last row to end. It was not
+  kept.
+
+Two more were measured by hand and not made, because each changes a figure
+or the simulator's accuracy: strobing the comparator in conversions only
+took 17% of the time points off the settle, but the supply bench reads its
+current in the settle; holding trtol at 7 with XSPICE in the deck took 39%
+off the analysis of the first 10 us of a conversion run (HODEC datasheet,
+section 8). The sign-off of commit c789e37 took 31.2 minutes and 187.2
+processor minutes, still over both limits, and ci.time stays open in
+signoff/pending.

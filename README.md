@@ -25,9 +25,9 @@ are in doc/.
 
 ## Results
 
-The table below holds the figures of the sign-off run of commit 287506d
-(`bash .ci/run` on a clean clone beside the project, 39.1 minutes of wall
-time and 211.2 minutes of processor time on 8 cores). The drawn preamplifier OTA is
+The table below holds the figures of the sign-off run of commit c789e37
+(`bash .ci/run` on a clean clone beside the project, 31.2 minutes of wall
+time and 187.2 minutes of processor time on 8 cores). The drawn preamplifier OTA is
 simulated from its extracted layout, with the parallel fingers of each device
 folded into one instance, and every other cell from its schematic with
 junction areas and estimated wire loads. The model rows come from the
@@ -42,7 +42,7 @@ distance of the worst corner from the limit.
 | inl | at most 0.05% | 0.0024% | 0.0028% | 0.0030% | 0.047% | model |
 | model_agreement | at most 1% | 0.078% | 0.031% | 0.101% | 0.90% | model |
 | conversion_typical | at most 4 at tt | 2.77 | | | 1.23 | conversion |
-| conversion_order | at least 1 | 28 | 24 | 34 | 23 | conversion |
+| conversion_order | at least 1 | 28 | 22 | 34 | 21 | conversion |
 | preamp_gain | at least 66 dB | 70.9 dB | 71.3 dB | 70.3 dB | 4.3 dB | ota_ac |
 | preamp_pm | at least 55 deg | 88.6 deg | 88.5 deg | 88.5 deg | 33.5 deg | ota_ac |
 | preamp_cm_pm | at least 55 deg | 81.9 deg | 82.0 deg | 81.7 deg | 26.7 deg | ota_ac |
@@ -67,17 +67,17 @@ match, and both of its planted faults caught (the layout fault by LVS, the
 cascode bias slip by preamp_gain_extracted). The macro's configuration ended
 SIGNOFF OPEN: every row of the specification was met, the three rows of the
 second-order mode, which is not built yet, are listed in signoff/pending, and
-its two planted faults were caught by the rows resolution (12.32 bits at
-worst; 12.46, 12.32 and 13.81 at tt, ss_cold and ff_hot, so at ff_hot by
-only 0.19 bit) and logic_bench (68 failures). The model's resolution is the
-worst of -400, 0 and +400 fF; at every corner that is the 0 fF figure, set
-by the idle pattern of the first-order loop, while -400 and +400 fF read
-16.34 to 16.58 bits (HODEC datasheet section 9). The model figures rose from
-15.22, 15.01 and 15.13 bits in the run of commit cb4be13 because the model's
-slope noise is now drawn as the circuit makes it (commit c06f117) and the
-down sink's flicker was cut (commit 12047bb). The gain_mismatch row moved from 0.27% to 0.45% because the
-added resistors change the mismatch draws of the samples. The conversion
-figures are unchanged.
+its two planted faults were caught by the rows resolution (9.40 bits at
+worst; 9.41, 9.40 and 10.31 at tt, ss_cold and ff_hot) and logic_bench (68
+failures). The demodulator's slip now takes a decimal point from both sides
+of Cs, so the catch no longer rests on the idle pattern at zero input. The
+model's resolution is the worst of -400, 0 and +400 fF; at every corner that
+is the 0 fF figure, set by the idle pattern of the first-order loop, while
+-400 and +400 fF read 16.34 to 16.58 bits (HODEC datasheet section 9). The
+conversion bench's changeovers are now one chop period long, so its judged
+conversions 3 and 5 start from another integrator state: the counts at ss_cold
+moved from -24, 0 and +26 to -24, -2 and +24, and at ff_hot from +34 to +36
+at +400 fF. Every other figure equals that of the run of commit 287506d.
 
 The conversion bench applies no trim. The supply current holds the analog
 core and its phase buffers, not the control logic, which runs in d_cosim.
