@@ -203,10 +203,10 @@ pending:
 	@cat signoff/pending
 
 # signoff takes one worker a core of the machine. The unit tests and the short
-# configuration of the drawn block (about 3 minutes) run beside the whole
-# macro, whose rows take the cores as they free, so that the drawn block's
-# run is off the critical path. Each run's verdict is judged on its own, and
-# the macro's verdict is printed last.
+# configuration of the drawn block (about 3 minutes) are started beside the
+# whole macro, though in CI the macro's rows still began only when the drawn
+# block's run had ended. Each run's verdict is judged on its own, and the
+# macro's verdict is printed last.
 check: all
 	@$(MAKE) --no-print-directory pending
 	@mkdir -p build/check

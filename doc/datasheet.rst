@@ -617,7 +617,8 @@ periods. At tt (`signoff sim signoff/hodec.toml conversion --corner tt` on
 the tree of commit 5aa310a, by hand, schematic with the extracted OTA) it
 gave counts of -28, 0 and +30, a count_error of 2.769 and an order_margin of
 28, the same count_error and margin as with changeovers of four chop periods,
-in 15.8 minutes of processor time on a machine with four other runs going.
+in 15.8 minutes of processor time on a machine that was running other
+simulations beside it.
 The table below is the earlier comparison, made on commit 351f483 with
 changeovers of four chop periods, against the first conversions of three
 separate runs a corner. Each run of 284 us took 17.2 to 17.8 minutes of
@@ -667,7 +668,7 @@ must turn a passing check into a failing one.
      - LVS (preamp_ota.toml)
    * - demod_narrow_sample_cap
      - the demodulator's flying capacitor drawn 2.221 um square instead of
-       22.21 um, so Cs is about 10 fF
+       22.21 um, so Cs is 9 to 14 fF over the corners
      - resolution row (hodec.toml), through the model's kT/C estimate
    * - logic_tracking_at_boundary
      - the tracking polarity of the control logic turned at the conversion
@@ -798,8 +799,8 @@ them up by bench, and gave the table below, beside the runs of commits
 
 In the run of commit c789e37 the conversion runs were 224 us long, with
 changeovers of one chop period, against 284 us before, and took 18.7
-processor minutes less. The demodulator's new slip took 5.9 minutes less
-than the old, whose tenfold noise had lengthened its real-number runs. The
+processor minutes less. The demodulator's new slip took 5.9 processor
+minutes less than the old; the cause was not looked into. The
 drawn block's configuration ran beside the macro's in `make check`, but the
 macro's rows started only when it had ended, 2.7 minutes after the run
 began, as in the serial order before; the rows then took 24.9 minutes and
@@ -837,9 +838,9 @@ A run of the conversion deck of the sign-off run of commit 287506d at tt,
 stopped at 130 us (by hand, with that run's cells and logic image), took
 26,547 time points: about 200 a microsecond through the settle and 212 in the first conversion, so in this
 circuit the settle costs no more than a conversion. 64% of the time points
-lie within 4 ns after one of the bench clock's two edges, where the non-overlap
-generator, the phase buffers and the switches move, and the step then takes
-about 20 time points to grow back to 50 ns. ngspice lowers trtol from 7 to 1
+lie within 4 ns after one of the bench clock's two edges. In the clock
+period read at 50 us, about 45 time points fell in the first 4 ns after each
+edge, and the step then took 10 to 15 more to grow back to 50 ns. ngspice lowers trtol from 7 to 1
 for the whole circuit when the deck holds an XSPICE device, as the
 co-simulated logic is, and not in the trim and model front-end sessions,
 whose logic phases come from sources. The first 10 us of the same deck took

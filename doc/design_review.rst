@@ -368,7 +368,7 @@ sections 16, 17 and 20 and from what this pass met.
        of the zero would have let it pass there (section 17).
      - A later cure could let the fault pass
      - The slip is now a decimal point lost in the side that both
-       dimensions of Cs take, so Cs is about 10 fF. Its model bench gave
+       dimensions of Cs take, so Cs is 9 to 14 fF over the corners. Its model bench gave
        9.41, 9.40 and 10.31 bits at tt, ss_cold and ff_hot, worst of three
        inputs, and 10.42 to 11.16 bits at -400 and +400 fF alone, with the
        INL row missed as well (0.106 to 0.146%), so the catch no longer

@@ -572,3 +572,16 @@ off the analysis of the first 10 us of a conversion run (HODEC datasheet,
 section 8). The sign-off of commit c789e37 took 31.2 minutes and 187.2
 processor minutes, still over both limits, and ci.time stays open in
 signoff/pending.
+
+56. The demodulator's planted slip caught by too little
+=======================================================
+
+The planted slip drew the demodulator's Cs a tenth of its size. In the
+sign-off run of commit 287506d it gave 12.46, 12.32 and 13.81 bits at tt,
+ss_cold and ff_hot, but only at 0 fF, where the first-order loop's idle
+pattern sets the spread; at -400 and +400 fF it gave 13.61 to 14.19 bits,
+and at ff_hot its worst input was 0.19 bit below the row. A cure of the zero
+or a lower noise floor would have let it pass. The slip now loses a decimal
+point in both sides of Cs (9 to 14 fF over the corners), and the sign-off run
+of commit c789e37 caught it at 9.41, 9.40 and 10.31 bits, with 10.42 to
+11.16 bits at -400 and +400 fF alone (HODEC design review, section 17).
