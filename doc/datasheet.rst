@@ -807,7 +807,11 @@ began, as in the serial order before; the rows then took 24.9 minutes and
 the two planted faults of the macro 3.6 minutes. The conversion runs started
 8.4, 12.4 and 13.2 minutes into the rows, behind the seven trims, and ended
 21.7 to 24.9 minutes in. The run was 1.2 minutes over the 30 minutes that CI
-may take at most and 7.2 minutes over the 180 processor minutes.
+may take at most and 7.2 minutes over the 180 processor minutes. A second
+run on commit 579e216, which changed only comments and documents, gave the
+same figures in 34.3 minutes and 198.5 processor minutes: the conversion
+runs took 41.3 processor minutes, the model 26.5 and the flow 17.0, so the
+same benches differ by up to 16% from run to run on this machine.
 
 The whole-circuit runs took 9 to 30% more processor time than in the run
 of commit cb4be13, and the flow, whose logic gained one output, 26 to 47%
