@@ -13,6 +13,19 @@ half period, where the bridge moves to the next imbalance inside the
 preamplifier reset, so every sample of the next judged conversion is tracked
 on the new bridge.
 
+A second ngspice run, beside the first, converts at the ends of the span
+with the part trimmed: the bridge carries its 500 fF built-in imbalance with
+dC = +500 fF on top, and the trim codes of the corner (SPAN_CODES) are on
+the pins from the start. Conversion 1 (four chop periods) starts from the
+held integrator and conversion 2 (four) follows a polarity changeover at
++500 fF. In conversion 2's last half period the bridge steps to -500 fF and
+conv_len to 1, so conversion 3 (one chop period) continues at -500 fF with
+the integrator driven the same way as at the end of conversion 2, and
+conversion 4 (four chop periods, conv_len set back in conversion 3's last
+half period) follows a polarity changeover at -500 fF. Every word of this
+run is inside the span, so span_overload counts the words with ovr set,
+and span_run is the longest one-way run of decisions that the logic saw.
+
 With --conversions N each imbalance is a run of its own instead, with its own
 settle and N conversions, and all N are printed and judged.
 """
@@ -31,6 +44,23 @@ from .ngspice import LONG_RUN_OPTIONS, ROOT, Setup, SimulationError, cpu_minutes
 IMBALANCES = (-400e-15, 0.0, 400e-15)
 CONV_LEN   = 4
 CHANGEOVER = 1             # chop periods of a changeover conversion
+
+# The span run: built-in bridge imbalance, the two ends of the span in turn,
+# and the lengths of its conversions (the third keeps the integrator driven
+# the same way while the bridge steps, so the fourth follows a changeover).
+BUILT_IN     = 500e-15
+SPAN_ENDS    = (500e-15, -500e-15)
+SPAN_LENGTHS = [CONV_LEN, CONV_LEN, CHANGEOVER, CONV_LEN]
+SPAN_STEP    = 2           # conversion in whose last half period the bridge steps
+
+# Trim codes (s, n, g) found at 25 C and 1.8 V on each corner's process by
+# the trim bench of the sign-off runs (HODEC datasheet, section 10): offset
+# codes 53, 46 and 62 and gain codes 28, 8 and 52 in every run since commit
+# 584f587.
+SPAN_CODES = {"tt": (0, 53, 28), "ss_cold": (0, 46, 8), "ff_hot": (0, 62, 52)}
+
+# A one-way run of this length marks a conversion overloaded (rtl/hodec_ctrl.sv).
+RUN_LIMIT = 24
 LENGTH_BITS = 12
 RESET_END  = 2e-6
 COSIM      = ROOT / "build/rtl/hodec_cosim.vvp"
@@ -165,7 +195,12 @@ def label(imbalance):
 
 
 def follow(jobs, stop, conversions, minutes):
-    """Wait for the runs {label: (process, log)}, printing each conversion as it ends and the simulated time."""
+    """Wait for the runs {label: (process, log)}, printing each conversion as it ends and the simulated time.
+
+    stop and conversions are one value for every run or a mapping {label: value}.
+    """
+    stops = stop if isinstance(stop, dict) else dict.fromkeys(jobs, stop)
+    totals = conversions if isinstance(conversions, dict) else dict.fromkeys(jobs, conversions)
     shown = dict.fromkeys(jobs, 0)
     deadline = time.monotonic() + 60 * minutes
     reported = time.monotonic()
@@ -181,8 +216,8 @@ def follow(jobs, stop, conversions, minutes):
             shown[name] = len(lines)
             # Runs under signoff set norefvalue, so they show conversions only.
             reached = REFERENCE.findall(text)
-            done = f"{100 * float(reached[-1]) / stop:.0f}%, " if reached else ""
-            progress.append(f"{name} {done}{len(lines)} of {conversions} conversions")
+            done = f"{100 * float(reached[-1]) / stops[name]:.0f}%, " if reached else ""
+            progress.append(f"{name} {done}{len(lines)} of {totals[name]} conversions")
         if not any(running):
             return True
         if time.monotonic() - reported >= PROGRESS_SECONDS:
@@ -266,20 +301,37 @@ def sequence_control(imbalances, conv_len, vdd):
     return [*lines, "resume"]
 
 
-def simulate_sequence(setup, conv_len=CONV_LEN, imbalances=IMBALANCES, minutes=RUN_MINUTES):
-    """One ngspice run through the imbalances in turn; returns its log."""
+SEQUENCE = "sequence"
+SPAN     = "span"
+
+
+def simulate_sequence(setup, conv_len=CONV_LEN, imbalances=IMBALANCES, minutes=RUN_MINUTES, span=False):
+    """One ngspice run through the imbalances in turn, and with span the span run beside it.
+
+    Returns the log of the sequence, or with span the logs {SEQUENCE: text, SPAN: text}.
+    """
     conversions = judged(len(imbalances) - 1)
     lengths = sequence_lengths(conv_len, imbalances)
     names = ", ".join(f"{imbalance * 1e15:+.0f}" for imbalance in imbalances)
     text = deck(setup, imbalances[0], conv_len, conversions, control=sequence_control(imbalances, conv_len, setup.vdd),
                 title=f"conversions at dC = {names} fF in turn", lengths=lengths)
-    name = f"dC {names} fF"
-    job = start(text, setup, "sequence", line_buffered=True)
-    stop = stop_time(lengths, conversions)
-    print(f"one ngspice run at {setup.corner} in {setup.folder}: settle, then conversions of "
+    jobs = {SEQUENCE: start(text, setup, "sequence", line_buffered=True)}
+    stops = {SEQUENCE: stop_time(lengths, conversions)}
+    totals = {SEQUENCE: conversions}
+    print(f"ngspice run at {setup.corner} in {setup.folder}: settle, then conversions of "
           f"{', '.join(map(str, lengths))} chop periods, judged at dC = {names} fF in turn, "
-          f"{stop * 1e6:.0f} us", flush=True)
-    return wait({name: job}, stop, conversions, minutes)[name]
+          f"{stops[SEQUENCE] * 1e6:.0f} us", flush=True)
+    if span:
+        s, n, g = span_codes(setup.corner)
+        jobs[SPAN] = start(span_deck(setup), setup, "span", line_buffered=True)
+        stops[SPAN] = stop_time(SPAN_LENGTHS, len(SPAN_LENGTHS))
+        totals[SPAN] = len(SPAN_LENGTHS)
+        print(f"ngspice run at {setup.corner} beside it: trim codes s {s} n {n} g {g}, built-in "
+              f"{BUILT_IN * 1e15:.0f} fF, settle, then conversions of {', '.join(map(str, SPAN_LENGTHS))} chop "
+              f"periods at dC = {SPAN_ENDS[0] * 1e15:+.0f}, {SPAN_ENDS[0] * 1e15:+.0f}, {SPAN_ENDS[1] * 1e15:+.0f} "
+              f"and {SPAN_ENDS[1] * 1e15:+.0f} fF, {stops[SPAN] * 1e6:.0f} us", flush=True)
+    logs = wait(jobs, stops, totals, minutes)
+    return logs if span else logs[SEQUENCE]
 
 
 def sequence_counts(text, conv_len=CONV_LEN, imbalances=IMBALANCES):
@@ -291,19 +343,97 @@ def sequence_counts(text, conv_len=CONV_LEN, imbalances=IMBALANCES):
     entries = measure.conversion_counts(text)
     conversions = judged(len(imbalances) - 1)
     lengths = sequence_lengths(conv_len, imbalances)
-    measure.count_of(entries, conversions)
-    for number, polarity, _, stamp in entries[:conversions]:
+    check_sequence(entries, lengths, range(2, conversions, 2))
+    counts = {imbalance: measure.count_of(entries, judged(index)) for index, imbalance in enumerate(imbalances)}
+    changeovers = [measure.count_of(entries, number) for number in range(2, conversions, 2)]
+    return counts, changeovers
+
+
+# -----------------------------------------------------------------------------
+# Ends of the span, trimmed
+# -----------------------------------------------------------------------------
+def span_codes(corner):
+    """Trim codes (s, n, g) of a corner; a corner without a recorded trim can't run the span."""
+    if corner not in SPAN_CODES:
+        raise SimulationError(f"no trim codes for corner {corner}: the span run knows {', '.join(SPAN_CODES)}")
+    return SPAN_CODES[corner]
+
+
+def codes_lines(codes):
+    """Deck lines that put the trim codes and the built-in imbalance on the bench."""
+    s, n, g = codes
+    return [f".param s={s} n={n} g={g} imbalance={BUILT_IN:g}"]
+
+
+def span_bridge(dc):
+    """alter commands that set the bridge to the built-in imbalance plus dc."""
+    return bridge(BUILT_IN + dc)
+
+
+def span_control(vdd):
+    """Control lines of the span run: the bridge steps to the second end with conv_len 1, then conv_len goes back.
+
+    Each stop lands in the preamplifier reset that opens the last half period
+    of its conversion, as in the sequence of the judged imbalances.
+    """
+    return ["stop when time > " f"{change_time(SPAN_STEP, SPAN_LENGTHS):.7g}",
+            "run",
+            "delete all",
+            *span_bridge(SPAN_ENDS[1]),
+            *length(SPAN_LENGTHS[SPAN_STEP], vdd),
+            "let changed = time[length(time) - 1]",
+            f"echo bridge at {SPAN_ENDS[1] * 1e15:+.0f} fF from $&changed s",
+            f"stop when time > {change_time(SPAN_STEP + 1, SPAN_LENGTHS):.7g}",
+            "resume",
+            "delete all",
+            *length(CONV_LEN, vdd),
+            "resume"]
+
+
+def span_deck(setup):
+    names = ", ".join(f"{end * 1e15:+.0f}" for end in SPAN_ENDS)
+    return deck(setup, SPAN_ENDS[0], CONV_LEN, len(SPAN_LENGTHS), extra=codes_lines(span_codes(setup.corner)),
+                control=span_control(setup.vdd), lengths=SPAN_LENGTHS,
+                title=f"trimmed conversions at dC = {names} fF on a built-in {BUILT_IN * 1e15:.0f} fF")
+
+
+def check_sequence(entries, lengths, steps):
+    """Refuse a run whose polarities alternate from +1 other than in order, or whose steps end elsewhere.
+
+    steps are the conversions in whose last half period a stop changed the
+    bench; each must end within the half period after its stop.
+    """
+    measure.count_of(entries, len(lengths))
+    for number, polarity, _, stamp in entries[:len(lengths)]:
         wanted = 1 if number % 2 else -1
         if polarity != wanted:
             raise measure.MeasureError(f"conversion {number} is of polarity {polarity:+d}, not {wanted:+d}")
-        if number % 2 == 0:
+        if number in steps:
             lead = stamp * 1e-9 - change_time(number, lengths)
             if not 0 < lead < transfer.HALF_PERIOD * transfer.CLOCK_PERIOD:
                 raise measure.MeasureError(f"conversion {number} ended {lead * 1e9:.0f} ns after its bridge change, "
                                            f"not within its last half period")
-    counts = {imbalance: measure.count_of(entries, judged(index)) for index, imbalance in enumerate(imbalances)}
-    changeovers = [measure.count_of(entries, number) for number in range(2, conversions, 2)]
-    return counts, changeovers
+
+
+def span_figures(text):
+    """Counts, overload flags and longest runs of the span run's conversions."""
+    entries = measure.conversion_counts(text)
+    check_sequence(entries, SPAN_LENGTHS, (SPAN_STEP, SPAN_STEP + 1))
+    total = len(SPAN_LENGTHS)
+    counts = [entry[2] for entry in entries[:total]]
+    flags = measure.conversion_flags(text)[:total]
+    runs = measure.conversion_runs(text)[:total]
+    return counts, flags, runs
+
+
+def show_span(counts, flags, runs):
+    ends = [SPAN_ENDS[0], SPAN_ENDS[0], SPAN_ENDS[1], SPAN_ENDS[1]]
+    for number, (end, chops, count, flag, run) in enumerate(zip(ends, SPAN_LENGTHS, counts, flags, runs), start=1):
+        print(f"* span conversion {number}  dC {end * 1e15:+4.0f} fF  {chops} chop period(s)  count {count:+4d}  "
+              f"ovr {int(flag)}  longest run {run}")
+    print(f"span_overload = {sum(flags)}")
+    print(f"span_run = {max(runs)}")
+    print(f"span_run_margin = {RUN_LIMIT - 1 - max(runs)}")
 
 
 # -----------------------------------------------------------------------------
@@ -340,8 +470,10 @@ def main(argv=None):
     setup = Setup(Path(args.folder).resolve(), args.corner)
     try:
         if args.conversions is None:
-            counts, changeovers = sequence_counts(simulate_sequence(setup, args.conv_len), args.conv_len)
+            logs = simulate_sequence(setup, args.conv_len, span=True)
+            counts, changeovers = sequence_counts(logs[SEQUENCE], args.conv_len)
             counts = [counts]
+            span = span_figures(logs[SPAN])
         else:
             results = run(setup, args.conv_len, args.conversions)
             counts = [{imbalance: measure.count_of(entries, number) for imbalance, entries in results.items()}
@@ -355,6 +487,8 @@ def main(argv=None):
               f"(polarity -1, {CHANGEOVER} chop period) count "
               f"{'  '.join(f'{count:+d}' for count in changeovers)}")
     show(counts, args.conv_len)
+    if args.conversions is None:
+        show_span(*span)
     print(f"cpu_min = {cpu_minutes():.2f}")
     return 0
 

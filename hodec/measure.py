@@ -17,7 +17,7 @@ class MeasureError(ValueError):
 # Conversion counts
 # -----------------------------------------------------------------------------
 CONVERSION_LINE = re.compile(r"^hodec conversion (\d+) polarity ([+-]1) count (-?\d+)(?: data (-?\d+))?(?: drdy [01])?"
-                             r"(?: ovr ([01]))? at (\d+) ns\s*$")
+                             r"(?: ovr ([01]))?(?: run (\d+))? at (\d+) ns\s*$")
 
 
 def conversion_counts(text):
@@ -29,7 +29,7 @@ def conversion_counts(text):
         match = CONVERSION_LINE.match(line.strip())
         if not match:
             raise MeasureError(f"garbled conversion line: {line.strip()!r}")
-        found.append((int(match[1]), int(match[2]), int(match[3]), int(match[6])))
+        found.append((int(match[1]), int(match[2]), int(match[3]), int(match[7])))
     indices = [entry[0] for entry in found]
     if indices != list(range(1, len(found) + 1)):
         raise MeasureError(f"conversions out of sequence: {indices}")
@@ -58,6 +58,18 @@ def conversion_flags(text):
                 raise MeasureError(f"conversion line without an overload flag: {line.strip()!r}")
             flags.append(match[5] == "1")
     return flags
+
+
+def conversion_runs(text):
+    """The longest one-way run of decisions in each conversion line, in order; every line must carry one."""
+    runs = []
+    for line in text.splitlines():
+        if line.startswith("hodec conversion"):
+            match = CONVERSION_LINE.match(line.strip())
+            if not match or match[6] is None:
+                raise MeasureError(f"conversion line without a run: {line.strip()!r}")
+            runs.append(int(match[6]))
+    return runs
 
 
 def count_of(counts, conversion):

@@ -159,3 +159,70 @@ def test_sequence_needs_five_conversions():
     text = log([1, -1, 1], [sequence_stamp(number) for number in range(1, 4)], [-28, -3, 2])
     with pytest.raises(measure.MeasureError):
         conversion.sequence_counts(text)
+
+
+# -----------------------------------------------------------------------------
+# Ends of the span, trimmed
+# -----------------------------------------------------------------------------
+def span_stamp(number):
+    """End of a conversion of the span run (4, 4, 1, 4 chop periods), in whole ns."""
+    chops = transfer.SETTLE_CHOPS + sum(conversion.SPAN_LENGTHS[:number])
+    return round((overload.FIRST_SLOT + chops * transfer.CHOP_PERIOD * T + T / 2) * 1e9)
+
+
+def span_log(flags, runs, stamps=None, polarities=(1, -1, 1, -1)):
+    stamps = stamps or [span_stamp(number) for number in range(1, 5)]
+    return "".join(f"hodec conversion {number} polarity {polarity:+d} count 40 data 0 drdy 0 ovr {flag} run {run} "
+                   f"at {when} ns\n"
+                   for number, (polarity, flag, run, when) in enumerate(zip(polarities, flags, runs, stamps), start=1))
+
+
+def test_span_run_codes_of_each_corner():
+    assert conversion.span_codes("tt") == (0, 53, 28)
+    assert conversion.span_codes("ss_cold") == (0, 46, 8)
+    assert conversion.span_codes("ff_hot") == (0, 62, 52)
+    with pytest.raises(conversion.SimulationError, match="nokit_corner"):
+        conversion.span_codes("nokit_corner")
+    assert conversion.codes_lines((0, 46, 8)) == [".param s=0 n=46 g=8 imbalance=5e-13"]
+
+
+def test_span_run_starts_at_the_upper_end_and_steps_to_the_lower():
+    # the bridge starts at 500 fF built in plus 500 fF and steps to 500 fF less 500 fF
+    assert conversion.SPAN_ENDS == (500e-15, -500e-15)
+    assert conversion.span_bridge(-500e-15) == conversion.bridge(0.0)
+    assert conversion.span_bridge(500e-15) == conversion.bridge(1e-12)
+    lines = conversion.span_control(1.8)
+    stops = [float(line.split(">")[1]) for line in lines if line.startswith("stop when time >")]
+    assert stops == pytest.approx([conversion.change_time(number, conversion.SPAN_LENGTHS) for number in (2, 3)])
+    # the bridge and conv_len 1 at the first stop, conv_len 4 at the second
+    first, second = lines.index("alter vlen0 dc=1.8"), lines.index("alter vlen2 dc=1.8")
+    assert lines.index("alter csense_p 2e-12") < first < lines.index("resume") < second
+    assert lines[0].startswith("stop when") and lines[1] == "run" and lines[-1] == "resume"
+    for number in (2, 3):
+        pulse = conversion.reset_pulse(conversion.last_half(number, conversion.SPAN_LENGTHS))
+        assert inside(conversion.change_time(number, conversion.SPAN_LENGTHS), pulse)
+    # settle 8 and 13 chop periods, 2 us before and after
+    assert conversion.stop_time(conversion.SPAN_LENGTHS, 4) == pytest.approx(2e-6 + 21 * 16 * T + 2e-6)
+
+
+def test_span_figures_count_flagged_words_and_the_longest_run():
+    counts, flags, runs = conversion.span_figures(span_log([0, 1, 1, 0], [12, 28, 28, 17]))
+    assert counts == [40, 40, 40, 40]
+    assert flags == [False, True, True, False] and runs == [12, 28, 28, 17]
+
+
+def test_span_figures_refuse_a_step_out_of_place():
+    # conv_len not taken: conversion 3 runs four chop periods
+    stamps = [span_stamp(1), span_stamp(2), span_stamp(2) + round(4 * 16 * T * 1e9), span_stamp(2) + round(8 * 16 * T * 1e9)]
+    with pytest.raises(measure.MeasureError, match="conversion 3 ended"):
+        conversion.span_figures(span_log([0, 0, 0, 0], [12, 17, 17, 17], stamps))
+    with pytest.raises(measure.MeasureError, match="polarity"):
+        conversion.span_figures(span_log([0, 0, 0, 0], [12, 17, 17, 17], polarities=(-1, 1, -1, 1)))
+    with pytest.raises(measure.MeasureError, match="ended after 3"):
+        conversion.span_figures(span_log([0, 0, 0], [12, 17, 17]))
+
+
+def test_span_figures_need_the_run_of_every_word():
+    text = span_log([0, 0, 0, 0], [12, 17, 17, 17]).replace(" run 17", "", 1)
+    with pytest.raises(measure.MeasureError, match="run"):
+        conversion.span_figures(text)

@@ -53,6 +53,18 @@ def test_overload_flags_are_read_beside_the_data():
         measure.conversion_counts("hodec conversion 1 polarity +1 count 48 data 288 drdy 0 ovr 2 at 5 ns\n")
 
 
+def test_longest_runs_are_read_beside_the_flags():
+    text = ("hodec conversion 1 polarity +1 count 40 data 228 drdy 0 ovr 0 run 17 at 121876 ns\n"
+            "hodec conversion 2 polarity -1 count 42 data 461 drdy 0 ovr 1 run 28 at 161876 ns\n")
+    assert measure.conversion_runs(text) == [17, 28]
+    assert measure.conversion_flags(text) == [False, True]
+    assert [entry[3] for entry in measure.conversion_counts(text)] == [121876, 161876]
+    with pytest.raises(measure.MeasureError, match="run"):
+        measure.conversion_runs("hodec conversion 1 polarity +1 count 48 data 288 drdy 0 ovr 1 at 5 ns\n")
+    with pytest.raises(measure.MeasureError, match="garbled"):
+        measure.conversion_counts("hodec conversion 1 polarity +1 count 40 data 228 drdy 0 ovr 0 run x at 5 ns\n")
+
+
 def test_out_of_sequence_fails():
     with pytest.raises(measure.MeasureError, match="sequence"):
         measure.conversion_counts("hodec conversion 2 polarity +1 count 3 at 5 ns\n")

@@ -48,15 +48,34 @@ module hodec_cosim (
     int   polarity   = 1;
     logic ended      = 1'b0;
 
+    // One-way run of decisions as the logic counts it (mode RUN, cleared
+    // outside it), but without the logic's limit of 24, and the longest run
+    // reached at a decision of each conversion.
+    int   run        = 0;
+    logic run_up     = 1'b0;
+    int   longest    = 0;
+    int   longest_of = 0;
+
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             conversion <= 0;
             ended      <= 1'b0;
+            run         = 0;
+            longest     = 0;
         end else begin
             ended <= ctrl.phase_end && ctrl.mode == 2'd1;
+            if (ctrl.mode != 2'd1) begin
+                run = 0;
+            end else if (ctrl.up || ctrl.dn) begin
+                run     = (run > 0 && ctrl.up == run_up) ? run + 1 : 1;
+                run_up  = ctrl.up;
+                longest = (run > longest) ? run : longest;
+            end
             if (ctrl.phase_end && ctrl.mode == 2'd1) begin
                 conversion <= conversion + 1;
                 polarity   <= ctrl.negative ? -1 : 1;
+                longest_of <= longest;
+                longest     = 0;
             end
         end
     end
@@ -65,8 +84,8 @@ module hodec_cosim (
     // ngspice.
     always @(negedge clk) begin
         if (rst_n && ended)
-            $display("\nhodec conversion %0d polarity %s1 count %0d data %0d drdy %0d ovr %0d at %0d ns",
-                     conversion, (polarity < 0) ? "-" : "+", count, data, drdy, ovr, $time);
+            $display("\nhodec conversion %0d polarity %s1 count %0d data %0d drdy %0d ovr %0d run %0d at %0d ns",
+                     conversion, (polarity < 0) ? "-" : "+", count, data, drdy, ovr, longest_of, $time);
     end
 
 endmodule
