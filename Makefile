@@ -90,7 +90,8 @@ flow:
 test: all
 	$(PYTHON) -m pytest -q tests
 
-# transistor-level conversions at tt, three imbalances in one run
+# transistor-level conversions at tt: three imbalances in one run, and the
+# trimmed span run beside it
 convert: all
 	$(PYTHON) -m hodec.conversion --corner tt
 

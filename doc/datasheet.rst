@@ -490,14 +490,28 @@ An input beyond the span drives the integrator to its rail (section 12). The
 next conversion then spends its first decisions bringing the integrator back,
 so its plain count could fall short of full scale. When a conversion ends in a
 run of 24 decisions of one sign (four whole samples), the count of the
-following conversion is therefore given as 12 L in its own sign. The longest
-run inside the span is 17 decisions at every corner (`make longest-run` on
-commit 67ab244, and the same on commit 287506d: the model trimmed at tt, ss_cold and ff_hot with each
-corner's block simulations, 8 words of conv_len 1000 at each of nine inputs
-across the trimmed span, noise on, records/longest_run.csv), at +-500 fF;
-at +-400 fF it is 10. This margin has not been checked on transistors. data
+following conversion is therefore given as 12 L in its own sign. data
 is not clipped this way. It follows the weighted decisions, whose weights
 are small at the start of a conversion.
+
+The longest run inside the span on transistors is 17 decisions at every
+corner, at -500 and at +500 fF after trim, in the conversion after a
+polarity changeover, and 11 or 12 in the first conversion after the settle
+(the conversion bench's span run, section 8: `signoff sim
+signoff/hodec.toml conversion` at tt, ss_cold and ff_hot on commit 393161a,
+schematic with the extracted OTA, conv_len 4). That is six decisions short
+of the limit, and no word of that run has ovr set. The model gives the same
+17 at +-500 fF and 10 at +-400 fF (`make longest-run` on commit 287506d,
+8 words of conv_len 1000 at each of nine inputs across the trimmed span,
+noise on, records/longest_run.csv). ovr is therefore set only by an input
+beyond the span, or by an excursion beyond it within a conversion. In the
+model at tt (the parameter file of `make model-params`, trimmed at 500 fF,
+8 words of conv_len 1000 at each input, noise on, by hand on commit
+393161a) the longest run is 23 at +525 and +550 fF and reaches the limit at
++575 fF and at -550 fF, so ovr can be set from about 550 fF beyond the
+trimmed zero, short of full scale (6 decisions a sample, near 625 fF). On
+transistors ovr was set at 0.8 pF (section 12); inputs between 500 fF and
+0.8 pF have not been run on transistors.
 
 An overload need not end a conversion to spoil its words: a 1 ms excursion
 to 0.8 pF in the middle of a conv_len 1000 conversion clips the integrator
@@ -560,10 +574,12 @@ benches do. The benches are listed below.
      - idd_ua
    * - conversion
      - command (hodec.conversion), whole circuit with the logic in d_cosim,
-       one run a corner: the settle, then conversions of four chop periods
-       judged at dC = -400, 0 and +400 fF in turn, with changeovers of one
-       chop period between them
-     - count_error, order_margin
+       two runs a corner side by side: the settle, then conversions of four
+       chop periods judged at dC = -400, 0 and +400 fF in turn, with
+       changeovers of one chop period between them; and the span run,
+       trimmed, at +500 and then -500 fF
+     - count_error, order_margin, span_overload, span_run,
+       span_run_margin
    * - trim
      - command (hodec.trim), front end alone, offset then gain search at
        25 C and 1.8 V, then S at the corner
@@ -619,6 +635,25 @@ gave counts of -28, 0 and +30, a count_error of 2.769 and an order_margin of
 28, the same count_error and margin as with changeovers of four chop periods,
 in 15.8 minutes of processor time on a machine that was running other
 simulations beside it.
+The span run, beside it in a second ngspice process, converts at the ends
+of the span with the part trimmed. Its bridge carries the 500 fF built-in
+imbalance with dC = +500 fF on top, and the trim codes of the corner are on
+the pins from the start: offset codes 53, 46 and 62 (sign 0) and gain codes
+28, 8 and 52 at tt, ss_cold and ff_hot, those that the trim bench has found
+at 25 C and 1.8 V on each corner's process in every sign-off run since
+commit 584f587 (section 10). Conversion 1 (four chop periods) starts from
+the held integrator and conversion 2 (four) follows a polarity changeover
+at +500 fF. In conversion 2's last half period the bridge steps to -500 fF
+and conv_len to 1, so conversion 3 (one chop period) goes on with the
+integrator driven the same way, and conversion 4 (four chop periods)
+follows a polarity changeover at -500 fF. Every word of the run is inside
+the span, so span_overload counts its words with ovr set, against the
+conversion_span_overload row's limit of 0; span_run is the longest one-way
+run of decisions, counted in the co-simulation wrapper as the logic counts
+it but without the logic's limit. The run is 214 us long, and the bench's
+two runs took 9.3 to 9.6 processor minutes a corner (`signoff sim` on
+commit 393161a, by hand, with both corners' runs side by side on 8 cores).
+
 The table below is the earlier comparison, made on commit 351f483 with
 changeovers of four chop periods, against the first conversions of three
 separate runs a corner. Each run of 284 us took 17.2 to 17.8 minutes of
@@ -1061,6 +1096,13 @@ ff_hot only 0.19 bit below the row.
      - 34
      - schematic, OTA extracted
      - sign-off, c789e37
+   * - conversion_span_overload (words with ovr set, trimmed, +-500 fF)
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - schematic, OTA extracted
+     - `signoff sim`, 393161a
    * - integrator_pm
      - at least 55 deg
      - 75.8 deg
@@ -1210,6 +1252,44 @@ conversion also holds the offsets after the demodulator, which the mean of two
 conversions of opposite polarity removes. The supply current covers the
 analog core and its phase buffers. The control logic runs in d_cosim and is
 not counted.
+
+The conversions of the span run (section 8) on commit 393161a are listed
+below, with the longest one-way run of decisions in each; the overload
+detector's limit is 24.
+
+.. list-table:: Span run of the conversion bench (schematic, OTA extracted, trimmed)
+   :header-rows: 1
+
+   * - Conversion
+     - dC
+     - Chop periods
+     - Counts at tt, ss_cold, ff_hot
+     - Longest run at tt, ss_cold, ff_hot
+     - ovr
+   * - 1, from the settle
+     - +500 fF
+     - 4
+     - +40, +40, +40
+     - 11, 11, 12
+     - 0, 0, 0
+   * - 2, after a changeover
+     - +500 fF
+     - 4
+     - +38, +40, +38
+     - 17, 17, 17
+     - 0, 0, 0
+   * - 3, bridge stepped
+     - -500 fF
+     - 1
+     - -12, -10, -12
+     - 12, 6, 12
+     - 0, 0, 0
+   * - 4, after a changeover
+     - -500 fF
+     - 4
+     - -40, -40, -40
+     - 17, 17, 17
+     - 0, 0, 0
 
 Four mismatch samples at tt, trimmed at 25 C and measured at 85 C, left an
 offset of 0.12 to 0.24% of span and a gain error of 0.20 to 0.31%. The planted

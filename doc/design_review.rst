@@ -332,6 +332,12 @@ review's sections 17 to 20 and from what the work on them met.
        conversion, in-span pulses, held overloads of both signs and a 1 ms
        excursion in a conv_len 1000 conversion; the reset test clears ovr
        after a railed loop
+   * - The overload margin at +-500 fF was judged on the model only; a
+       whole-circuit report gave ovr at ss_cold.
+     - Valid words flagged
+     - Trimmed transistor conversions at +-500 fF at each corner: longest
+       run 17, no ovr.
+     - conversion_span_overload row
    * - The idle pattern of the first-order loop at zero input (noise-free
        spread 4.1 aF at 0 fF, 19.4 aF at +0.05 fF and 8.9 aF at x = 1/2 at
        tt on the model of commit 12047bb).

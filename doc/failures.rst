@@ -585,3 +585,31 @@ or a lower noise floor would have let it pass. The slip now loses a decimal
 point in both sides of Cs (9 to 14 fF over the corners), and the sign-off run
 of commit c789e37 caught it at 9.41, 9.40 and 10.31 bits, with 10.42 to
 11.16 bits at -400 and +400 fF alone (HODEC design review, section 17).
+
+57. The overload margin at the span's ends judged on the model only
+===================================================================
+
+The longest one-way run inside the span was taken on the model alone (17
+decisions at +-500 fF, `make longest-run`), and the datasheet said the
+margin to the overload detector's limit of 24 had not been checked on
+transistors. A whole-circuit run outside the project's benches then
+reported runs of 28 and 29 decisions after each polarity changeover at
++-500 fF at ss_cold, with ovr set, and 23 at tt and ff_hot, and blamed an
+integrator that starts each new conversion outside its band.
+
+The conversion bench now runs trimmed conversions at +500 and -500 fF at
+every corner, each end in a conversion that follows a polarity changeover,
+and prints the words with ovr set against the conversion_span_overload row
+(HODEC datasheet, sections 7 and 8). On commit 393161a (`signoff sim` at
+tt, ss_cold and ff_hot, schematic with the extracted OTA) the longest run
+was 17 at every corner and end and no word had ovr set. The reported runs
+were not reproduced. The report's own run was rebuilt as far as it is
+described: three to five conversions of conv_len 4 after the settle at
+each end and corner with the report's codes (gain code 9 at ss_cold, where
+the sign-off trim gives 8), and at ss_cold also with clock edges of 2 ns
+instead of 1 ns and with ngspice's default tolerances instead of the
+bench's. Each gave a longest run of 17 and no ovr (by hand through
+`signoff sim`, a scratch deck of the conversion bench's circuit on the
+tree of commit ca70af0, not kept). No circuit
+or logic was changed, since no conversion inside the span set ovr.
+

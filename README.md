@@ -108,9 +108,12 @@ conversion bench at tt with every cell as schematic (sign-off simulates the
 extracted OTA): one ngspice run that settles once, then judges a conversion
 of four chop periods at dC = -400, 0 and +400 fF in turn, with an unjudged
 conversion of the other polarity between each two, in which the bridge
-changes. It prints each conversion as it ends and, every 30 s, how far the
-run has simulated, then the counts and the figures count_error and
-order_margin. On commit 1361a49, when each imbalance was a run of its own,
+changes; and beside it the span run, which converts at +500 and then
+-500 fF with the corner's trim codes on the pins. It prints each conversion
+as it ends and, every 30 s, how far the runs have simulated, then the
+counts and the figures count_error and order_margin, and the span run's
+counts, overload flags and longest runs with the figures span_overload,
+span_run and span_run_margin. On commit 1361a49, when each imbalance was a run of its own,
 it printed counts of -28, +2 and +30 (count_error 2.769, order_margin 28)
 after 6 minutes of wall time and 17.6 minutes of processor time.
 
