@@ -499,7 +499,8 @@ corner, at -500 and at +500 fF after trim, in the conversion after a
 polarity changeover, and 11 or 12 in the first conversion after the settle
 (the conversion bench's span run, section 8: `signoff sim
 signoff/hodec.toml conversion` at tt, ss_cold and ff_hot on commit 393161a,
-schematic with the extracted OTA, conv_len 4). That is six decisions short
+schematic with the extracted OTA, conv_len 4, and the same in the sign-off
+run of commit 09ecc44). That is six decisions short
 of the limit, and no word of that run has ovr set. The model gives the same
 17 at +-500 fF and 10 at +-400 fF (`make longest-run` on commit 287506d,
 8 words of conv_len 1000 at each of nine inputs across the trimmed span,
@@ -652,7 +653,8 @@ conversion_span_overload row's limit of 0; span_run is the longest one-way
 run of decisions, counted in the co-simulation wrapper as the logic counts
 it but without the logic's limit. The run is 214 us long, and the bench's
 two runs took 9.3 to 9.6 processor minutes a corner (`signoff sim` on
-commit 393161a, by hand, with both corners' runs side by side on 8 cores).
+commit 393161a, by hand, with both corners' runs side by side on 8 cores),
+and 10.0 to 10.5 in the sign-off run of commit 09ecc44.
 
 The table below is the earlier comparison, made on commit 351f483 with
 changeovers of four chop periods, against the first conversions of three
@@ -755,59 +757,69 @@ through hodec/cputime.py. `python3 scripts/cpu_table.py build/signoff` adds
 them up by bench, and gave the table below, beside the runs of commits
 287506d, c6200a9 and cb4be13.
 
-.. list-table:: Processor time of the sign-off runs of commits c789e37, 287506d, c6200a9 and cb4be13
+.. list-table:: Processor time of the sign-off runs of commits 09ecc44, c789e37, 287506d, c6200a9 and cb4be13
    :header-rows: 1
 
    * - Bench
      - Runs
+     - 09ecc44
      - c789e37
      - 287506d
      - c6200a9
      - cb4be13
    * - trim
      - 3 corners and 4 samples at 85 C
+     - 27.4 min (3.8 to 4.3 min each)
      - 80.9 min
      - 77.5 min (10.5 to 11.9 min each)
      - 81.4 min
      - 71.3 min
    * - conversion
-     - 3 corners, one run each (224 us in c789e37, 284 us before)
+     - 3 corners, one run each (224 us in c789e37, 284 us before),
+       and the span run (214 us) beside it in 09ecc44
+     - 30.8 min (10.0 to 10.5 min each, both runs)
      - 36.2 min (11.4 to 13.3 min each)
      - 54.9 min (18.0 to 18.6 min each)
      - 61.9 min
      - 47.7 min
    * - model
      - 3 corners
+     - 9.9 min
      - 23.6 min
      - 24.5 min (8.1 to 8.3 min each)
      - 23.6 min
      - 20.1 min
    * - model, demod_narrow_sample_cap fault
      - 3 corners
+     - 8.4 min
      - 20.0 min
      - 25.9 min
      - 25.4 min
      - 14.7 min
    * - flow
      - once
+     - 7.0 min
      - 14.7 min
      - 15.9 min
      - 18.5 min
      - 12.6 min
    * - supply
      - tt
+     - 0.9 min
      - 2.7 min
      - 2.8 min
      - 3.3 min
      - 2.5 min
    * - iref_step
      - 3 corners
+     - 0.9 min
      - 1.5 min
      - 1.3 min
      - 1.3 min
      - 1.5 min
    * - logic
      - once, and once with the planted fault
+     - 1.0 min
      - 2.2 min
      - 2.6 min
      - 2.3 min
@@ -816,10 +828,12 @@ them up by bench, and gave the table below, beside the runs of commits
      - 3 corners each, and ota_ac 6 times more in preamp_ota.toml
      - 0.1 min of analysis
      - 0.1 min of analysis
+     - 0.1 min of analysis
      - 0.1 min
      - 0.1 min
    * - all benches
      - 38 runs
+     - 86.4 min
      - 181.9 min
      - 205.6 min
      - 217.8 min
@@ -827,10 +841,19 @@ them up by bench, and gave the table below, beside the runs of commits
    * - the rest
      - builds, unit tests, DRC, LVS and extraction of the drawn OTA, the
        deck benches' set-up, and signoff itself
+     - 2.3 min
      - 5.3 min
      - 5.6 min
      - 5.6 min
      - 3.6 min
+
+The sign-off run of commit 09ecc44 gave the figures of the run of commit
+c789e37 and the new row conversion_span_overload (0 at every corner) in
+13.2 minutes and 88.7 processor minutes, on a machine on which each trim
+took 3.8 to 4.3 processor minutes against 10.9 to 12.4 in the run of
+commit c789e37, so its times are not comparable with the columns beside
+it. The conversion bench's span run (214 us) is about as long as its
+judged sequence (224 us); their processor time apart was not measured.
 
 In the run of commit c789e37 the conversion runs were 224 us long, with
 changeovers of one chop period, against 284 us before, and took 18.7
@@ -919,6 +942,10 @@ held in its own configuration too (preamp_gain_extracted). Its figures equal
 those of the run of commit 287506d, except the conversion counts at ss_cold
 and ff_hot, whose judged conversions now follow changeovers of one chop
 period (section 8), and the demodulator's planted fault, which was replaced.
+The sign-off run of commit 09ecc44 gave the same figures as that of commit
+c789e37 at every row and fault, and 0 at every corner for the row
+conversion_span_overload, which the conversion bench's span run judges
+(section 8).
 
 Against the run of commit cb4be13 the model's figures moved, because its
 slope noise is now drawn for every pulse and apart for each source, with the
@@ -1102,7 +1129,7 @@ ff_hot only 0.19 bit below the row.
      - 0
      - 0
      - schematic, OTA extracted
-     - `signoff sim`, 393161a
+     - sign-off, 09ecc44
    * - integrator_pm
      - at least 55 deg
      - 75.8 deg
@@ -1253,8 +1280,9 @@ conversions of opposite polarity removes. The supply current covers the
 analog core and its phase buffers. The control logic runs in d_cosim and is
 not counted.
 
-The conversions of the span run (section 8) on commit 393161a are listed
-below, with the longest one-way run of decisions in each; the overload
+The conversions of the span run (section 8) on commit 393161a (`signoff
+sim`, by hand; the sign-off run of commit 09ecc44 gave the same figures) are
+listed below, with the longest one-way run of decisions in each; the overload
 detector's limit is 24.
 
 .. list-table:: Span run of the conversion bench (schematic, OTA extracted, trimmed)
@@ -2105,7 +2133,7 @@ zero.idle_pattern.
      - 0.25 aF
      - 11.21 aF
 
- The model takes each source's white density at the
+The model takes each source's white density at the
 pulse rate, where it is highest (6.5e-26 A^2/Hz for the down sink at tt,
 against a floor of 2.2e-26 at 100 kHz), so it overstates the white noise
 that the count sees near the conversion's own band.

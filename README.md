@@ -25,9 +25,11 @@ are in doc/.
 
 ## Results
 
-The table below holds the figures of the sign-off run of commit c789e37
-(`bash .ci/run` on a clean clone beside the project, 31.2 minutes of wall
-time and 187.2 minutes of processor time on 8 cores). The drawn preamplifier OTA is
+The table below holds the figures of the sign-off run of commit 09ecc44
+(`bash .ci/run` on a clean clone beside the project, 13.2 minutes of wall
+time and 88.7 minutes of processor time on 8 cores of a faster machine than
+earlier runs: each trim took 3.8 to 4.3 processor minutes against 11 to 12
+in the run of commit c789e37, with the same figures). The drawn preamplifier OTA is
 simulated from its extracted layout, with the parallel fingers of each device
 folded into one instance, and every other cell from its schematic with
 junction areas and estimated wire loads. The model rows come from the
@@ -43,6 +45,7 @@ distance of the worst corner from the limit.
 | model_agreement | at most 1% | 0.078% | 0.031% | 0.101% | 0.90% | model |
 | conversion_typical | at most 4 at tt | 2.77 | | | 1.23 | conversion |
 | conversion_order | at least 1 | 28 | 22 | 34 | 21 | conversion |
+| conversion_span_overload | at most 0 | 0 | 0 | 0 | 0 | conversion, span run |
 | preamp_gain | at least 66 dB | 70.9 dB | 71.3 dB | 70.3 dB | 4.3 dB | ota_ac |
 | preamp_pm | at least 55 deg | 88.6 deg | 88.5 deg | 88.5 deg | 33.5 deg | ota_ac |
 | preamp_cm_pm | at least 55 deg | 81.9 deg | 82.0 deg | 81.7 deg | 26.7 deg | ota_ac |
@@ -74,19 +77,21 @@ of Cs, so the catch no longer rests on the idle pattern at zero input. The
 model's resolution is the worst of -400, 0 and +400 fF; at every corner that
 is the 0 fF figure, set by the idle pattern of the first-order loop, while
 -400 and +400 fF read 16.34 to 16.58 bits (HODEC datasheet section 9). The
-conversion bench's changeovers are now one chop period long, so its judged
-conversions 3 and 5 start from another integrator state: the counts at ss_cold
-moved from -24, 0 and +26 to -24, -2 and +24, and at ff_hot from +34 to +36
-at +400 fF. Every other figure equals that of the run of commit 287506d.
+conversion bench now also runs the span run: trimmed conversions at +500
+and -500 fF, each end after a polarity changeover, where no word had ovr set
+and the longest one-way run of decisions was 17 at every corner, six short
+of the overload detector's limit (HODEC datasheet sections 7 and 8). Every
+other figure equals that of the run of commit c789e37.
 
-The conversion bench applies no trim. The supply current holds the analog
+The conversion bench's judged sequence applies no trim. The supply current holds the analog
 core and its phase buffers, not the control logic, which runs in d_cosim.
 The flow's own power estimate for the routed logic is 19.7 uW at the slow
-corner and 29.7 uW at the fast one, about 15 uA more at most. CI's time is
-over its limits of 30 minutes and 180 processor minutes (section 8 of the
-datasheet); that, the slope-current spread over mismatch against its design
-aim and the idle pattern at zero input are listed with their reasons in
-signoff/pending, which CI prints.
+corner and 29.7 uW at the fast one, about 15 uA more at most. CI's time
+met its limits of 30 minutes and 180 processor minutes in this run only on
+the faster machine, so it stays open (section 8 of the datasheet); that, the
+slope-current spread over mismatch against its design aim and the idle
+pattern at zero input are listed with their reasons in signoff/pending,
+which CI prints.
 
 ## Set-up
 
