@@ -500,8 +500,8 @@ polarity changeover, and 11 or 12 in the first conversion after the settle
 (the conversion bench's span run, section 8: `signoff sim
 signoff/hodec.toml conversion` at tt, ss_cold and ff_hot on commit 393161a,
 schematic with the extracted OTA, conv_len 4, and the same in the sign-off
-run of commit 09ecc44). That is six decisions short
-of the limit, and no word of that run has ovr set. The model gives the same
+run of commit 09ecc44). That is seven decisions short
+of the limit of 24, and no word of that run has ovr set. The model gives the same
 17 at +-500 fF and 10 at +-400 fF (`make longest-run` on commit 287506d,
 8 words of conv_len 1000 at each of nine inputs across the trimmed span,
 noise on, records/longest_run.csv). ovr is therefore set only by an input
@@ -640,9 +640,11 @@ The span run, beside it in a second ngspice process, converts at the ends
 of the span with the part trimmed. Its bridge carries the 500 fF built-in
 imbalance with dC = +500 fF on top, and the trim codes of the corner are on
 the pins from the start: offset codes 53, 46 and 62 (sign 0) and gain codes
-28, 8 and 52 at tt, ss_cold and ff_hot, those that the trim bench has found
-at 25 C and 1.8 V on each corner's process in every sign-off run since
-commit 584f587 (section 10). Conversion 1 (four chop periods) starts from
+28, 9 and 52 at tt, ss_cold and ff_hot, those that the trim bench found at
+25 C and 1.8 V on each corner's process in the sign-off run of commit
+09ecc44. The run of commit 584f587 in section 10 found gain code 8 at
+ss_cold, which the span run used up to commit 11c46f0; both codes gave a
+longest run of 17 and no ovr there. Conversion 1 (four chop periods) starts from
 the held integrator and conversion 2 (four) follows a polarity changeover
 at +500 fF. In conversion 2's last half period the bridge steps to -500 fF
 and conv_len to 1, so conversion 3 (one chop period) goes on with the

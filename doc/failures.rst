@@ -605,11 +605,17 @@ tt, ss_cold and ff_hot, schematic with the extracted OTA) the longest run
 was 17 at every corner and end and no word had ovr set. The reported runs
 were not reproduced. The report's own run was rebuilt as far as it is
 described: three to five conversions of conv_len 4 after the settle at
-each end and corner with the report's codes (gain code 9 at ss_cold, where
-the sign-off trim gives 8), and at ss_cold also with clock edges of 2 ns
+each end and corner with the report's codes (gain code 9 at ss_cold, as
+the trim of the sign-off run of commit 09ecc44 gives, where that of commit
+584f587 gave 8), and at ss_cold also with clock edges of 2 ns
 instead of 1 ns and with ngspice's default tolerances instead of the
 bench's. Each gave a longest run of 17 and no ovr (by hand through
 `signoff sim`, a scratch deck of the conversion bench's circuit on the
 tree of commit ca70af0, not kept). No circuit
 or logic was changed, since no conversion inside the span set ovr.
+
+The span run first took its ss_cold gain code from the trim table of
+section 10 (commit 584f587, code 8) instead of the current sign-off trim,
+which gave 9 in the run of commit 09ecc44. The code follows the current
+trim now, and the comment and datasheet name the run it comes from.
 

@@ -53,11 +53,11 @@ SPAN_ENDS    = (500e-15, -500e-15)
 SPAN_LENGTHS = [CONV_LEN, CONV_LEN, CHANGEOVER, CONV_LEN]
 SPAN_STEP    = 2           # conversion in whose last half period the bridge steps
 
-# Trim codes (s, n, g) found at 25 C and 1.8 V on each corner's process by
-# the trim bench of the sign-off runs (HODEC datasheet, section 10): offset
-# codes 53, 46 and 62 and gain codes 28, 8 and 52 in every run since commit
-# 584f587.
-SPAN_CODES = {"tt": (0, 53, 28), "ss_cold": (0, 46, 8), "ff_hot": (0, 62, 52)}
+# Trim codes (s, n, g) that the trim bench found at 25 C and 1.8 V on each
+# corner's process in the sign-off run of commit 09ecc44 (HODEC datasheet,
+# section 10). The run of commit 584f587 gave gain code 8 at ss_cold; both
+# codes were run at the span's ends and gave the same longest run.
+SPAN_CODES = {"tt": (0, 53, 28), "ss_cold": (0, 46, 9), "ff_hot": (0, 62, 52)}
 
 # A one-way run of this length marks a conversion overloaded (rtl/hodec_ctrl.sv).
 RUN_LIMIT = 24
@@ -398,7 +398,7 @@ def span_deck(setup):
 
 
 def check_sequence(entries, lengths, steps):
-    """Refuse a run whose polarities alternate from +1 other than in order, or whose steps end elsewhere.
+    """Refuse a run whose polarities do not alternate from +1, or whose steps end elsewhere.
 
     steps are the conversions in whose last half period a stop changed the
     bench; each must end within the half period after its stop.

@@ -36,40 +36,31 @@ def conversion_counts(text):
     return found
 
 
-def conversion_data(text):
-    """The data word of each conversion line, in order; every line must carry one."""
-    words = []
+def conversion_field(text, group, what):
+    """One optional field of each conversion line, in order, as text; every line must carry it."""
+    values = []
     for line in text.splitlines():
         if line.startswith("hodec conversion"):
             match = CONVERSION_LINE.match(line.strip())
-            if not match or match[4] is None:
-                raise MeasureError(f"conversion line without a data word: {line.strip()!r}")
-            words.append(int(match[4]))
-    return words
+            if not match or match[group] is None:
+                raise MeasureError(f"conversion line without {what}: {line.strip()!r}")
+            values.append(match[group])
+    return values
+
+
+def conversion_data(text):
+    """The data word of each conversion line, in order; every line must carry one."""
+    return [int(value) for value in conversion_field(text, 4, "a data word")]
 
 
 def conversion_flags(text):
     """The overload flag of each conversion line, in order; every line must carry one."""
-    flags = []
-    for line in text.splitlines():
-        if line.startswith("hodec conversion"):
-            match = CONVERSION_LINE.match(line.strip())
-            if not match or match[5] is None:
-                raise MeasureError(f"conversion line without an overload flag: {line.strip()!r}")
-            flags.append(match[5] == "1")
-    return flags
+    return [value == "1" for value in conversion_field(text, 5, "an overload flag")]
 
 
 def conversion_runs(text):
     """The longest one-way run of decisions in each conversion line, in order; every line must carry one."""
-    runs = []
-    for line in text.splitlines():
-        if line.startswith("hodec conversion"):
-            match = CONVERSION_LINE.match(line.strip())
-            if not match or match[6] is None:
-                raise MeasureError(f"conversion line without a run: {line.strip()!r}")
-            runs.append(int(match[6]))
-    return runs
+    return [int(value) for value in conversion_field(text, 6, "a run")]
 
 
 def count_of(counts, conversion):

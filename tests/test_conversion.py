@@ -179,7 +179,7 @@ def span_log(flags, runs, stamps=None, polarities=(1, -1, 1, -1)):
 
 def test_span_run_codes_of_each_corner():
     assert conversion.span_codes("tt") == (0, 53, 28)
-    assert conversion.span_codes("ss_cold") == (0, 46, 8)
+    assert conversion.span_codes("ss_cold") == (0, 46, 9)
     assert conversion.span_codes("ff_hot") == (0, 62, 52)
     with pytest.raises(conversion.SimulationError, match="nokit_corner"):
         conversion.span_codes("nokit_corner")

@@ -79,8 +79,8 @@ is the 0 fF figure, set by the idle pattern of the first-order loop, while
 -400 and +400 fF read 16.34 to 16.58 bits (HODEC datasheet section 9). The
 conversion bench now also runs the span run: trimmed conversions at +500
 and -500 fF, each end after a polarity changeover, where no word had ovr set
-and the longest one-way run of decisions was 17 at every corner, six short
-of the overload detector's limit (HODEC datasheet sections 7 and 8). Every
+and the longest one-way run of decisions was 17 at every corner, seven
+short of the overload detector's limit of 24 (HODEC datasheet sections 7 and 8). Every
 other figure equals that of the run of commit c789e37.
 
 The conversion bench's judged sequence applies no trim. The supply current holds the analog
