@@ -500,7 +500,8 @@ polarity changeover, and 11 or 12 in the first conversion after the settle
 (the conversion bench's span run, section 8: `signoff sim
 signoff/hodec.toml conversion` at tt, ss_cold and ff_hot on commit 393161a,
 schematic with the extracted OTA, conv_len 4, and the same in the sign-off
-run of commit 09ecc44). That is seven decisions short
+runs of commits 09ecc44 and 0a55b9d, the latter with the current trim's gain
+code at ss_cold). That is seven decisions short
 of the limit of 24, and no word of that run has ovr set. The model gives the same
 17 at +-500 fF and 10 at +-400 fF (`make longest-run` on commit 287506d,
 8 words of conv_len 1000 at each of nine inputs across the trimmed span,
@@ -656,7 +657,8 @@ run of decisions, counted in the co-simulation wrapper as the logic counts
 it but without the logic's limit. The run is 214 us long, and the bench's
 two runs took 9.3 to 9.6 processor minutes a corner (`signoff sim` on
 commit 393161a, by hand, with both corners' runs side by side on 8 cores),
-and 10.0 to 10.5 in the sign-off run of commit 09ecc44.
+and 10.0 to 10.5 in the sign-off run of commit 09ecc44 (9.8 to 10.0 in that
+of commit 0a55b9d).
 
 The table below is the earlier comparison, made on commit 351f483 with
 changeovers of four chop periods, against the first conversions of three
@@ -854,7 +856,9 @@ c789e37 and the new row conversion_span_overload (0 at every corner) in
 13.2 minutes and 88.7 processor minutes, on a machine on which each trim
 took 3.8 to 4.3 processor minutes against 10.9 to 12.4 in the run of
 commit c789e37, so its times are not comparable with the columns beside
-it. The conversion bench's span run (214 us) is about as long as its
+it. The sign-off run of commit 0a55b9d, on the same machine, gave the same
+figures but for one span count (section 9) in 12.7 minutes and 86.2
+processor minutes. The conversion bench's span run (214 us) is about as long as its
 judged sequence (224 us); their processor time apart was not measured.
 
 In the run of commit c789e37 the conversion runs were 224 us long, with
@@ -944,9 +948,9 @@ held in its own configuration too (preamp_gain_extracted). Its figures equal
 those of the run of commit 287506d, except the conversion counts at ss_cold
 and ff_hot, whose judged conversions now follow changeovers of one chop
 period (section 8), and the demodulator's planted fault, which was replaced.
-The sign-off run of commit 09ecc44 gave the same figures as that of commit
-c789e37 at every row and fault, and 0 at every corner for the row
-conversion_span_overload, which the conversion bench's span run judges
+The sign-off runs of commits 09ecc44 and 0a55b9d gave the same figures as
+that of commit c789e37 at every row and fault, and 0 at every corner for the
+row conversion_span_overload, which the conversion bench's span run judges
 (section 8).
 
 Against the run of commit cb4be13 the model's figures moved, because its
@@ -1131,7 +1135,7 @@ ff_hot only 0.19 bit below the row.
      - 0
      - 0
      - schematic, OTA extracted
-     - sign-off, 09ecc44
+     - sign-off, 0a55b9d
    * - integrator_pm
      - at least 55 deg
      - 75.8 deg
@@ -1282,10 +1286,11 @@ conversions of opposite polarity removes. The supply current covers the
 analog core and its phase buffers. The control logic runs in d_cosim and is
 not counted.
 
-The conversions of the span run (section 8) on commit 393161a (`signoff
-sim`, by hand; the sign-off run of commit 09ecc44 gave the same figures) are
-listed below, with the longest one-way run of decisions in each; the overload
-detector's limit is 24.
+The conversions of the span run (section 8) in the sign-off run of commit
+0a55b9d, with gain code 9 at ss_cold, are listed below, with the longest one-way run of decisions in each; the overload
+detector's limit is 24. With gain code 8 at ss_cold (`signoff sim` on
+commit 393161a, by hand, and the sign-off run of commit 09ecc44) the only
+difference was a count of -40 in conversion 4 at ss_cold.
 
 .. list-table:: Span run of the conversion bench (schematic, OTA extracted, trimmed)
    :header-rows: 1
@@ -1317,7 +1322,7 @@ detector's limit is 24.
    * - 4, after a changeover
      - -500 fF
      - 4
-     - -40, -40, -40
+     - -40, -38, -40
      - 17, 17, 17
      - 0, 0, 0
 

@@ -25,11 +25,11 @@ are in doc/.
 
 ## Results
 
-The table below holds the figures of the sign-off run of commit 09ecc44
-(`bash .ci/run` on a clean clone beside the project, 13.2 minutes of wall
-time and 88.7 minutes of processor time on 8 cores of a faster machine than
-earlier runs: each trim took 3.8 to 4.3 processor minutes against 11 to 12
-in the run of commit c789e37, with the same figures). The drawn preamplifier OTA is
+The table below holds the figures of the sign-off run of commit 0a55b9d
+(`bash .ci/run` on a clean clone beside the project, 12.7 minutes of wall
+time and 86.2 minutes of processor time on 8 cores of a faster machine than
+earlier runs: each trim took about 4 processor minutes against 11 to 12 in
+the run of commit c789e37, with the same figures). The drawn preamplifier OTA is
 simulated from its extracted layout, with the parallel fingers of each device
 folded into one instance, and every other cell from its schematic with
 junction areas and estimated wire loads. The model rows come from the
